@@ -1,0 +1,51 @@
+stage-1 transfer, slow ramp with the injection bit alternating
+.include ../spice/stage1.spice
+.include ../spice/stage15.spice
+
+xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc1 clkc2 vdd 0 clkgen
+xbias ibias vbn vbp vbcn vbcp vdd 0 bias
+xladder vrefp vrefn t06 t07 t08 t09 t10 t11 t12 ladder
+xstage1 vinp vinn r1p r1n t1 t2 t3 n phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t07 t09 t11
++ vbn vbp vbcn vbcp vdd 0 stage1
+
+* stage 2 as the load
+xstage2 r1p r1n r2p r2n c2h c2l phi2 phi2b phi2e phi1 phi1b clkc2 vrefp vrefn vcm t08 t10
++ vbn vbp vbcn vbcp vdd 0 stage15
+
+* supplies, references and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vrefp vrefp_source 0 1.3
+rrefp vrefp_source vrefp 10
+crefp vrefp 0 1n
+vrefn vrefn_source 0 0.5
+rrefn vrefn_source vrefn 10
+crefn vrefn 0 1n
+vcm vcm_source 0 0.9
+rcm vcm_source vcm 10
+ccm vcm 0 1n
+
+* clock high is phi1, injection bit toggles each cycle early in phi1
+vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 49.8n 100n)
+rclk clk_source clk 50
+vn n_source 0 pulse(0 {vdd} 2n 200p 200p 99.8n 200n)
+rn n_source n 50
+
+* differential ramp over 64 samples after 1 us of start-up
+vinp vinp_source 0 pwl(0 0.5 1u 0.5 7.4u 1.3 7.6u 1.3)
+rinp vinp_source vinp 50
+vinn vinn_source 0 pwl(0 1.3 1u 1.3 7.4u 0.5 7.6u 0.5)
+rinn vinn_source vinn 50
+
+.control
+set num_threads=1
+save vinp vinn r1p r1n t1 t2 t3 phi1e phi2 xstage1.xarray.nl xstage1.xarray.bp1 xstage1.xarray.bp2
++ xstage1.xarray.bp3 xstage1.xarray.bpi xstage1.xarray.bpb xstage1.xarray.bn1 xstage1.xarray.bn2 xstage1.xarray.bn3
++ xstage1.xarray.bni xstage1.xarray.bnb
+tran 0.1n 7.5u
+set wr_singlescale
+wrdata s1.data v(vinp) v(vinn) v(r1p) v(r1n) v(t1) v(t2) v(t3) v(phi1e) v(phi2) v(xstage1.xarray.nl)
++ v(xstage1.xarray.bp1) v(xstage1.xarray.bp2) v(xstage1.xarray.bp3) v(xstage1.xarray.bpi) v(xstage1.xarray.bpb)
++ v(xstage1.xarray.bn1) v(xstage1.xarray.bn2) v(xstage1.xarray.bn3) v(xstage1.xarray.bni) v(xstage1.xarray.bnb)
+.endc
+.end

@@ -1,0 +1,119 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VREF = 0.8
+
+
+def ramp_samples(gain, count=64):
+    vin = np.linspace(-0.8, 0.8, count)
+    injection = np.where(np.arange(count) % 2, 1, -1)
+    code = np.clip(np.floor(vin / 0.4).astype(int) + 0, -2, 1)
+    argument = vin - (code + 0.5) * VREF / 2 + injection * VREF / 8
+    return vin, code, injection, gain * argument
+
+
+def test_line_fit_known_line():
+    x = np.linspace(-1, 1, 11)
+    gain, offset, error = measure.line_fit(x, 2 * x + 0.1)
+    assert gain == pytest.approx(2.0, abs=1e-12)
+    assert offset == pytest.approx(0.1, abs=1e-12)
+    assert np.max(np.abs(error)) < 1e-12
+
+
+def test_stage_transfer_ideal_gain():
+    vin, code, injection, residue = ramp_samples(1.95)
+    gain, offset, inl = measure.stage_transfer(vin, residue, code, injection, VREF)
+    assert gain == pytest.approx(1.95, rel=1e-9)
+    assert inl < 1e-12
+
+
+def test_stage_transfer_bump_is_input_referred():
+    vin, code, injection, residue = ramp_samples(2.0)
+    residue[20] += 2e-3
+    gain, offset, inl = measure.stage_transfer(vin, residue, code, injection, VREF)
+    assert inl * 1e3 == pytest.approx(1.0, rel=0.05)
+
+
+def test_stage_transfer_swapped_injection_is_seen():
+    vin, code, injection, residue = ramp_samples(2.0)
+    gain, offset, inl = measure.stage_transfer(vin, residue, code, -injection, VREF)
+    assert inl > 0.05
+
+
+def test_stage_transfer_rejects_bad_codes():
+    vin, code, injection, residue = ramp_samples(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stage_transfer(vin, residue, code + 3, injection, VREF)
+    with pytest.raises(measure.MeasureError):
+        measure.stage_transfer(vin, residue, code, injection * 0, VREF)
+
+
+def test_code_error_known_and_both_orders():
+    vin = np.array([0.1, -0.3, 0.5])
+    ideal = 4 * np.round(vin * 128 / VREF)
+    assert measure.code_error_lsb(ideal, vin, VREF) == 0
+    assert measure.code_error_lsb(ideal + np.array([4, 12, 0]), vin, VREF) == 3
+    assert measure.code_error_lsb(ideal + np.array([12, 4, 0]), vin, VREF) == 3
+    assert measure.code_error_lsb(ideal - np.array([0, 0, 8]), vin, VREF) == 2
+
+
+def test_code_error_rejects_mismatched_counts():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb([0, 4], [0.0], VREF)
+
+
+def test_root_sum_square():
+    assert measure.root_sum_square([3, 4]) == pytest.approx(5)
+    for bad in ([], [-1, 2], [math.nan]):
+        with pytest.raises(measure.MeasureError):
+            measure.root_sum_square(bad)
+
+
+def test_ktc_matches_the_budget():
+    assert measure.ktc_uv(0.8e-12, 358.15, factor=2) == pytest.approx(111.2, abs=0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.ktc_uv(0, 300)
+
+
+def test_average_power_two_sources():
+    time = np.linspace(0, 1e-6, 1001)
+    supply = np.full_like(time, 1.8)
+    current = 1e-3 * (1 + np.sin(2 * np.pi * 10e6 * time))
+    reference = np.full_like(time, 1.3)
+    drawn = np.full_like(time, -0.2e-3)
+    power = measure.average_power(time, [supply, reference], [current, drawn], 0, 1e-6)
+    assert power == pytest.approx(1.8e-3 - 0.26e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, [supply], [current], 0.5e-6, 2e-6)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1e-6, 100001)
+    wave = np.cos(2 * np.pi * 2e6 * time)
+    rising = measure.crossings(time, wave, 0.0, rising=True)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    assert rising == pytest.approx([0.375e-6, 0.875e-6], abs=1e-11)
+    assert falling == pytest.approx([0.125e-6, 0.625e-6], abs=1e-11)
+
+
+def test_read_table_fails_on_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.data", 2)
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text("0 1\n1 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled, 2)
+    short = tmp_path / "short.data"
+    short.write_text("0 1 2\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(short, 3)
+    good = tmp_path / "good.data"
+    good.write_text("0 1\n1 2\n")
+    assert measure.read_table(good, 2).shape == (2, 2)
