@@ -25,10 +25,13 @@ vcm vcm_source 0 0.9
 rcm vcm_source vcm 10
 ccm vcm 0 1n
 
-* clock high is phi1, injection bit toggles each cycle early in phi1
+* clock high is phi1
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 49.8n 100n)
 rclk clk_source clk 50
-vn n_source 0 pulse(0 {vdd} 2n 200p 200p 99.8n 200n)
+
+* The injection bit toggles late in phi2 on purpose. Only the phi1 latch in
+* the array keeps C_N still until stage 2 has sampled.
+vn n_source 0 pulse(0 {vdd} 85n 200p 200p 99.8n 200n)
 rn n_source n 50
 
 * differential ramp over 64 samples after 1 us of start-up

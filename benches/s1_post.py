@@ -4,46 +4,50 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from measure import crossings, read_table, stage_transfer, value_at
+from measure import MeasureError, crossings, read_table, stage_transfer, value_at
 
 VREF = 0.8
 RAMP_START = 1.0e-6
 
-data = read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "s1.data"), 21)
-time = data[:, 0]
-vinp, vinn, r1p, r1n = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-thermometer = data[:, 5:8]
-phi1e, phi2, latched = data[:, 8], data[:, 9], data[:, 10]
-plates = data[:, 11:21]
-half = np.max(phi2) / 2
 
-# sampling instant, then decisions mid phi2, residue at the end of phi2
-instants = crossings(time, phi1e, half, rising=False)
-instants = instants[instants > RAMP_START]
-ends = crossings(time, phi2, half, rising=False)
-samples = []
-for instant in instants:
-    later = ends[ends > instant]
-    if len(later) and later[0] - instant < 60e-9:
-        samples.append((instant, later[0]))
-if len(samples) < 60:
-    sys.exit(f"only {len(samples)} samples found")
-sampled, settled = np.array(samples).T
-middle = (sampled + settled) / 2
+def figures(path):
+    data = read_table(path, 21)
+    time = data[:, 0]
+    vinp, vinn, r1p, r1n = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    thermometer = data[:, 5:8]
+    phi1e, phi2, latched = data[:, 8], data[:, 9], data[:, 10]
+    plates = data[:, 11:21]
+    half = np.max(phi2) / 2
 
-vin = value_at(time, vinp - vinn, sampled)
-residue = value_at(time, r1p - r1n, settled - 0.3e-9)
-code = (value_at(time, thermometer.T, middle) > half).sum(axis=0) - 2
-injection = np.where(value_at(time, latched, middle) > half, 1, -1)
-gain, offset, inl = stage_transfer(vin, residue, code, injection, VREF)
+    # sampling instant, then decisions mid phi2, residue at the end of phi2
+    instants = crossings(time, phi1e, half, rising=False)
+    instants = instants[instants > RAMP_START]
+    ends = crossings(time, phi2, half, rising=False)
+    samples = []
+    for instant in instants:
+        later = ends[ends > instant]
+        if len(later) and later[0] - instant < 60e-9:
+            samples.append((instant, later[0]))
+    if len(samples) < 60:
+        raise MeasureError(f"only {len(samples)} samples found")
+    sampled, settled = np.array(samples).T
+    middle = (sampled + settled) / 2
 
-# every unit's bottom plate against its input at the end of phi1
-before = sampled - 0.05e-9
-bottom = max(np.max(np.abs(value_at(time, plates[:, k], before) - value_at(time, vinp if k < 5 else vinn, before)))
-             for k in range(10))
+    vin = value_at(time, vinp - vinn, sampled)
+    residue = value_at(time, r1p - r1n, settled - 0.3e-9)
+    code = sum(value_at(time, column, middle) > half for column in thermometer.T).astype(int) - 2
+    injection = np.where(value_at(time, latched, middle) > half, 1, -1)
+    gain, offset, inl = stage_transfer(vin, residue, code, injection, VREF)
 
-print(f"samples = {len(sampled)}")
-print(f"gain = {gain:.6f}")
-print(f"offset_mv = {offset * 1e3:.4f}")
-print(f"inl_mv = {inl * 1e3:.4f}")
-print(f"bottom_error_mv = {bottom * 1e3:.4f}")
+    # every unit's bottom plate against its input at the end of phi1
+    before = sampled - 0.05e-9
+    bottom = max(np.max(np.abs(value_at(time, plates[:, k], before) - value_at(time, vinp if k < 5 else vinn, before)))
+                 for k in range(10))
+
+    return {"samples": len(sampled), "gain": gain, "offset_mv": offset * 1e3, "inl_mv": inl * 1e3,
+            "bottom_error_mv": bottom * 1e3}
+
+
+if __name__ == "__main__":
+    for name, value in figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "s1.data")).items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the converter was broken down into concrete failing cases before any circuit was drawn. Each case below was worked through by hand against the plan, and the plan was changed where the case held. The table keeps the failing case, its severity, the fix, the test or run that covers it, and its state. A state of open means the covering test does not exist yet or does not pass yet, and the matching row stands in the pending list printed by CI.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - At -1 dBFS with the gain estimate converged at 8a/Vref = 1.92, the 8-bit word dout[9:2] quantizes a second time and loses about 2 dB against dout[9:0].
+     - serious
+     - The output word is dout[9:0] and the SNDR row is taken on it. The datasheet gives the truncated 8-bit figure beside it.
+     - Model bench, SNDR of dout[9:0] and dout[9:2] with the gain forced to 1.92, 2.00 and 2.08.
+     - open, waits for the model bench
+   * - R2
+     - At ss with the MIM at its high corner and at 85 C, the stage-1 OTA loses gm and the loop rings, so the residue is still 1.2 to 5 mV off at 40 ns.
+     - serious
+     - Input-pair gm of at least 0.75 mS at ss and 85 C with 0.96 pF of effective load, and at least 70 degrees of phase margin at ss.
+     - Bench settle at ss, -40 C and 85 C; loop prints the phase margins and the input pair's gm.
+     - see pending
+   * - R3
+     - Each unit of stage 1 goes to its own level in phi2, so each needs its own input switch, and a plain nfet_01v8 switch stops conducting near 0.93 V at ss, 1.71 V and -40 C.
+     - serious
+     - One bootstrap circuit per side drives the gates of all unit switches of that side. Back-end stages reuse it. Switches at 0.9 V are nfet_01v8_lvt.
+     - Bench s1 prints bottom_error_mv, every bottom plate against its input at the end of phi1. Bench bootstrap tracks a 3 MHz full-scale sine.
+     - see pending
+   * - R4
+     - An input beyond full scale clips the residue for one value of N only and drags the estimate low. At +0.8 V the corrected word wraps to -512.
+     - serious
+     - The output word saturates at 511 and -512. The estimator skips samples that can clip (see case B2 below for the rule that replaces the first plan).
+     - Saturation is tested in the datapath tests. The overload case waits for the estimator.
+     - open, waits for the estimator
+   * - R5
+     - Decisions registered on the edge that fires the comparators are read from the previous sample when the input lies within about 1 mV of a threshold.
+     - serious
+     - Each stage's decisions are captured at the end of the phase after the one in which its comparators fired, and the flow constrains those inputs from their comparator edge.
+     - Engine front-end bench with decisions arriving 0.2 to 45 ns after their edge. Flow slack waits for the flow.
+     - partly closed, flow open
+   * - R6
+     - The locked rows need about 200 core-minutes, and a whole-converter run may take 30 minutes.
+     - serious
+     - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
+     - CPU time of the converter bench, recorded in the datasheet.
+     - see datasheet
+   * - R7
+     - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
+     - minor
+     - Updates only while test_freeze is low, test_force is 00 and scan_en is low. Scan goes through a shadow register. n changes only at the start of phi1 and rst_n is synchronised.
+     - Reset synchroniser in the front end. Force and scan cases wait for the estimator.
+     - open, waits for the estimator
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - With a constant input for several time constants, each value of N gives one fixed back-end code, so the estimate settles on a half-integer grid up to 1.6% away from the true gain.
+     - serious
+     - The estimator will hold its update unless the output has recently spanned at least 16 back-end steps, judged from earlier samples only.
+     - Model and engine test with a long idle input followed by a -1 dBFS sine.
+     - open, waits for the estimator
+   * - B2
+     - With a wrong estimate, the overload rule on the signal part depends on N and pulls the estimate further away under a sustained input just over full scale.
+     - serious
+     - The estimator will update only on samples with D = -1 or D = 0. D is decided before N acts, and those residues cannot clip.
+     - Overload case in the engine bench and the model.
+     - open, waits for the estimator
+   * - B3
+     - The stage-1 rows that the specification judges on extracted transistors sit only in the schematic configuration, so a layout fault or a routing capacitance across C_N would pass.
+     - serious
+     - The drawn stage-1 core gets a configuration of kind analog carrying the gain, nonlinearity and settling rows, with DRC and LVS.
+     - Configuration of the drawn core.
+     - open, waits for the layout
+   * - B4
+     - The engine changes n on the clock edge that also ends phi2, so a routed delay lets C_N switch while stage 2 is still sampling.
+     - serious
+     - The stage-1 array latches n in a latch that is transparent only during phi1.
+     - Bench s1 toggles n late in phi2 on every cycle, so any leak of n into phi2 shows up as nonlinearity.
+     - closed by the s1 run
+   * - B5
+     - Shifting the estimate out through scan with scan_in held low writes zero into the estimate when scan_en falls.
+     - minor
+     - The scan word will carry a write-enable bit, and the shadow register is copied into the estimate only when that bit is 1.
+     - Engine bench case of a read with scan_in held low.
+     - open, waits for the estimator

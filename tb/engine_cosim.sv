@@ -1,0 +1,68 @@
+`timescale 1ns / 1ps
+
+module engine_cosim (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic t1,
+    input  logic t2,
+    input  logic t3,
+    input  logic c2h,
+    input  logic c2l,
+    input  logic c3h,
+    input  logic c3l,
+    input  logic c4h,
+    input  logic c4l,
+    input  logic c5h,
+    input  logic c5l,
+    input  logic f0,
+    input  logic f1,
+    input  logic f2,
+    input  logic f3,
+    input  logic f4,
+    input  logic f5,
+    input  logic f6,
+    output logic n
+);
+
+    logic              word_valid;
+    logic signed [1:0] word_stage1;
+    logic              word_injection;
+    logic signed [7:0] word_backend;
+
+    engine_front front (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .therm1        ({t3, t2, t1}),
+        .code2         ({c2h, c2l}),
+        .code3         ({c3h, c3l}),
+        .code4         ({c4h, c4l}),
+        .code5         ({c5h, c5l}),
+        .flash         ({f6, f5, f4, f3, f2, f1, f0}),
+        .n             (n),
+        .word_valid    (word_valid),
+        .word_stage1   (word_stage1),
+        .word_injection(word_injection),
+        .word_backend  (word_backend)
+    );
+
+    // a word is complete 3.5 periods after its sample, so four falling edges are kept
+    integer file;
+    real    sample_time [4];
+
+    initial begin
+        file = $fopen("engine_words.txt", "w");
+        for (int index = 0; index < 4; index++)
+            sample_time[index] = 0.0;
+    end
+
+    always @(negedge clk) begin
+        if (word_valid) begin
+            $fdisplay(file, "%0.3f %0d %0d %0d", sample_time[3], word_stage1, word_injection ? 1 : -1, word_backend);
+            $fflush(file);
+        end
+        for (int index = 3; index > 0; index--)
+            sample_time[index] = sample_time[index - 1];
+        sample_time[0] = $realtime;
+    end
+
+endmodule

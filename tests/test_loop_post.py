@@ -1,0 +1,129 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from loop_post import middlebrook, phase_margin, read_table, worst  # noqa: E402
+
+# two poles, the second at the crossover: A = sqrt(2 (1 + (10 MHz / 10 kHz)^2)) crosses at 10 MHz
+# with 180 - atan(1000) - 45 = 45.057 deg
+GAIN = math.sqrt(2 * (1 + 1000 ** 2))
+POLE1, POLE2 = 10e3, 10e6
+
+
+def frequencies():
+    return [10 ** (3 + k / 200) for k in range(6 * 200 + 1)]
+
+
+def two_pole(scale=1.0):
+    return [scale * GAIN / ((1 + 1j * f / POLE1) * (1 + 1j * f / POLE2)) for f in frequencies()]
+
+
+def injections(loop):
+    """Both Middlebrook runs of a loop split as forward gain -A into Zo, loading Zi, for each loop value."""
+    runs = []
+    for gain in loop:
+        source_impedance, load_impedance = 1000 + 0j, 4000 + 0j
+        amplifier = gain * (load_impedance + source_impedance) / load_impedance
+        denominator = source_impedance + (1 + amplifier) * load_impedance
+        forward_v = load_impedance / denominator
+        runs.append((forward_v - 1, forward_v, source_impedance / denominator, 1 + 0j))
+    return [list(column) for column in zip(*runs)]
+
+
+def test_two_pole_margin_by_hand():
+    crossover, margin = phase_margin(frequencies(), two_pole())
+    assert crossover == pytest.approx(10e6, rel=0.01)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(1000)) - 45, abs=0.3)
+
+
+def test_double_gain_moves_the_margin():
+    crossover, margin = phase_margin(frequencies(), two_pole(2.0))
+    assert crossover > 14e6
+    assert margin < 36
+
+
+def test_positive_feedback_is_refused():
+    with pytest.raises(ValueError):
+        phase_margin(frequencies(), [-value for value in two_pole()])
+
+
+def test_no_crossover_is_refused():
+    with pytest.raises(ValueError):
+        phase_margin(frequencies(), [value * 1e-6 for value in two_pole()])
+
+
+def test_middlebrook_recovers_the_loop():
+    loop = two_pole()
+    found = middlebrook(*injections(loop))
+    assert all(abs(a - b) < 1e-9 * abs(b) for a, b in zip(found, loop))
+
+
+def test_middlebrook_swapped_sides_differ():
+    loop = two_pole()
+    return_v, forward_v, forward_i, injected = injections(loop)
+    found = middlebrook(forward_v, return_v, forward_i, injected)
+    assert abs(found[0] - loop[0]) > 0.01 * abs(loop[0])
+
+
+def test_worst_in_both_orders():
+    assert worst({"stage1": 72.0, "backend": 65.0}) == 65.0
+    assert worst({"backend": 65.0, "stage1": 72.0}) == 65.0
+    assert worst({"stage1": 61.0, "backend": 80.0}) == 61.0
+
+
+def write_run(folder, loop):
+    return_v, forward_v, forward_i, injected = injections(loop)
+    for network in ("stage1", "backend"):
+        for mode in ("dm", "cm"):
+            with open(folder / f"{network}_{mode}_voltage.txt", "w") as out:
+                out.write(" frequency return return forward forward\n")
+                for f, a, b in zip(frequencies(), return_v, forward_v):
+                    out.write(f" {f:.10e} {a.real:.10e} {a.imag:.10e} {b.real:.10e} {b.imag:.10e}\n")
+            with open(folder / f"{network}_{mode}_current.txt", "w") as out:
+                out.write(" frequency forward forward injected injected\n")
+                for f, a, b in zip(frequencies(), forward_i, injected):
+                    out.write(f" {f:.10e} {a.real:.10e} {a.imag:.10e} {b.real:.10e} {b.imag:.10e}\n")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_script_prints_the_margin(tmp_path):
+    write_run(tmp_path, two_pole())
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["dm_pm_deg"]) == pytest.approx(45.06, abs=0.3)
+    assert float(figures["stage1_cm_ugf_mhz"]) == pytest.approx(10.0, rel=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    write_run(tmp_path, two_pole())
+    (tmp_path / "backend_cm_current.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    write_run(tmp_path, two_pole())
+    path = tmp_path / "stage1_dm_voltage.txt"
+    path.write_text(path.read_text().replace("e+0", "x+0", 3))
+    assert run_post(tmp_path).returncode != 0
+    with pytest.raises(ValueError):
+        read_table(path)
+
+
+def test_unset_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
