@@ -17,7 +17,7 @@ VREF = 0.8
 PERIOD = 100e-9
 SAMPLES = 64
 CYCLES = 19
-FIRST_SAMPLE = 2.2e-6
+FIRST_SAMPLE = 1.5e-6
 STOP = FIRST_SAMPLE + (SAMPLES + 5) * PERIOD
 AMPLITUDE = VREF * 10 ** (-1 / 20)
 
@@ -42,6 +42,10 @@ def absolute_includes(text, base):
 
 # stage-1 gain at this corner, the estimate the model starts from
 transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
+
+# The gain alone is a fit over 64 samples and does not need the tolerance that the
+# nonlinearity figure needs, which would double this run.
+transfer = re.sub(r"(?m)^option reltol=.*\n", "", transfer)
 run("transfer", absolute_includes(transfer, ROOT / "benches"))
 gain = s1_post.figures(folder / "s1.data")["gain"]
 estimate = 8 * gain
@@ -58,40 +62,40 @@ xadc vinp vinn clk ibias vrefp vrefn vcm n t1 t2 t3 c2h c2l c3h c3l c4h c4l c5h 
 + f0 f1 f2 f3 f4 f5 f6 vdd 0 adc
 xengine clk rst_n t1 t2 t3 c2h c2l c3h c3l c4h c4l c5h c5l f0 f1 f2 f3 f4 f5 f6 n vdd 0 engine_cosim
 
-vdd vdd_source 0 pwl(0 0 0.5u {{vdd}})
+vdd vdd_source 0 pwl(0 0 0.3u {{vdd}})
 rdd vdd_source vdd 0.5
 ibias vdd ibias 10u
-vrefp vrefp_source 0 pwl(0 0 0.5u 1.3)
+vrefp vrefp_source 0 pwl(0 0 0.3u 1.3)
 rrefp vrefp_source vrefp 10
 crefp vrefp 0 1n
-vrefn vrefn_source 0 pwl(0 0 0.5u 0.5)
+vrefn vrefn_source 0 pwl(0 0 0.3u 0.5)
 rrefn vrefn_source vrefn 10
 crefn vrefn 0 1n
-vcm vcm_source 0 pwl(0 0 0.5u 0.9)
+vcm vcm_source 0 pwl(0 0 0.3u 0.9)
 rcm vcm_source vcm 10
 ccm vcm 0 1n
 
 vclk clk_source 0 pulse(0 {{vdd}} 0 200p 200p 49.8n 100n)
 rclk clk_source clk 50
-vreset rst_n 0 pwl(0 0 1.5u 0 1.5002u {{vdd}})
+vreset rst_n 0 pwl(0 0 1.0u 0 1.0002u {{vdd}})
 
-vinp vinp_source 0 sin(0.9 {AMPLITUDE / 2} {frequency} 0.6u)
+vinp vinp_source 0 sin(0.9 {AMPLITUDE / 2} {frequency} 0.4u)
 rinp vinp_source vinp 50
-vinn vinn_source 0 sin(0.9 {-AMPLITUDE / 2} {frequency} 0.6u)
+vinn vinn_source 0 sin(0.9 {-AMPLITUDE / 2} {frequency} 0.4u)
 rinn vinn_source vinn 50
 
 .control
 set num_threads=1
-save vinp vinn phi1e vdd_source#branch vrefp_source#branch vrefn_source#branch vcm_source#branch
-+ vdd vrefp_source vrefn_source vcm_source
-tran 0.1n {STOP}
+option klu
+save vinp vinn xadc.phi1e vdd_source vrefp_source vrefn_source vcm_source
++ vdd#branch vrefp#branch vrefn#branch vcm#branch
+tran 1n {STOP}
 set wr_singlescale
 wrdata converter.data v(vinp) v(vinn) v(xadc.phi1e) v(vdd_source) i(vdd) v(vrefp_source) i(vrefp)
 + v(vrefn_source) i(vrefn) v(vcm_source) i(vcm)
-rusage totcputime
 .endc
 """
-log = run("converter", converter)
+run("converter", converter)
 
 data = read_table(folder / "converter.data", 12)
 time = data[:, 0]
@@ -115,10 +119,8 @@ sources = [(data[:, 4], -data[:, 5]), (data[:, 6], -data[:, 7]), (data[:, 8], -d
 power = sum(abs(average_power(time, [volts], [amps], start, stop)) for volts, amps in sources)
 
 np.savetxt(folder / "codes.txt", np.column_stack([sampled * 1e9, value_at(time, vin, sampled), dout]), fmt="%.4f %.6f %d")
-cpu = re.search(r"(?i)total cpu time.*?=\s*([\d.]+)", log)
 print(f"gain = {gain:.6f}")
 print(f"estimate = {estimate:.6f}")
 print(f"code_error_lsb = {error:.3f}")
 print(f"power_mw = {power * 1e3:.4f}")
-if cpu:
-    print(f"cpu_minutes = {float(cpu[1]) / 60:.2f}")
+print(f"cpu_minutes = {os.times().children_user / 60:.2f}")

@@ -38,18 +38,21 @@ rinn vinn_source vinn 50
 
 .control
 set num_threads=1
+option klu
+option reltol=1e-4
 save r1p r1n phi2
-tran 0.05n 2u
+tran 0.2n 2u
 meas tran rise_positive when v(phi2)=0.8 rise=1 from=1.2u
 meas tran rise_negative when v(phi2)=0.8 rise=1 from=1.6u
+let residue = v(r1p) - v(r1n)
 let at_positive = rise_positive + 40n
 let end_positive = rise_positive + 330n
 let at_negative = rise_negative + 40n
 let end_negative = rise_negative + 330n
-meas tran early_positive find v(r1p,r1n) at=$&at_positive
-meas tran final_positive find v(r1p,r1n) at=$&end_positive
-meas tran early_negative find v(r1p,r1n) at=$&at_negative
-meas tran final_negative find v(r1p,r1n) at=$&end_negative
+meas tran early_positive find residue at=$&at_positive
+meas tran final_positive find residue at=$&end_positive
+meas tran early_negative find residue at=$&at_negative
+meas tran final_negative find residue at=$&end_negative
 let error_positive = abs(early_positive - final_positive) * 1000
 let error_negative = abs(early_negative - final_negative) * 1000
 let worst = error_positive

@@ -50,6 +50,7 @@ C {lab_pin.sym} 220 130 0 1 {name=l13 lab=clock_t}
 C {lab_pin.sym} 180 160 0 0 {name=l14 lab=clock_b}
 C {lab_pin.sym} 220 190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 160 0 1 {name=l16 lab=vss}
+T {The non-overlap gates take their feedback from the loaded outputs, so the gap holds at the pins.} 0 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPSTART1A L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +84,7 @@ C {lab_pin.sym} 220 690 0 1 {name=l29 lab=start1}
 C {lab_pin.sym} 180 720 0 0 {name=l30 lab=phi2}
 C {lab_pin.sym} 220 750 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 220 720 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPGAP1A L=0.4 W=1.05 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPGAP1A L=1.2 W=1.05 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -91,8 +92,8 @@ C {lab_pin.sym} 420 370 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l34 lab=start1}
 C {lab_pin.sym} 420 430 0 1 {name=l35 lab=start1_b}
 C {lab_pin.sym} 420 400 0 1 {name=l36 lab=vdd}
-T {sets the gap} 450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=MNGAP1A L=0.4 W=0.42 nf=1 mult=1
+T {long L sets the 1 ns gap} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=MNGAP1A L=1.2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 620 530 0 1 {name=l45 lab=early1}
 C {lab_pin.sym} 580 560 0 0 {name=l46 lab=start1_b}
 C {lab_pin.sym} 620 590 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 620 560 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPLEAD1A L=0.5 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPLEAD1A L=0.6 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -124,8 +125,8 @@ C {lab_pin.sym} 820 370 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l50 lab=early1}
 C {lab_pin.sym} 820 430 0 1 {name=l51 lab=late1_b}
 C {lab_pin.sym} 820 400 0 1 {name=l52 lab=vdd}
-T {sets the early lead} 850 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MNLEAD1A L=0.5 W=0.42 nf=1 mult=1
+T {long L sets the 0.4 ns lead} 850 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MNLEAD1A L=0.6 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,6 +158,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l66 lab=early1}
 C {lab_pin.sym} 1220 430 0 1 {name=l67 lab=early1_inv}
 C {lab_pin.sym} 1220 400 0 1 {name=l68 lab=vdd}
+T {complement} 1250 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=MNEARLY1INV L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,6 +175,7 @@ C {lab_pin.sym} 1420 370 0 1 {name=l73 lab=early1_true}
 C {lab_pin.sym} 1380 400 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1420 430 0 1 {name=l75 lab=early1}
 C {lab_pin.sym} 1420 400 0 1 {name=l76 lab=vdd}
+T {matches the inverter} 1450 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MNEARLY1PASS L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -237,6 +240,7 @@ C {lab_pin.sym} 2220 370 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 2180 400 0 0 {name=l106 lab=phi1e_pre}
 C {lab_pin.sym} 2220 430 0 1 {name=l107 lab=phi1e}
 C {lab_pin.sym} 2220 400 0 1 {name=l108 lab=vdd}
+T {drives 1 pF} 2250 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 560 0 0 {name=MNPHIE12 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -414,7 +418,6 @@ C {lab_pin.sym} 20 970 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l194 lab=clock_t}
 C {lab_pin.sym} 20 1030 0 1 {name=l195 lab=start2_mid}
 C {lab_pin.sym} 20 1000 0 1 {name=l196 lab=vdd}
-T {non-overlap} 50 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=MPSTART2B L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -439,7 +442,7 @@ C {lab_pin.sym} 220 1290 0 1 {name=l205 lab=start2}
 C {lab_pin.sym} 180 1320 0 0 {name=l206 lab=phi1}
 C {lab_pin.sym} 220 1350 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 220 1320 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPGAP2A L=0.4 W=1.05 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPGAP2A L=1.2 W=1.05 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -447,8 +450,7 @@ C {lab_pin.sym} 420 970 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l210 lab=start2}
 C {lab_pin.sym} 420 1030 0 1 {name=l211 lab=start2_b}
 C {lab_pin.sym} 420 1000 0 1 {name=l212 lab=vdd}
-T {sets the gap} 450 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MNGAP2A L=0.4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MNGAP2A L=1.2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -472,7 +474,7 @@ C {lab_pin.sym} 620 1130 0 1 {name=l221 lab=early2}
 C {lab_pin.sym} 580 1160 0 0 {name=l222 lab=start2_b}
 C {lab_pin.sym} 620 1190 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 620 1160 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPLEAD2A L=0.5 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MPLEAD2A L=0.6 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -480,8 +482,7 @@ C {lab_pin.sym} 820 970 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 780 1000 0 0 {name=l226 lab=early2}
 C {lab_pin.sym} 820 1030 0 1 {name=l227 lab=late2_b}
 C {lab_pin.sym} 820 1000 0 1 {name=l228 lab=vdd}
-T {sets the early lead} 850 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1160 0 0 {name=MNLEAD2A L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1160 0 0 {name=MNLEAD2A L=0.6 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -705,7 +706,6 @@ C {lab_pin.sym} 4020 970 0 1 {name=l337 lab=vdd}
 C {lab_pin.sym} 3980 1000 0 0 {name=l338 lab=clock_b}
 C {lab_pin.sym} 4020 1030 0 1 {name=l339 lab=comp2_mid}
 C {lab_pin.sym} 4020 1000 0 1 {name=l340 lab=vdd}
-T {comparator clock} 4050 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1160 0 0 {name=MPCOMP2B L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -131,7 +131,7 @@ C {lab_pin.sym} 920 -230 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 880 -200 0 0 {name=l54 lab=xa}
 C {lab_pin.sym} 920 -170 0 1 {name=l55 lab=seta}
 C {lab_pin.sym} 920 -200 0 1 {name=l56 lab=vdd}
-T {buffers, low threshold} 950 -220 0 0 0.2 0.2 {}
+T {buffers} 950 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,47 @@
+# BogTwinResidue
+
+BogTwinResidue is an 8-bit, 10 MS/s pipeline ADC on SKY130 for the I/Q baseband of a narrowband radio receiver. Its first stage has two residue characteristics. A pseudorandom bit N shifts the stage-1 residue by a quarter of the reference, and a background estimator measures the interstage gain from the correlation of N with the back-end output and divides it out. Stage 1 can therefore use a fast single-stage folded-cascode OTA whose gain error is removed digitally. Four uncalibrated 1.5-bit stages and a 3-bit flash follow.
+
+```
+ vinp/vinn ─► bootstrap ─► stage 1 (2 bit, G = 2, two residues) ─► stages 2..5 (1.5 bit) ─► flash (3 bit)
+                              │ therm1        ▲ n                         │ code2..5                 │ flash
+                              ▼               │                           ▼                          ▼
+                        calibration engine: LFSR ─► n, capture, align ─► d_b, estimate a, dout[9:0]
+ clk ─► clkgen         ibias ─► bias          vrefp/vrefn ─► ladder
+```
+
+The input range is ±0.8 V differential about 0.9 V. Stage 1 resolves D from -2 to 1 with comparators at -0.4, 0 and +0.4 V and amplifies by 2 about the centres (D + 1/2)·0.4 V, with ±0.1 V added by the injection unit C_N. The corrected word dout[9:0] is 512 Vin/Vref in two's complement and saturates at 511 and -512.
+
+## Status
+
+Every analog block exists as transistors and the whole converter converts on them at the typical corner. The calibration engine has its front end (injection sequence, capture and alignment) in SystemVerilog. The estimator, tester mode, scan, the full Python model, the engine's flow and the drawn stage-1 core do not exist yet. CI prints every row not met and every part not built in `signoff/pending`.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up and work from a fresh clone.
+
+| Command | What it does |
+|---|---|
+| `make adc` | Netlists the schematics, compiles the engine, runs the whole converter at the typical corner and prints its codes and figures |
+| `make test` | Builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs what these need (make, numpy, scipy, matplotlib, pytest) and calls `make test`. The tools ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | Leaf cells: bootstrap, ota, comparator, bias, clkgen, ladder, capsw1, capsw15 |
+| `spice/` | stage1, stage15, flash3 and adc, hand-written above the leaf cells |
+| `benches/` | ngspice decks, their post scripts and the measurement code |
+| `model/` | Bit-true Python datapath of the calibration engine |
+| `rtl/`, `tb/` | Calibration engine front end and its Icarus benches |
+| `signoff/` | Configuration, the copied locked limits, and the pending list |
+| `doc/` | Datasheet, design review, engine manual and design notes |
+| `tests/` | Unit tests, their cases and the planted faults |
