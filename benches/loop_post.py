@@ -1,5 +1,3 @@
-"""Phase margins of the amplifier's differential and common-mode loops, from the loop bench's AC data."""
-
 import cmath
 import math
 import os

@@ -27,13 +27,13 @@ Findings on the plan
      - serious
      - Input-pair gm of at least 0.75 mS at ss and 85 C with 0.96 pF of effective load, and at least 70 degrees of phase margin at ss.
      - Bench settle at ss, -40 C and 85 C; loop prints the phase margins and the input pair's gm.
-     - see pending
+     - open: the phase margin (79 degrees differential at ss) and gm (1.19 mS at ss, -40 C) are met, settling is met at 85 C and missed at -40 C, where the amplifier's common mode and swing fail (pending)
    * - R3
      - Each unit of stage 1 goes to its own level in phi2, so each needs its own input switch, and a plain nfet_01v8 switch stops conducting near 0.93 V at ss, 1.71 V and -40 C.
      - serious
      - One bootstrap circuit per side drives the gates of all unit switches of that side. Back-end stages reuse it. Switches at 0.9 V are nfet_01v8_lvt.
-     - Bench s1 prints bottom_error_mv, every bottom plate against its input at the end of phi1. Bench bootstrap tracks a 3 MHz full-scale sine.
-     - see pending
+     - Bench s1 prints bottom_error_mv, every bottom plate against its input at the end of phi1. The row bootstrap_tracking holds the bootstrap bench, which tracks a 3 MHz full-scale sine, to 1 mV at every corner.
+     - closed
    * - R4
      - An input beyond full scale clips the residue for one value of N only and drags the estimate low. At +0.8 V the corrected word wraps to -512.
      - serious
@@ -50,8 +50,8 @@ Findings on the plan
      - The locked rows need about 200 core-minutes, and a whole-converter run may take 30 minutes.
      - serious
      - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
-     - CPU time of the converter bench, recorded in the datasheet.
-     - see datasheet
+     - CPU time of the converter bench and the wall time of CI, recorded in the datasheet.
+     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and the specification check of CI took 61 minutes on 8 cores
    * - R7
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
@@ -95,7 +95,7 @@ Cases from the second review
      - serious
      - The stage-1 array latches n in a latch that is transparent only during phi1.
      - Bench s1 toggles n late in phi2 on every cycle, so any leak of n into phi2 shows up as nonlinearity.
-     - closed by the s1 run
+     - closed, 0.14 mV of nonlinearity at tt with n toggling in phi2
    * - B5
      - Shifting the estimate out through scan with scan_in held low writes zero into the estimate when scan_en falls.
      - minor

@@ -14,11 +14,27 @@ The input range is ±0.8 V differential about 0.9 V. Stage 1 resolves D from -2 
 
 ## Status
 
-Every analog block exists as transistors and the whole converter converts on them at the typical corner. The calibration engine has its front end (injection sequence, capture and alignment) in SystemVerilog. The estimator, tester mode, scan, the full Python model, the engine's flow and the drawn stage-1 core do not exist yet. CI prints every row not met and every part not built in `signoff/pending`.
+Every analog block exists as transistors and the whole converter converts on them at the typical corner, with a worst code error of 2.5 LSB against the 2 LSB of its row. The calibration engine has its front end (injection sequence, capture and alignment) in SystemVerilog. The estimator, tester mode, scan, the full Python model, the engine's flow and the drawn stage-1 core do not exist yet. CI prints every row not met and every part not built in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/adc.toml` in a clean clone, on the schematics with junction areas and estimated wire loads. None comes from the model or an extracted layout, because neither exists yet. Mismatch figures are fixed-seed samples at tt.
+
+| Figure | Limit | tt | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | State |
+|---|---|---|---|---|---|
+| Stage-1 gain before calibration | 1.92 to 2.08 | 1.9951 | 1.9841 | 1.9937 | met, 1.9934 to 1.9966 over 10 samples |
+| Stage-1 residue nonlinearity, input-referred | 1.2 mV | 0.14 mV | 2.37 mV | 0.29 mV | missed at ss, 0.11 to 0.31 mV over 10 samples |
+| Stage-1 residue error at 40 ns | 1 mV | | 8.4 mV at -40 C, 0.48 mV at 85 C | | missed at ss and -40 C |
+| Stage-1 input-referred noise, estimate from .noise plus kT/C | 350 uV | 268 uV | 224 uV | 311 uV | met |
+| Worst code error, 64-sample sine, estimate frozen | 2 LSB | 2.5 LSB | 10 LSB | 2.5 LSB | missed |
+| Power from supply, references and bias | 5.4 mW (stretch 3.0) | 2.66 mW | | | met, stretch met |
+| Differential loop phase margin, worst amplifier | 60 deg | 80.0 deg | 79.7 deg | 79.2 deg | met |
+| Common-mode loop phase margin, worst amplifier | 45 deg | 82.7 deg | 86.2 deg | 84.7 deg | met |
+| Output common-mode error 2 us after a supply ramp | 20 mV | 2.6 mV | 1.2 mV | 6.1 mV | met |
+| Bottom plates against input at the end of phi1, 3 MHz full-scale sine | 1 mV | 0.45 mV | 0.48 mV | 0.41 mV | met |
+| Calibrated SNDR, model | 46 dB | | | | model not built |
+
+The stage-1 input pair's gm is 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine.
 
 ## Using it
 
