@@ -136,7 +136,7 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone, sim
      - 0.41 mV
      - met
 
-The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine, against the 15 minutes planned.
+The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine, against the 15 minutes planned. The whole CI run took 73 minutes on 8 cores.
 
 At tt the code error is made of back-end steps, not of stage 1. The corrected words follow the sine with no delay and no offset, and after the stage-1 residue is computed from the input, D and N of each sample, the back-end value d_b differs from it by up to three steps of Vref/64 at random. A run of stage 2 with stage 3 as its load, on steps of static input, gave residues within 0.4 mV, so the error appears only in the running converter and its cause is not found yet. At ss and -40 C stage 1 itself fails (see the nonlinearity and settling rows), because its amplifier's output common mode falls about 40 mV below vcm in phi2 and the lower output nears the end of its swing.
 

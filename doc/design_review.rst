@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
      - CPU time of the converter bench and the wall time of CI, recorded in the datasheet.
-     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and the specification check of CI took 61 minutes on 8 cores
+     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and a whole CI run took 73 minutes on 8 cores, 61 of them in the specification check and 12 in the planted fault
    * - R7
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
