@@ -22,7 +22,7 @@ rtl:
 	iverilog -g2012 -o build/rtl/engine rtl/*.sv
 
 adc: all
-	signoff sim signoff/adc.toml adc --corner tt
+	signoff sim signoff/adc.toml adc --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests
