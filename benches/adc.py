@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, average_power, code_error_lsb, crossings, read_table, value_at  # noqa: E402
+from measure import MeasureError, average_power, code_error_lsb, crossings, nearest_instants, read_table, value_at  # noqa: E402
 from model import datapath  # noqa: E402
 import s1_post  # noqa: E402
 
@@ -106,9 +106,7 @@ times, words = datapath.read_words(folder / "engine_words.txt")
 chosen = np.nonzero(times * 1e-9 > FIRST_SAMPLE - PERIOD / 2)[0][:SAMPLES]
 if len(chosen) < SAMPLES:
     raise MeasureError(f"only {len(chosen)} words after start-up")
-sampled = np.array([instants[np.argmin(np.abs(instants - times[index] * 1e-9))] for index in chosen])
-if np.max(np.abs(sampled - times[chosen] * 1e-9)) > 5e-9:
-    raise MeasureError("a word has no sampling instant near it")
+sampled = nearest_instants(times[chosen] * 1e-9, instants, 5e-9)
 chosen_words = datapath.Words(*(field[chosen] for field in words))
 dout = datapath.correct(chosen_words, datapath.gain_word(estimate))
 error = code_error_lsb(dout, value_at(time, vin, sampled), VREF)

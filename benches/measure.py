@@ -49,6 +49,17 @@ def value_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
+def nearest_instants(wanted, instants, tolerance):
+    """For each wanted time, the closest of the instants; each must lie within the tolerance."""
+    wanted, instants = np.asarray(wanted, float), np.asarray(instants, float)
+    if len(instants) == 0 or len(wanted) == 0:
+        raise MeasureError("no instants to match")
+    found = instants[np.argmin(np.abs(instants[None, :] - wanted[:, None]), axis=1)]
+    if np.max(np.abs(found - wanted)) > tolerance:
+        raise MeasureError("a wanted time has no instant near it")
+    return found
+
+
 def line_fit(x, y):
     """Best-fit gain and offset, and the residual of each point."""
     x, y = np.asarray(x, float), np.asarray(y, float)

@@ -13,34 +13,33 @@ from measure import read_table  # noqa: E402
 runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "adc" / "spec"
 
 
+def save(axis, xlabel, ylabel, title, legend, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(loc=legend)
+    axis.grid(alpha=0.3)
+    axis.figure.tight_layout()
+    axis.figure.savefig(ROOT / "doc" / name)
+
+
 def stage1_transfer(folder):
     data = read_table(folder / "s1.data", 21)
     time = data[:, 0]
     ramp = time > 1e-6
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(1e6 * time[ramp], data[ramp, 1] - data[ramp, 2], label="input")
     axis.plot(1e6 * time[ramp], data[ramp, 3] - data[ramp, 4], label="residue", linewidth=0.7)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("differential (V)")
-    axis.set_title("Stage-1 transfer at tt, schematic")
-    axis.legend(loc="upper left")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "stage1_transfer.png")
+    save(axis, "time (us)", "differential (V)", "Stage-1 transfer at tt, schematic", "upper left", "stage1_transfer.png")
 
 
 def converter_codes(folder):
     codes = np.loadtxt(folder / "codes.txt")
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(codes[:, 1] * 512 / 0.8, "o", markersize=3, label="512 Vin / Vref")
     axis.plot(codes[:, 2], "x", markersize=4, label="dout")
-    axis.set_xlabel("sample")
-    axis.set_ylabel("code (Vref / 512)")
-    axis.set_title("Whole converter at tt, schematic, 64-sample sine")
-    axis.legend(loc="upper right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "converter_codes.png")
+    save(axis, "sample", "code (Vref / 512)", "Whole converter at tt, schematic, 64-sample sine", "upper right",
+         "converter_codes.png")
 
 
 stage1_transfer(runs / "s1" / "tt")

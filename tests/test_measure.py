@@ -19,6 +19,16 @@ def ramp_samples(gain, count=64):
     return vin, code, injection, gain * argument
 
 
+def test_nearest_instants_known_and_missing():
+    instants = [100e-9, 200e-9, 300e-9]
+    assert measure.nearest_instants([201e-9, 99e-9], instants, 5e-9) == pytest.approx([200e-9, 100e-9])
+    assert measure.nearest_instants([99e-9, 201e-9], instants, 5e-9) == pytest.approx([100e-9, 200e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_instants([250e-9], instants, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_instants([100e-9], [], 5e-9)
+
+
 def test_line_fit_known_line():
     x = np.linspace(-1, 1, 11)
     gain, offset, error = measure.line_fit(x, 2 * x + 0.1)
