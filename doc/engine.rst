@@ -6,9 +6,9 @@ The calibration engine is the SystemVerilog logic behind the analog converter. I
 Front end
 ---------
 
-The clock ``clk`` is the 10 MHz conversion clock. While it is high (phi1) stage 1 samples, and while it is low (phi2) stage 1 amplifies. Sample j is taken at the falling edge of cycle j, a cycle beginning at its rising edge. Stages 1, 3 and 5 decide at falling edges and stages 2, 4 and the flash at rising edges, each half a period after the stage before it.
+The clock ``clk`` is the 10 MHz conversion clock. While it is high (phi1) stage 1 samples, and while it is low (phi2) stage 1 amplifies. Sample j is taken at the falling edge of cycle j, a cycle beginning at its rising edge. Stages 1 to 5 decide half a period apart, stages 1, 3 and 5 at falling edges and stages 2 and 4 at rising edges. The flash samples the stage-5 residue on capacitors at the end of phi2 and decides at the following falling edge, one period after stage 5.
 
-Every decision is captured at the end of the phase after the one in which its comparators fired. A comparator therefore has about 45 ns to resolve before it is read, and the capture never coincides with the latch's own edge. After capture the decisions pass through delay registers on the rising edge until the flash decision of the same sample is present. The word register then loads the decoded word of sample j on the rising edge of cycle j + 4, 3.5 periods after the sample.
+Every decision is captured at the end of the phase after the one in which its comparators fired. A comparator therefore has about 45 ns to resolve before it is read, and the capture never coincides with the latch's own edge. After capture the decisions pass through delay registers on the rising edge until the flash decision of the same sample is present. The word register then loads the decoded word of sample j on the rising edge of cycle j + 5, 4.5 periods after the sample.
 
 .. list-table:: Capture and alignment of sample j
    :header-rows: 1
@@ -20,31 +20,31 @@ Every decision is captured at the end of the phase after the one in which its co
    * - ``therm1``
      - falling edge of cycle j
      - rising edge of cycle j + 1
-     - 2
+     - 3
    * - ``code2``
      - rising edge of cycle j + 1
      - falling edge of cycle j + 1
-     - 2
+     - 3
    * - ``code3``
      - falling edge of cycle j + 1
      - rising edge of cycle j + 2
-     - 1
+     - 2
    * - ``code4``
      - rising edge of cycle j + 2
      - falling edge of cycle j + 2
-     - 1
+     - 2
    * - ``code5``
      - falling edge of cycle j + 2
      - rising edge of cycle j + 3
-     - 0
+     - 1
    * - ``flash``
-     - rising edge of cycle j + 3
      - falling edge of cycle j + 3
+     - rising edge of cycle j + 4
      - 0
    * - ``n``
      - set at the rising edge of cycle j
      - not captured
-     - 3
+     - 4
 
 The injection bit travels through its own delay registers from the output ``n``, not from the LFSR, so a forced value from tester mode will reach the word in the same way as a pseudorandom one.
 
@@ -109,7 +109,7 @@ The bit n comes from a 23-bit Fibonacci LFSR with taps at stages 23 and 18 (x^23
 Reset
 -----
 
-``rst_n`` clears every register at once, with or without a running clock, so no output is ever unknown once it is asserted. Its release passes through two flip-flops on the rising edge. If the synchronised reset releases at the rising edge of cycle m, the LFSR still holds its seed through cycle m and first advances at the rising edge of cycle m + 1. Sample m is the first with ``word_valid`` high, its word appears at the rising edge of cycle m + 4, and its N is the seed's bit 0 (N = +1). An assertion of ``rst_n`` in phi2 changes n at once. It does not reach the amplifying stage 1, because the stage-1 array holds n in a latch that is transparent only during phi1.
+``rst_n`` clears every register at once, with or without a running clock, so no output is ever unknown once it is asserted. Its release passes through two flip-flops on the rising edge. If the synchronised reset releases at the rising edge of cycle m, the LFSR still holds its seed through cycle m and first advances at the rising edge of cycle m + 1. Sample m is the first with ``word_valid`` high, its word appears at the rising edge of cycle m + 5, and its N is the seed's bit 0 (N = +1). An assertion of ``rst_n`` in phi2 changes n at once. It does not reach the amplifying stage 1, because the stage-1 array holds n in a latch that is transparent only during phi1.
 
 Estimator rules
 ---------------
@@ -214,7 +214,7 @@ The whole-converter bench calls ``times, words = read_words("engine_words.txt")`
 Verification
 ------------
 
-``tb/engine_bench.py`` writes a case of 600 samples from a fixed seed, runs the two Icarus benches and prints ``failures`` and ``unknown_outputs``. In ``tb/engine_front_tb.sv`` every comparator output becomes unknown 0.1 ns after its edge and takes its new value between 0.2 and 45 ns after it, with both limits applied to every stage in the first 16 samples. The bench compares every word and its timing with the model, checks n in phi2 of every sample and fails if n changes anywhere but at a rising edge. ``tb/engine_reset_tb.sv`` holds the inputs unknown during reset, starts the clock only 300 ns after reset, asserts reset a second time in phi2, and checks every output each nanosecond. ``tb/engine_cosim_check.py`` drives the co-simulation subcircuit in ngspice with pulse sources over 100 cycles and compares the word file and the voltage on n with the model.
+``tb/engine_bench.py`` writes a case of 600 samples from a fixed seed, runs the two Icarus benches and prints ``failures`` and ``unknown_outputs``. In ``tb/engine_front_tb.sv`` every comparator output becomes unknown 0.1 ns before its edge and takes its new value between 0.2 and 45 ns after it, with both limits applied to every stage in the first 16 samples. A decision captured on the edge of its own comparators is therefore unknown and fails the bench. The bench compares every word and its timing with the model, checks n in phi2 of every sample and fails if n changes anywhere but at a rising edge. ``tb/engine_reset_tb.sv`` holds the inputs unknown during reset, starts the clock only 300 ns after reset, asserts reset a second time in phi2, and checks every output each nanosecond. ``tb/engine_cosim_check.py`` drives the co-simulation subcircuit in ngspice with pulse sources over 100 cycles and compares the word file and the voltage on n with the model.
 
 .. list-table:: Results
    :header-rows: 1
@@ -225,19 +225,19 @@ Verification
      - 600 words checked, 0 failures
    * - ``engine_front_tb`` with one expected word altered
      - 1 failure
-   * - ``engine_front_tb`` with code3 not delayed, n inverted in the word, falling-edge captures moved to the rising edge
-     - 384, 600 and 588 failures
+   * - ``engine_front_tb`` with code3 one register short, code5 not delayed, n inverted in the word, falling-edge captures moved to the rising edge, the flash captured on the falling edge
+     - 384, 371, 600, 1202 and 548 failures
    * - ``engine_reset_tb``
      - 10101 checks, 0 unknown outputs, 0 failures
    * - ``engine_reset_tb`` without the reset of ``word_backend``
      - 1500 unknown outputs
    * - ``engine_cosim_check``, ngspice with d_cosim and Icarus, 10 us
-     - 91 words, 0 mismatches, n right in all 97 cycles, every transition of n within 2 ns of a rising edge, 5.4 s wall time
+     - not run since the flash moved to the falling edge, the test expects 90 words, 0 mismatches and n right in all 96 cycles
    * - ``engine_cosim_check`` with the stage-2 and stage-3 hi inputs swapped in the wrapper
-     - 55 mismatches
+     - not run since the flash moved to the falling edge
    * - ``verilator --lint-only -Wall`` on ``rtl/``
      - no warning
    * - Yosys ``read_slang`` and ``synth``
-     - elaborates, 74 flip-flops
+     - elaborates, 87 flip-flops
 
 ``tests/test_engine_front.py`` runs these benches under pytest, and ``tests/test_datapath.py`` checks the datapath against the hand-computed words in ``tests/cases/engine_known_words.txt``, an ideal converter and the LFSR's period. The OpenROAD flow, the input delays of the decision ports and any timing analysis have not been run. The estimator, the correction in logic, tester mode and scan do not exist yet.

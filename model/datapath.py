@@ -18,7 +18,7 @@ PRODUCT_SHIFT = RECIPROCAL_FRACTION - 5
 DOUT_MIN = -512
 DOUT_MAX = 511
 
-STAGE_LATENCY = {"therm1": 1, "code2": 1, "code3": 2, "code4": 2, "code5": 3, "flash": 3}
+STAGE_LATENCY = {"therm1": 1, "code2": 1, "code3": 2, "code4": 2, "code5": 3, "flash": 4}
 
 
 class Words(NamedTuple):
@@ -93,7 +93,7 @@ def align(therm1, code2, code3, code4, code5, flash):
     """per-sample decisions from streams captured once per cycle
 
     Element m of a stream is the value captured in cycle m, at its rising edge for
-    therm1, code3 and code5 and at its falling edge for code2, code4 and flash.
+    therm1, code3, code5 and flash and at its falling edge for code2 and code4.
     Sample j is taken at the falling edge of cycle j.
     """
     streams = {"therm1": therm1, "code2": code2, "code3": code3,

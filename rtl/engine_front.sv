@@ -41,11 +41,13 @@ module engine_front (
             therm1_capture <= '0;
             code3_capture <= '0;
             code5_capture <= '0;
+            flash_capture <= '0;
             capture_valid <= 1'b0;
         end else begin
             therm1_capture <= therm1;
             code3_capture <= code3;
             code5_capture <= code5;
+            flash_capture <= flash;
             capture_valid <= 1'b1;
         end
     end
@@ -54,20 +56,19 @@ module engine_front (
         if (!rst_sync_n) begin
             code2_capture <= '0;
             code4_capture <= '0;
-            flash_capture <= '0;
         end else begin
             code2_capture <= code2;
             code4_capture <= code4;
-            flash_capture <= flash;
         end
     end
 
     // align to the flash, which is captured last
-    logic [1:0][2:0] therm1_delay;
-    logic [1:0][1:0] code2_delay;
-    logic [1:0] code3_delay, code4_delay;
-    logic [2:0] injection_delay;
-    logic [1:0] valid_delay;
+    logic [2:0][2:0] therm1_delay;
+    logic [2:0][1:0] code2_delay;
+    logic [1:0][1:0] code3_delay, code4_delay;
+    logic [1:0] code5_delay;
+    logic [3:0] injection_delay;
+    logic [2:0] valid_delay;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -75,15 +76,17 @@ module engine_front (
             code2_delay <= '0;
             code3_delay <= '0;
             code4_delay <= '0;
+            code5_delay <= '0;
             injection_delay <= '0;
             valid_delay <= '0;
         end else begin
-            therm1_delay <= {therm1_delay[0], therm1_capture};
-            code2_delay <= {code2_delay[0], code2_capture};
-            code3_delay <= code3_capture;
-            code4_delay <= code4_capture;
-            injection_delay <= {injection_delay[1:0], n};
-            valid_delay <= {valid_delay[0], capture_valid};
+            therm1_delay <= {therm1_delay[1:0], therm1_capture};
+            code2_delay <= {code2_delay[1:0], code2_capture};
+            code3_delay <= {code3_delay[0], code3_capture};
+            code4_delay <= {code4_delay[0], code4_capture};
+            code5_delay <= code5_capture;
+            injection_delay <= {injection_delay[2:0], n};
+            valid_delay <= {valid_delay[1:0], capture_valid};
         end
     end
 
@@ -118,11 +121,11 @@ module engine_front (
             word_injection <= 1'b0;
             word_backend <= '0;
         end else begin
-            word_valid <= valid_delay[1];
-            word_stage1 <= stage1_value(therm1_delay[1]);
-            word_injection <= injection_delay[2];
-            word_backend <= backend_value(code2_delay[1], code3_delay, code4_delay,
-                                          code5_capture, flash_capture);
+            word_valid <= valid_delay[2];
+            word_stage1 <= stage1_value(therm1_delay[2]);
+            word_injection <= injection_delay[3];
+            word_backend <= backend_value(code2_delay[2], code3_delay[1], code4_delay[1],
+                                          code5_delay, flash_capture);
         end
     end
 

@@ -1,10 +1,24 @@
 * 3-bit flash on the last residue
-.subckt flash3 inp inn clkc f0 f1 f2 f3 f4 f5 f6 t06 t07 t08 t09 t10 t11 t12 vdd vss
-xcomp0 inp inn t06 t12 clkc f0 f0b vdd vss comparator
-xcomp1 inp inn t07 t11 clkc f1 f1b vdd vss comparator
-xcomp2 inp inn t08 t10 clkc f2 f2b vdd vss comparator
-xcomp3 inp inn t09 t09 clkc f3 f3b vdd vss comparator
-xcomp4 inp inn t10 t08 clkc f4 f4b vdd vss comparator
-xcomp5 inp inn t11 t07 clkc f5 f5b vdd vss comparator
-xcomp6 inp inn t12 t06 clkc f6 f6b vdd vss comparator
+* Each comparator decides on its own pair of capacitors, which hold the residue
+* sampled at the end of phi2 less its threshold tap. The comparators kick only these
+* held nodes, and their reference pairs sit at vcm, so a threshold is the ladder's
+* and not a ratio of the two pairs' gm.
+.subckt flash3 inp inn phi2 phi2b phi2e clkc f0 f1 f2 f3 f4 f5 f6
++ t06 t07 t08 t09 t10 t11 t12 vcm vdd vss
+xsample0 inp inn t06 t12 xp0 xn0 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample1 inp inn t07 t11 xp1 xn1 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample2 inp inn t08 t10 xp2 xn2 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample3 inp inn t09 t09 xp3 xn3 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample4 inp inn t10 t08 xp4 xn4 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample5 inp inn t11 t07 xp5 xn5 phi2 phi2b phi2e vcm vdd vss capsw3
+xsample6 inp inn t12 t06 xp6 xn6 phi2 phi2b phi2e vcm vdd vss capsw3
+
+* decide at the end of phi1 on the held differences
+xcomp0 xn0 xp0 vcm vcm clkc f0 f0b vdd vss comparator
+xcomp1 xn1 xp1 vcm vcm clkc f1 f1b vdd vss comparator
+xcomp2 xn2 xp2 vcm vcm clkc f2 f2b vdd vss comparator
+xcomp3 xn3 xp3 vcm vcm clkc f3 f3b vdd vss comparator
+xcomp4 xn4 xp4 vcm vcm clkc f4 f4b vdd vss comparator
+xcomp5 xn5 xp5 vcm vcm clkc f5 f5b vdd vss comparator
+xcomp6 xn6 xp6 vcm vcm clkc f6 f6b vdd vss comparator
 .ends flash3

@@ -45,22 +45,22 @@ module engine_cosim (
         .word_backend  (word_backend)
     );
 
-    // a word is complete 3.5 periods after its sample, so four falling edges are kept
+    // a word is complete 4.5 periods after its sample, so five falling edges are kept
     integer file;
-    real    sample_time [4];
+    real    sample_time [5];
 
     initial begin
         file = $fopen("engine_words.txt", "w");
-        for (int index = 0; index < 4; index++)
+        for (int index = 0; index < 5; index++)
             sample_time[index] = 0.0;
     end
 
     always @(negedge clk) begin
         if (word_valid) begin
-            $fdisplay(file, "%0.3f %0d %0d %0d", sample_time[3], word_stage1, word_injection ? 1 : -1, word_backend);
+            $fdisplay(file, "%0.3f %0d %0d %0d", sample_time[4], word_stage1, word_injection ? 1 : -1, word_backend);
             $fflush(file);
         end
-        for (int index = 3; index > 0; index--)
+        for (int index = 4; index > 0; index--)
             sample_time[index] = sample_time[index - 1];
         sample_time[0] = $realtime;
     end

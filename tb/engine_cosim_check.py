@@ -28,7 +28,7 @@ def make_sources(seed=SEED):
     rng = np.random.default_rng(seed)
     sources = {}
     for name in INPUTS:
-        edge = PERIOD / 2 if stage_of(name) % 2 else 0.0
+        edge = 0.0 if stage_of(name) in (2, 4) else PERIOD / 2
         period = int(rng.integers(2, 8))
         width = int(rng.integers(1, period))
         delay = PERIOD * int(rng.integers(0, 6)) + edge + int(rng.integers(1, 45))
@@ -76,7 +76,7 @@ def model_words(sources):
                               code3=stream(["c3l", "c3h"], rise),
                               code4=stream(["c4l", "c4h"], fall),
                               code5=stream(["c5l", "c5h"], rise),
-                              flash=stream([f"f{bit}" for bit in range(7)], fall))
+                              flash=stream([f"f{bit}" for bit in range(7)], rise))
     count = len(captured["therm1"])
 
     # the synchroniser releases at the second rising edge after rst_n, and n holds its reset value until then
@@ -101,7 +101,7 @@ def run(folder, seed=SEED):
 
     first, n, model = model_words(sources)
     times, words = datapath.read_words(folder / "engine_words.txt")
-    # a word is written at the falling edge 4 periods after its sample
+    # a word is written at the falling edge 5 periods after its sample
     samples = np.rint((times - PERIOD / 2) / PERIOD).astype(int)
     if np.any(np.abs(times - PERIOD * samples - PERIOD / 2) > 1.0) or np.any(samples >= len(n)):
         raise RuntimeError("sample instants of the words are not falling edges of the run")
@@ -116,7 +116,7 @@ def run(folder, seed=SEED):
     transitions = time[1:][high[1:] != high[:-1]]
     return {"words": len(samples),
             "first_sample": int(samples[0]) - first,
-            "missing_words": int(min(len(n), CYCLES - 4) - first - len(samples)),
+            "missing_words": int(min(len(n), CYCLES - 5) - first - len(samples)),
             "word_mismatches": int(mismatches),
             "n_errors": int(np.sum(phi2 != n)),
             "n_off_edge": int(np.sum(transitions % PERIOD > 2.0))}

@@ -82,9 +82,11 @@ module engine_front_tb;
         $finish;
     end
 
-    // comparators of stage k fire (k - 1) half periods after stage 1
+    // comparators of stage k fire (k - 1) half periods after stage 1, the flash one period after stage 5
     function automatic int sample_of(input int stage);
-        return int'(($realtime - first_sample_time - (stage - 1) * PERIOD / 2) / PERIOD);
+        int half_periods;
+        half_periods = stage < 6 ? stage - 1 : 6;
+        return int'(($realtime - first_sample_time - half_periods * PERIOD / 2) / PERIOD);
     endfunction
 
     function automatic int row(input int sample);
@@ -95,14 +97,14 @@ module engine_front_tb;
         return 0.1 * stimulus[row(sample)][71 - 12 * (stage - 1) -: 12];
     endfunction
 
-    // a decision is unknown from 0.1 ns after its edge until it resolves
+    // a decision is unknown from 0.1 ns before its edge until it resolves, so a capture on that edge reads x
     always @(negedge clk) begin : stage1
         int sample;
         real delay;
         sample = sample_of(1);
         delay = delay_of(sample, 1);
-        #0.1 therm1 = 'x;
-        #(delay - 0.1) therm1 = stimulus[row(sample)][98:96];
+        #(delay) therm1 = stimulus[row(sample)][98:96];
+        #(PERIOD - delay - 0.1) therm1 = 'x;
     end
 
     always @(posedge clk) begin : stage2
@@ -110,8 +112,8 @@ module engine_front_tb;
         real delay;
         sample = sample_of(2);
         delay = delay_of(sample, 2);
-        #0.1 code2 = 'x;
-        #(delay - 0.1) code2 = stimulus[row(sample)][93:92];
+        #(delay) code2 = stimulus[row(sample)][93:92];
+        #(PERIOD - delay - 0.1) code2 = 'x;
     end
 
     always @(negedge clk) begin : stage3
@@ -119,8 +121,8 @@ module engine_front_tb;
         real delay;
         sample = sample_of(3);
         delay = delay_of(sample, 3);
-        #0.1 code3 = 'x;
-        #(delay - 0.1) code3 = stimulus[row(sample)][89:88];
+        #(delay) code3 = stimulus[row(sample)][89:88];
+        #(PERIOD - delay - 0.1) code3 = 'x;
     end
 
     always @(posedge clk) begin : stage4
@@ -128,8 +130,8 @@ module engine_front_tb;
         real delay;
         sample = sample_of(4);
         delay = delay_of(sample, 4);
-        #0.1 code4 = 'x;
-        #(delay - 0.1) code4 = stimulus[row(sample)][85:84];
+        #(delay) code4 = stimulus[row(sample)][85:84];
+        #(PERIOD - delay - 0.1) code4 = 'x;
     end
 
     always @(negedge clk) begin : stage5
@@ -137,17 +139,17 @@ module engine_front_tb;
         real delay;
         sample = sample_of(5);
         delay = delay_of(sample, 5);
-        #0.1 code5 = 'x;
-        #(delay - 0.1) code5 = stimulus[row(sample)][81:80];
+        #(delay) code5 = stimulus[row(sample)][81:80];
+        #(PERIOD - delay - 0.1) code5 = 'x;
     end
 
-    always @(posedge clk) begin : flash_comparators
+    always @(negedge clk) begin : flash_comparators
         int sample;
         real delay;
         sample = sample_of(6);
         delay = delay_of(sample, 6);
-        #0.1 flash = 'x;
-        #(delay - 0.1) flash = stimulus[row(sample)][78:72];
+        #(delay) flash = stimulus[row(sample)][78:72];
+        #(PERIOD - delay - 0.1) flash = 'x;
     end
 
     // n changes only at the start of phi1
@@ -180,7 +182,7 @@ module engine_front_tb;
                 $display("error: word valid at %0.2f ns, before the first sample", $realtime);
                 failures++;
             end else begin
-                if (sample_of(1) != checked + 4) begin
+                if (sample_of(1) != checked + 5) begin
                     $display("error: word %0d appears at %0.2f ns, %0d cycles after its sample",
                              checked, $realtime, sample_of(1) - checked);
                     failures++;

@@ -155,12 +155,26 @@ def test_align_undoes_the_capture_latency():
     streams = {}
     for name, values in samples.items():
         latency = datapath.STAGE_LATENCY[name]
-        stream = rng.integers(0, 4, count + 3)
+        stream = rng.integers(0, 4, count + 4)
         stream[latency:latency + count] = values
         streams[name] = stream
     aligned = datapath.align(**streams)
     for name in samples:
         assert np.array_equal(aligned[name], samples[name])
+
+
+def test_align_reads_each_stage_from_its_capture_cycle():
+    # element m of every stream is m, so each aligned value is the cycle of its capture
+    cycles = np.arange(10)
+    aligned = datapath.align(*[cycles] * 6)
+    offsets = {"therm1": 1, "code2": 1, "code3": 2, "code4": 2, "code5": 3, "flash": 4}
+    for name, offset in offsets.items():
+        assert aligned[name].tolist() == list(range(offset, offset + 6))
+    shortest = datapath.align(*[np.arange(5)] * 6)
+    for name, offset in offsets.items():
+        assert shortest[name].tolist() == [offset]
+    with pytest.raises(ValueError):
+        datapath.align(*[np.arange(4)] * 6)
 
 
 def test_align_rejects_streams_of_unequal_length():

@@ -12,14 +12,25 @@ import engine_bench  # noqa: E402
 import engine_cosim_check  # noqa: E402
 
 
-def mutated_rtl(folder, old, new):
+def mutated_rtl(folder, *edits):
     rtl = Path(folder) / "rtl"
     shutil.copytree(engine_bench.RTL, rtl)
     source = rtl / "engine_front.sv"
     text = source.read_text()
-    assert text.count(old) == 1
-    source.write_text(text.replace(old, new))
+    for old, new in edits:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    source.write_text(text)
     return rtl
+
+
+# flash captured on the falling edge again, the edge on which its comparators fire
+FLASH_ON_FALLING_EDGE = [
+    ("            flash_capture <= '0;\n", ""),
+    ("            flash_capture <= flash;\n", ""),
+    ("            code4_capture <= '0;\n", "            code4_capture <= '0;\n            flash_capture <= '0;\n"),
+    ("            code4_capture <= code4;\n", "            code4_capture <= code4;\n            flash_capture <= flash;\n"),
+]
 
 
 def test_words_match_model(tmp_path):
@@ -40,19 +51,21 @@ def test_one_wrong_word_is_one_failure(tmp_path):
     assert "error: word 37 " in log
 
 
-@pytest.mark.parametrize("old, new", [
-    ("code3_delay <= code3_capture;", "code3_delay <= code3;"),
-    ("injection_delay <= {injection_delay[1:0], n};", "injection_delay <= {injection_delay[1:0], ~n};"),
-    ("always_ff @(negedge clk or negedge rst_sync_n)", "always_ff @(posedge clk or negedge rst_sync_n)"),
+@pytest.mark.parametrize("edits", [
+    [("code3_delay <= {code3_delay[0], code3_capture};", "code3_delay <= {code3_delay[0], code3};")],
+    [("code5_delay, flash_capture);", "code5_capture, flash_capture);")],
+    [("injection_delay <= {injection_delay[2:0], n};", "injection_delay <= {injection_delay[2:0], ~n};")],
+    [("always_ff @(negedge clk or negedge rst_sync_n)", "always_ff @(posedge clk or negedge rst_sync_n)")],
+    FLASH_ON_FALLING_EDGE,
 ])
-def test_bench_catches_misalignment(tmp_path, old, new):
-    rtl = mutated_rtl(tmp_path, old, new)
+def test_bench_catches_misalignment(tmp_path, edits):
+    rtl = mutated_rtl(tmp_path, *edits)
     figures, _ = engine_bench.run_front(tmp_path, rtl=rtl)
     assert figures["failures"] > 100
 
 
 def test_bench_catches_missing_reset(tmp_path):
-    rtl = mutated_rtl(tmp_path, "            word_backend <= '0;\n", "")
+    rtl = mutated_rtl(tmp_path, ("            word_backend <= '0;\n", ""))
     figures, _ = engine_bench.run_reset(tmp_path, rtl=rtl)
     assert figures["unknown_outputs"] > 0
 
@@ -84,5 +97,5 @@ def test_missing_rtl_does_not_compile(tmp_path):
 
 def test_cosimulation_in_ngspice(tmp_path):
     figures = engine_cosim_check.run(tmp_path)
-    assert figures == {"words": 91, "first_sample": 0, "missing_words": 0,
+    assert figures == {"words": 90, "first_sample": 0, "missing_words": 0,
                        "word_mismatches": 0, "n_errors": 0, "n_off_edge": 0}
