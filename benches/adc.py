@@ -17,8 +17,8 @@ VREF = 0.8
 PERIOD = 100e-9
 SAMPLES = 64
 CYCLES = 19
-FIRST_SAMPLE = 1.5e-6
-STOP = FIRST_SAMPLE + (SAMPLES + 5) * PERIOD
+FIRST_SAMPLE = 1.1e-6
+STOP = FIRST_SAMPLE + (SAMPLES + 6) * PERIOD
 AMPLITUDE = VREF * 10 ** (-1 / 20)
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -43,11 +43,17 @@ def absolute_includes(text, base):
 # stage-1 gain at this corner, the estimate the model starts from
 transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
 
-# The gain alone is a fit over 64 samples and does not need the tolerance that the
-# nonlinearity figure needs, which would double this run.
-transfer = re.sub(r"(?m)^option reltol=.*\n", "", transfer)
+# The gain alone is a fit over a short ramp of 16 samples and needs neither the 64 samples
+# nor the tolerance that the nonlinearity figure needs.
+for old, new in [(r"(?m)^option reltol=.*\n", ""),
+                 (r"pwl\(0 0\.5 1u 0\.5 7\.4u 1\.3 7\.6u 1\.3\)", "pwl(0 0.5 1u 0.5 2.6u 1.3 2.8u 1.3)"),
+                 (r"pwl\(0 1\.3 1u 1\.3 7\.4u 0\.5 7\.6u 0\.5\)", "pwl(0 1.3 1u 1.3 2.6u 0.5 2.8u 0.5)"),
+                 (r"(?m)^tran 1n 7\.5u$", "tran 1n 2.75u")]:
+    transfer, count = re.subn(old, new, transfer)
+    if count != 1:
+        sys.exit(f"the transfer deck no longer has the line that {old} shortens")
 run("transfer", absolute_includes(transfer, ROOT / "benches"))
-gain = s1_post.figures(folder / "s1.data")["gain"]
+gain = s1_post.figures(folder / "s1.data", minimum=15)["gain"]
 estimate = 8 * gain
 
 # whole converter from a supply ramp
@@ -77,7 +83,7 @@ ccm vcm 0 1n
 
 vclk clk_source 0 pulse(0 {{vdd}} 0 200p 200p 49.8n 100n)
 rclk clk_source clk 50
-vreset rst_n 0 pwl(0 0 1.0u 0 1.0002u {{vdd}})
+vreset rst_n 0 pwl(0 0 0.6u 0 0.6002u {{vdd}})
 
 vinp vinp_source 0 sin(0.9 {AMPLITUDE / 2} {frequency} 0.4u)
 rinp vinp_source vinp 50
@@ -87,12 +93,22 @@ rinn vinn_source vinn 50
 .control
 set num_threads=1
 option klu
+* reltol 3e-3, device bypass and a 5 ns step ceiling take about half the time of the
+* defaults; the verification manual compares the words of both settings
+option reltol=3e-3 bypass=1
 save vinp vinn xadc.phi1e vdd_source vrefp_source vrefn_source vcm_source
 + vdd#branch vrefp#branch vrefn#branch vcm#branch
-tran 1n {STOP}
+* residues, decisions and phases for a stage-by-stage reading of a failed run
+save xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n xadc.r4p xadc.r4n xadc.r5p xadc.r5n t1 t2 t3 c2h
++ c2l c3h c3l c4h c4l c5h c5l f0 f1 f2 f3 f4 f5 f6 n xadc.phi2e xadc.clkc1 xadc.clkc2 vcm xadc.t06 xadc.t07 xadc.t09
+tran 1n {STOP} 0 5n
 set wr_singlescale
 wrdata converter.data v(vinp) v(vinn) v(xadc.phi1e) v(vdd_source) i(vdd) v(vrefp_source) i(vrefp)
 + v(vrefn_source) i(vrefn) v(vcm_source) i(vcm)
+wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(t1) v(t2)
++ v(t3) v(c2h) v(c2l) v(c3h) v(c3l) v(c4h) v(c4l) v(c5h) v(c5l) v(f0) v(f1) v(f2) v(f3) v(f4)
++ v(f5) v(f6) v(n) v(xadc.phi2e) v(xadc.clkc1) v(xadc.clkc2) v(vcm) v(xadc.t06) v(xadc.t07) v(xadc.t09)
+rusage all
 .endc
 """
 run("converter", converter)

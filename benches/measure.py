@@ -115,3 +115,62 @@ def average_power(time, volts, amps, start, stop):
         power = np.interp(grid, time, np.asarray(volt) * np.asarray(amp))
         total += np.trapezoid(power, grid)
     return total / (stop - start)
+
+
+def preceding_instants(events, instants, longest):
+    """For each event, the last of the instants before it; events with none within the longest delay are dropped."""
+    events, instants = np.asarray(events, float), np.asarray(instants, float)
+    if len(events) == 0 or len(instants) == 0:
+        raise MeasureError("no events or instants to pair")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasureError("instants are not in order")
+    index = np.searchsorted(instants, events) - 1
+    found = instants[np.maximum(index, 0)]
+    kept = (index >= 0) & (events - found <= longest)
+    if not np.any(kept):
+        raise MeasureError("no event has an instant before it")
+    return events[kept], found[kept]
+
+
+def threshold_bounds(level, high):
+    """Highest level decided low and lowest level decided high.
+
+    A consistent comparator's threshold lies between the two; where they cross, its decisions
+    change over the whole band between them.
+    """
+    level, high = np.asarray(level, float), np.asarray(high)
+    if high.dtype != bool or level.shape != high.shape or level.ndim != 1 or len(level) == 0:
+        raise MeasureError("levels and decisions differ in shape or are empty")
+    if np.all(high) or not np.any(high):
+        raise MeasureError(f"the decisions never change over levels from {np.min(level):.4g} to {np.max(level):.4g}")
+    return float(np.max(level[~high])), float(np.min(level[high]))
+
+
+def worst_threshold_error(level, decisions, nominals):
+    """Worst bound on |threshold - nominal| over comparators, and the widest band between the bounds."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 2 or decisions.shape[1] != len(nominals):
+        raise MeasureError("one column of decisions per nominal threshold")
+    error, band = 0.0, 0.0
+    for column, nominal in zip(decisions.T, nominals):
+        try:
+            below, above = threshold_bounds(level, column)
+        except MeasureError as problem:
+            raise MeasureError(f"threshold {nominal:+g}: {problem}") from None
+        error = max(error, abs(below - nominal), abs(above - nominal))
+        band = max(band, abs(above - below))
+    return error, band
+
+
+def wrong_words(level, words, thresholds, margin):
+    """Words that are not a thermometer code, or have a bit wrong for a level beyond the margin of its threshold."""
+    level, words = np.asarray(level, float), np.asarray(words)
+    thresholds = np.asarray(thresholds, float)
+    if words.dtype != bool or words.shape != (len(level), len(thresholds)):
+        raise MeasureError("one word of decisions per level")
+    if np.any(np.diff(thresholds) <= 0):
+        raise MeasureError("thresholds must rise")
+    bubble = np.any(words[:, 1:] & ~words[:, :-1], axis=1)
+    distance = level[:, None] - thresholds[None, :]
+    wrong = (np.abs(distance) > margin) & (words != (distance > 0))
+    return int(np.count_nonzero(bubble | np.any(wrong, axis=1)))

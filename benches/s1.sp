@@ -47,11 +47,12 @@ option klu
 option reltol=1e-4
 save vinp vinn r1p r1n t1 t2 t3 phi1e phi2 xstage1.xarray.nl xstage1.xarray.bp1 xstage1.xarray.bp2
 + xstage1.xarray.bp3 xstage1.xarray.bpi xstage1.xarray.bpb xstage1.xarray.bn1 xstage1.xarray.bn2 xstage1.xarray.bn3
-+ xstage1.xarray.bni xstage1.xarray.bnb
++ xstage1.xarray.bni xstage1.xarray.bnb c2h c2l
 tran 1n 7.5u
 set wr_singlescale
 wrdata s1.data v(vinp) v(vinn) v(r1p) v(r1n) v(t1) v(t2) v(t3) v(phi1e) v(phi2) v(xstage1.xarray.nl)
 + v(xstage1.xarray.bp1) v(xstage1.xarray.bp2) v(xstage1.xarray.bp3) v(xstage1.xarray.bpi) v(xstage1.xarray.bpb)
 + v(xstage1.xarray.bn1) v(xstage1.xarray.bn2) v(xstage1.xarray.bn3) v(xstage1.xarray.bni) v(xstage1.xarray.bnb)
++ v(c2h) v(c2l)
 .endc
 .end

@@ -3,7 +3,7 @@ BogTwinResidue datasheet
 
 BogTwinResidue is an 8-bit, 10 MS/s pipeline ADC on SKY130 with a differential input of ±0.8 V about 0.9 V. Its first stage has two residue characteristics, selected by a pseudorandom bit N, so that a background estimator can measure the interstage gain from the correlation of N with the back-end output and divide it out. Four 1.5-bit flip-around stages and a 3-bit flash follow the first stage and are not calibrated.
 
-This edition describes the first cut. Every analog block is at transistor level and the whole converter converts at the typical corner with the gain estimate held at the value taken from its own stage-1 transfer run. The estimator, tester mode and scan of the calibration engine, the Python model of errors and noise, and the drawn stage-1 core are not built yet.
+This edition describes the first cut. Every analog block is at transistor level and the whole converter converts at the typical corner with the gain estimate held at the value taken from its own stage-1 transfer run, not yet at the model's value. The estimator, tester mode and scan of the calibration engine, the Python model of errors and noise, and the drawn stage-1 core are not built yet.
 
 Design
 ------
@@ -29,8 +29,12 @@ Design
      - Stage-1 array of 8 sampling and 4 feedback units of 100 fF per side, with the injection unit C_N, its switches and drivers, and the latch that holds n through phi2
    * - capsw15
      - Flip-around array of 2 + 2 units per side for the 1.5-bit stages
+   * - capsw3
+     - Input network of one flash comparator, a pair of 100 fF units that hold the stage-5 residue less the comparator's threshold
 
 Stage 1 samples the input on the bottom plates in phi1 and the opening of phi1e sets the sampling instant. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
+
+Stages 2 to 5 alternate their phases, so stage 5 amplifies in phi2. Each flash comparator has its own pair of capacitors. Their bottom plates follow the stage-5 residue during phi2 while their top plates are held at vcm, and the fall of phi2e sets the flash's sampling instant. After phi2 the bottom plates go to the comparator's two ladder taps, so the top plates carry the residue less the threshold. The comparator, whose reference pair sits at vcm, decides on them at the end of the following phi1 together with stages 1, 3 and 5. A flash threshold is therefore set by the ladder alone, and the comparators' kickback lands on the held plates and not on the stage-5 amplifier.
 
 .. list-table:: Ports of the converter (subcircuit adc)
    :header-rows: 1
@@ -59,7 +63,7 @@ Stage 1 samples the input on the bottom plates in phi1 and the opening of phi1e 
 Operation
 ---------
 
-The calibration engine captures each stage's decisions at the end of the phase after the one in which its comparators fired, aligns them to their sample and forms d_b in units of Vref/64 at the stage-2 input. The corrected word is dout = 256 (D + 1/2) + 64 d_b / a - 64 N in units of Vref/512, two's complement, saturating at 511 and -512, where a is the gain estimate in units of Vref/64 (16 for a gain of exactly 2). A word appears 3.5 clock periods after its sample. The engine manual gives the formats and the timing.
+The calibration engine captures each stage's decisions at the end of the phase after the one in which its comparators fired, aligns them to their sample and forms d_b in units of Vref/64 at the stage-2 input. The corrected word is dout = 256 (D + 1/2) + 64 d_b / a - 64 N in units of Vref/512, two's complement, saturating at 511 and -512, where a is the gain estimate in units of Vref/64 (16 for a gain of exactly 2). A word appears 4.5 clock periods after its sample. The engine manual gives the formats and the timing.
 
 Results
 -------

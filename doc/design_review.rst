@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
      - CPU time of the converter bench and the wall time of CI, recorded in the datasheet.
-     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and a whole CI run took 73 minutes on 8 cores, 61 of them in the specification check and 12 in the planted fault
+     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and a whole CI run took 73 minutes on 8 cores, 61 of them in the specification check and 12 in the planted fault. That fault reran the stage-1 transfer bench. The planted fault now reruns the start-up bench, which takes under 2 minutes of one core at each corner.
    * - R7
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
@@ -102,3 +102,71 @@ Cases from the second review
      - The scan word will carry a write-enable bit, and the shadow register is copied into the estimate only when that bit is 1.
      - Engine bench case of a read with scan_in held low.
      - open, waits for the estimator
+
+Cases from the review of the first cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - In the typical converter run the flash comparators kick the unloaded stage-5 output by about 140 mV, their thresholds move beyond a whole step, and the flash returns only codes 3 and 4.
+     - serious
+     - Each flash comparator decides on its own pair of held capacitors whose bottom plates are switched from the residue to its ladder taps (cell capsw3). The reference pairs sit at vcm, so a threshold is set by the ladder alone.
+     - Bench flash (stage 5 driving the flash) with the row flash_thresholds, and the codes rows of the converter bench.
+     - closed at tt: the typical converter run gives 0.5 LSB with every flash word equal to the word computed from the held residue, and the flash bench gives threshold errors of 7.2 mV at tt, 41.5 mV at ss and 7.1 mV at ff against the 50 mV of the row (``signoff sim``). The codes rows at ss and in mismatch stand in the pending list for other causes.
+   * - C2
+     - The switched-capacitor common-mode feedback leaves the output common mode about 40 mV low at ss, 1.71 V and -40 C, and stage 1 misses its nonlinearity and settling rows there.
+     - serious
+     - Refresh the bank against a voltage that tracks the sinks' gate voltage.
+     - Benches s1, settle and startup at ss.
+     - open, the rows stand in the pending list
+   * - C3
+     - A converter run takes 34 minutes of one core and the whole CI 73 minutes on 8 cores.
+     - serious
+     - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, and the planted circuit fault on the start-up bench.
+     - CPU time of the converter run and wall time of CI, in the datasheet.
+     - TIME_STATE
+   * - C4
+     - The start-up and loop benches build their own copy of the stage-1 network, so a slip inside the stage-1 array is invisible to them.
+     - serious
+     - The planted circuit fault now sits in the amplifier cell that stages 2 to 5 keep after stage 1 is drawn, and the start-up bench catches it. Both benches still use their own networks.
+     - Benches startup and loop.
+     - open for the benches on the real stage 1
+   * - C5
+     - A decision within 1 mV of a threshold resolves late and the residue must then move 0.8 V in what is left of phi2.
+     - serious
+     - Keep comparator, latch and DAC drive inside 4 ns at every corner.
+     - Bench settle with a near-threshold step.
+     - open, the step is not in the bench yet
+   * - C6
+     - The converter bench takes the 50% fall of phi1e as the sampling instant, not the opening of the top-plate switch.
+     - minor
+     - The bench takes the input at the opening of the switch and the datasheet states the aperture delay.
+     - Converter bench.
+     - open
+   * - C7
+     - A bench of the drawn core without its load settles twice as fast and cannot fail.
+     - serious
+     - The core's bench is the settle bench loaded by stage 2 and driven by the real clock generator, bias and bootstraps.
+     - Row core_settling of the drawn core.
+     - open, waits for the layout
+   * - C8
+     - The codes rows take the estimate from the converter bench's own stage-1 transfer run, not from the model.
+     - serious
+     - Until the model exists, the codes figures say that they use the gain of that transfer run, and the pending list keeps a row for it.
+     - Codes rows once the model exists.
+     - open, pending row codes_estimate
+   * - C9
+     - The corners of CI never reach ss at 85 C, ff at 1.71 V, or passives against transistors, where the back-end amplifiers, comparators and bootstraps are not judged.
+     - serious
+     - Run every block's shortest bench once at those crossings and record the figures.
+     - Recorded crossing runs.
+     - open, not run yet

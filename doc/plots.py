@@ -24,7 +24,7 @@ def save(axis, xlabel, ylabel, title, legend, name):
 
 
 def stage1_transfer(folder):
-    data = read_table(folder / "s1.data", 21)
+    data = read_table(folder / "s1.data", 23)
     time = data[:, 0]
     ramp = time > 1e-6
     _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)

@@ -127,3 +127,98 @@ def test_read_table_fails_on_bad_input(tmp_path):
     good = tmp_path / "good.data"
     good.write_text("0 1\n1 2\n")
     assert measure.read_table(good, 2).shape == (2, 2)
+
+
+def test_preceding_instants_takes_the_last_before():
+    events, found = measure.preceding_instants([151e-9, 251e-9, 90e-9], [101e-9, 201e-9], 60e-9)
+    assert events == pytest.approx([151e-9, 251e-9])
+    assert found == pytest.approx([101e-9, 201e-9])
+    events, found = measure.preceding_instants([251e-9, 151e-9], [101e-9, 201e-9], 60e-9)
+    assert found == pytest.approx([201e-9, 101e-9])
+    # too long after its instant
+    events, found = measure.preceding_instants([151e-9, 300e-9], [101e-9, 201e-9], 60e-9)
+    assert events == pytest.approx([151e-9])
+
+
+def test_preceding_instants_fails_on_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.preceding_instants([], [1e-9], 60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.preceding_instants([150e-9], [201e-9, 101e-9], 60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.preceding_instants([50e-9], [101e-9], 60e-9)
+
+
+def grid_around(nominals):
+    """Levels at 5, 15, 25, 35 and 45 mV on either side of each nominal threshold."""
+    offsets = np.array([-45, -35, -25, -15, -5, 5, 15, 25, 35, 45]) * 1e-3
+    return np.concatenate([nominal + offsets for nominal in nominals])
+
+
+def test_threshold_bounds_known_and_swapped():
+    level = grid_around([0.2])
+    assert measure.threshold_bounds(level, level > 0.212) == pytest.approx((0.205, 0.215))
+    below, above = measure.threshold_bounds(level, level < 0.212)
+    assert below == pytest.approx(0.245) and above == pytest.approx(0.155)
+
+
+def test_threshold_bounds_fails_on_bad_input():
+    level = grid_around([0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_bounds(level, level > 1)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_bounds(level, level > -1)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_bounds(level, (level > 0).astype(float))
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_bounds(level[1:], level > 0)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_bounds([], np.array([], dtype=bool))
+
+
+def test_worst_threshold_error_known_and_both_orders():
+    level = grid_around([0.0, 0.2])
+    first = level > 0.012
+    second = level > 0.2 - 0.028
+    error, band = measure.worst_threshold_error(level, np.column_stack([first, second]), [0.0, 0.2])
+    assert error == pytest.approx(0.035) and band == pytest.approx(0.010)
+    error, band = measure.worst_threshold_error(level, np.column_stack([second, first]), [0.2, 0.0])
+    assert error == pytest.approx(0.035) and band == pytest.approx(0.010)
+
+
+def test_worst_threshold_error_sees_swapped_sign_and_crossed_decisions():
+    level = grid_around([0.0, 0.2])
+    right = level > 0.0
+    error, band = measure.worst_threshold_error(level, np.column_stack([right, level < 0.2]), [0.0, 0.2])
+    assert error > 0.2
+    crossed = right.copy()
+    crossed[np.argmin(np.abs(level - 0.005))] = False
+    crossed[np.argmin(np.abs(level + 0.015))] = True
+    error, band = measure.worst_threshold_error(level, crossed[:, None], [0.0])
+    assert error == pytest.approx(0.015) and band == pytest.approx(0.020)
+
+
+def test_worst_threshold_error_needs_a_column_per_nominal():
+    level = grid_around([0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_threshold_error(level, np.column_stack([level > 0, level > 0]), [0.0])
+
+
+def test_wrong_words_known():
+    thresholds = [-0.2, 0.0, 0.2]
+    level = np.array([0.1, 0.1, 0.1, 0.19, -0.3])
+    words = np.array([[1, 1, 0], [1, 0, 1], [1, 1, 1], [1, 1, 1], [0, 0, 0]], dtype=bool)
+    assert measure.wrong_words(level, words, thresholds, 0.05) == 2
+    assert measure.wrong_words(level, words, thresholds, 0.2) == 1
+    assert measure.wrong_words(level[[0, 4]], words[[0, 4]], thresholds, 0.0) == 0
+
+
+def test_wrong_words_fails_on_bad_input():
+    level = np.array([0.1, -0.3])
+    words = np.array([[1, 1, 0], [0, 0, 0]], dtype=bool)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_words(level, words.astype(int), [-0.2, 0.0, 0.2], 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_words(level, words, [-0.2, 0.0], 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_words(level, words, [0.2, 0.0, -0.2], 0.05)

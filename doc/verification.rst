@@ -1,0 +1,54 @@
+Verification
+============
+
+The converter is judged by ``signoff run signoff/adc.toml``, which runs every bench of the configuration at tt, ss and ff and in the fixed-seed mismatch samples that a row asks for, and holds each figure to its row. The benches are plain ngspice decks except the converter bench, which is a command (``benches/adc.py``) because it runs a stage-1 transfer run, the whole converter with the engine's front end in Icarus through d_cosim, and the bit-true datapath on the captured words. This manual records how long these runs take and the settings that make them fit in CI.
+
+Converter run
+-------------
+
+The converter run simulates 0.3 us of supply ramp, start-up until the first sample at 1.15 us, and 70 conversions of a 64-sample coherent sine. It is the longest run of CI. Its cost is the number of time points times the Newton iterations per point times the device evaluations per iteration, and about three quarters of it is device evaluation.
+
+Three settings of the transient take about half the time of ngspice's defaults. The relative tolerance is 3e-3 in place of 1e-3, device bypass is on, and the largest step is 5 ns in place of the 1 ns print step. The stage-1 transfer run that gives the frozen estimate covers 16 samples of a ramp in place of 64, because a gain fit needs neither the length nor the tighter tolerance that the nonlinearity row needs. The reset of the engine is released at 0.6 us and the first sample taken is at 1.15 us. Words from 0.75 us on were already within 0.5 LSB in the tt run below.
+
+.. list-table:: Converter runs at tt, schematic, each by ``signoff sim signoff/adc.toml adc --corner tt --samples 0`` in a scratch copy that also saved the stage residues and decisions
+   :header-rows: 1
+
+   * - Settings
+     - First sample
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Transient CPU time
+     - Code error
+   * - defaults
+     - 1.5 us
+     - 43358
+     - 15423
+     - 215564
+     - 1351 s
+     - 0.5 LSB
+   * - reltol 2e-3, bypass, 5 ns ceiling
+     - 1.5 us
+     - 28166
+     - 10570
+     - 150452
+     - 812 s
+     - 0.5 LSB
+   * - reltol 3e-3, bypass, 5 ns ceiling
+     - 1.15 us
+     - 22411
+     - 8839
+     - 125260
+     - 738 s
+     - 0.5 LSB
+   * - defaults
+     - 1.15 us
+     - RUNE_ACCEPTED
+     - RUNE_REJECTED
+     - RUNE_ITERATIONS
+     - RUNE_TIME
+     - RUNE_CODE
+
+The times are ngspice's own ``rusage all`` while three or four other simulations shared the 8-core machine. The whole third run, transfer run and Icarus build included, took 13.25 minutes of one core. The first two runs agree on 68 of their 69 back-end words and differ by one step of Vref/64 in the other. RUNE_COMPARISON
+
+In the tt run with the chosen settings, every stage-1 decision and every flash word equals the decision computed from its own input, and the stage residues lie within 5.4 mV (stage 1, against its fitted gain) and 3.2 mV (stages 2 to 5) of the residue computed from their inputs and decisions. The comparators of stages 3 to 5 decide up to 42 mV beyond their +-0.2 V thresholds, inside the stage redundancy of +-0.2 V.

@@ -1,0 +1,94 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import s1_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 100e-9
+STOP = 7.5e-6
+VDD = 1.8
+
+
+def steps(times, values, edge=0.2e-9):
+    """A wave that moves to each value over one edge centred on its time."""
+    points_t, points_v = [0.0], [values[0]]
+    for time, value in zip(times, values):
+        points_t += [time - edge / 2, time + edge / 2]
+        points_v += [points_v[-1], value]
+    return np.array(points_t), np.array(points_v)
+
+
+def write_run(path, shift=(0.0, 0.0, 0.0), stage2_shift=(0.0, 0.0)):
+    """The deck's ramp through an ideal stage 1 of gain 2, with comparator thresholds moved by known amounts.
+
+    Sampling at the middle of each period puts the input on odd multiples of 12.5 mV and the
+    residue on odd multiples of 25 mV.
+    """
+    periods = int(STOP / PERIOD) + 1
+    start = np.arange(periods) * PERIOD
+    sampled = start + 50e-9
+    vin = np.clip(-0.8 + 0.25e6 * (sampled - 1e-6), -0.8, 0.8)
+    thermometer = vin[:, None] > np.array([-0.4, 0.0, 0.4]) + np.array(shift)
+    code = thermometer.sum(axis=1) - 2
+    injection = np.where(np.arange(periods) % 2, 1, -1)
+    residue = 2 * (vin - (code + 0.5) * 0.4 + injection * 0.1)
+    stage2 = residue[:, None] > np.array([0.2, -0.2]) + np.array(stage2_shift)
+
+    ramp = (np.array([0, 1e-6, 7.4e-6, STOP]), np.array([-0.8, -0.8, 0.8, 0.8]))
+    waves = {
+        "vin": ramp,
+        "residue": steps(sampled + 5e-9, residue, 15e-9),
+        "phi1e": steps(np.sort(np.concatenate([start + 0.5e-9, sampled])), [VDD if k % 2 == 0 else 0.0 for k in range(2 * periods)]),
+        "phi2": steps(np.sort(np.concatenate([sampled + 1.5e-9, start + 101.6e-9])),
+                      [VDD if k % 2 == 0 else 0.0 for k in range(2 * periods)]),
+        "latched": steps(start + 5e-9, (injection > 0) * VDD),
+    }
+    for bit in range(3):
+        waves[f"t{bit}"] = steps(sampled + 1e-9, thermometer[:, bit] * VDD)
+    for bit in range(2):
+        waves[f"c{bit}"] = steps(start + 101.5e-9, stage2[:, bit] * VDD)
+    time = np.unique(np.concatenate([wave[0] for wave in waves.values()] + [np.linspace(0, STOP, 3000)]))
+    time = time[time <= STOP]
+
+    def at(name):
+        return np.interp(time, *waves[name])
+
+    vinp, vinn = 0.9 + at("vin") / 2, 0.9 - at("vin") / 2
+    columns = [time, vinp, vinn, 0.9 + at("residue") / 2, 0.9 - at("residue") / 2]
+    columns += [at(f"t{bit}") for bit in range(3)] + [at("phi1e"), at("phi2"), at("latched")]
+    columns += [vinp] * 5 + [vinn] * 5 + [at("c0"), at("c1")]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+    return path
+
+
+def test_ideal_stage_resolved_to_the_ramp_step(tmp_path):
+    result = s1_post.figures(write_run(tmp_path / "s1.data"))
+    assert result["samples"] == 64
+    assert result["gain"] == pytest.approx(2.0, rel=1e-6)
+    assert result["inl_mv"] < 0.01
+    assert result["comparator_error_mv"] == pytest.approx(12.5, abs=1e-3)
+    # residues near +-0.2 V lie at 0.125, 0.175 and 0.275 V in size, so the bound is 75 mV
+    assert result["stage2_comparator_error_mv"] == pytest.approx(75.0, abs=1e-3)
+
+
+def test_moved_thresholds_known_in_both_orders(tmp_path):
+    result = s1_post.figures(write_run(tmp_path / "s1.data", (0.0, 0.0, 0.03), (0.1, 0.0)))
+    assert result["comparator_error_mv"] == pytest.approx(37.5, abs=1e-3)
+    assert result["stage2_comparator_error_mv"] == pytest.approx(175.0, abs=1e-3)
+    result = s1_post.figures(write_run(tmp_path / "s1.data", (-0.03, 0.0, 0.0), (0.0, -0.1)))
+    assert result["comparator_error_mv"] == pytest.approx(37.5, abs=1e-3)
+    assert result["stage2_comparator_error_mv"] == pytest.approx(175.0, abs=1e-3)
+    result = s1_post.figures(write_run(tmp_path / "s1.data", (0.0, 0.0, 0.0), (-0.1, 0.0)))
+    assert result["stage2_comparator_error_mv"] == pytest.approx(125.0, abs=1e-3)
+
+
+def test_old_column_count_fails(tmp_path):
+    path = write_run(tmp_path / "s1.data")
+    old = tmp_path / "old.data"
+    old.write_text("\n".join(line.rsplit(" ", 2)[0] for line in path.read_text().splitlines()))
+    with pytest.raises(MeasureError):
+        s1_post.figures(old)

@@ -34,7 +34,7 @@ All figures below come from one `signoff run signoff/adc.toml` in a clean clone,
 | Bottom plates against input at the end of phi1, 3 MHz full-scale sine | 1 mV | 0.45 mV | 0.48 mV | 0.41 mV | met |
 | Calibrated SNDR, model | 46 dB | | | | model not built |
 
-The stage-1 input pair's gm is 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine, and the whole CI run took 73 minutes on 8 cores. The planted fault (one stage-1 feedback unit on vcm) was caught by the stage-1 gain row.
+The stage-1 input pair's gm is 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine, and the whole CI run took 73 minutes on 8 cores. The planted fault puts the precharge switch of one common-mode feedback bank in the amplifier on vcm in place of vbn. In `signoff sim` runs of the start-up bench it leaves the output common mode 85 mV below vcm at tt, 54 mV at ss and 111 mV at ff, so it misses the start-up row, and it has not yet been through a whole `signoff run`.
 
 ## Using it
 
