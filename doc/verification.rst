@@ -43,12 +43,12 @@ Three settings of the transient take about half the time of ngspice's defaults. 
      - 0.5 LSB
    * - defaults
      - 1.15 us
-     - RUNE_ACCEPTED
-     - RUNE_REJECTED
-     - RUNE_ITERATIONS
-     - RUNE_TIME
-     - RUNE_CODE
+     - 41396
+     - 14656
+     - 205610
+     - 1538 s
+     - 0.5 LSB
 
-The times are ngspice's own ``rusage all`` while three or four other simulations shared the 8-core machine. The whole third run, transfer run and Icarus build included, took 13.25 minutes of one core. The first two runs agree on 68 of their 69 back-end words and differ by one step of Vref/64 in the other. RUNE_COMPARISON
+The times are ngspice's own ``rusage all`` while three to eight other simulations shared the 8-core machine, so only the counts of points and iterations compare exactly. The whole third run, transfer run and Icarus build included, took 13.25 minutes of one core. The first two runs agree on 68 of their 69 back-end words and differ by one step of Vref/64 in the other. The last two runs have the same start-up and injection sequence. They agree on every stage-1 decision and on 68 of their 69 back-end words, and differ by one step of Vref/64 in the other, which is the accuracy change that the chosen settings make.
 
 In the tt run with the chosen settings, every stage-1 decision and every flash word equals the decision computed from its own input, and the stage residues lie within 5.4 mV (stage 1, against its fitted gain) and 3.2 mV (stages 2 to 5) of the residue computed from their inputs and decisions. The comparators of stages 3 to 5 decide up to 42 mV beyond their +-0.2 V thresholds, inside the stage redundancy of +-0.2 V.
