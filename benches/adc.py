@@ -17,7 +17,7 @@ VREF = 0.8
 PERIOD = 100e-9
 SAMPLES = 64
 CYCLES = 19
-FIRST_SAMPLE = 1.1e-6
+FIRST_SAMPLE = 0.9e-6
 STOP = FIRST_SAMPLE + (SAMPLES + 6) * PERIOD
 AMPLITUDE = VREF * 10 ** (-1 / 20)
 
@@ -26,14 +26,20 @@ header = os.environ["SIGNOFF_HEADER"]
 netlist = os.environ["SIGNOFF_NETLIST"]
 
 
-def run(name, body):
+def start(name, body):
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?im)^\s*error|fatal|singular matrix|timestep too small", done.stdout + done.stderr):
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, process, beside=()):
+    code = process.wait()
+    text = (folder / f"{name}.log").read_text()
+    if code or re.search(r"(?im)^\s*error|fatal|singular matrix|timestep too small", text):
+        for other in beside:
+            other.kill()
         sys.exit(f"{name} failed; see {folder / name}.log")
-    return done.stdout
 
 
 def absolute_includes(text, base):
@@ -45,16 +51,16 @@ transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".
 
 # The gain alone is a fit over a short ramp of 16 samples and needs neither the 64 samples
 # nor the tolerance that the nonlinearity figure needs.
-for old, new in [(r"(?m)^option reltol=.*\n", ""),
+for old, new in [(r"(?m)^option reltol=.*\n", "option bypass=1\n"),
                  (r"pwl\(0 0\.5 1u 0\.5 7\.4u 1\.3 7\.6u 1\.3\)", "pwl(0 0.5 1u 0.5 2.6u 1.3 2.8u 1.3)"),
                  (r"pwl\(0 1\.3 1u 1\.3 7\.4u 0\.5 7\.6u 0\.5\)", "pwl(0 1.3 1u 1.3 2.6u 0.5 2.8u 0.5)"),
-                 (r"(?m)^tran 1n 7\.5u$", "tran 1n 2.75u")]:
+                 (r"(?m)^tran 1n 7\.5u 0 2n$", "tran 1n 2.75u 0 2n")]:
     transfer, count = re.subn(old, new, transfer)
     if count != 1:
         sys.exit(f"the transfer deck no longer has the line that {old} shortens")
-run("transfer", absolute_includes(transfer, ROOT / "benches"))
-gain = s1_post.figures(folder / "s1.data", minimum=15)["gain"]
-estimate = 8 * gain
+
+# the transfer run only sets the estimate for the words, so it runs beside the converter
+transfer_run = start("transfer", absolute_includes(transfer, ROOT / "benches"))
 
 # whole converter from a supply ramp
 subprocess.run(["iverilog", "-g2012", "-o", "engine_cosim", str(ROOT / "tb" / "engine_cosim.sv"),
@@ -111,7 +117,10 @@ wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(
 rusage all
 .endc
 """
-run("converter", converter)
+finish("converter", start("converter", converter), beside=[transfer_run])
+finish("transfer", transfer_run)
+gain = s1_post.figures(folder / "s1.data", minimum=15)["gain"]
+estimate = 8 * gain
 
 data = read_table(folder / "converter.data", 12)
 time = data[:, 0]

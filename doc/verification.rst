@@ -6,9 +6,9 @@ The converter is judged by ``signoff run signoff/adc.toml``, which runs every be
 Converter run
 -------------
 
-The converter run simulates 0.3 us of supply ramp, start-up until the first sample at 1.15 us, and 70 conversions of a 64-sample coherent sine. It is the longest run of CI. Its cost is the number of time points times the Newton iterations per point times the device evaluations per iteration, and about three quarters of it is device evaluation.
+The converter run simulates 0.3 us of supply ramp, start-up until the first sample at 0.85 us, and 70 conversions of a 64-sample coherent sine. It is the longest run of CI. Its cost is the number of time points times the Newton iterations per point times the device evaluations per iteration, and about three quarters of it is device evaluation.
 
-Three settings of the transient take about half the time of ngspice's defaults. The relative tolerance is 3e-3 in place of 1e-3, device bypass is on, and the largest step is 5 ns in place of the 1 ns print step. The stage-1 transfer run that gives the frozen estimate covers 16 samples of a ramp in place of 64, because a gain fit needs neither the length nor the tighter tolerance that the nonlinearity row needs. The reset of the engine is released at 0.6 us and the first sample taken is at 1.15 us. Words from 0.75 us on were already within 0.5 LSB in the tt run below.
+Three settings of the transient take about half the time of ngspice's defaults. The relative tolerance is 3e-3 in place of 1e-3, device bypass is on, and the largest step is 5 ns in place of the 1 ns print step. The stage-1 transfer run that gives the frozen estimate covers 16 samples of a ramp in place of 64, because a gain fit needs neither the length nor the tighter tolerance that the nonlinearity row needs. The transfer run is a separate ngspice process that runs beside the converter run, because only the words' correction needs its gain. The reset of the engine is released at 0.6 us and the first sample taken is at 0.85 us. In the last two runs below, with the reset at 0.6 us, the words of every sample from 0.75 us on were within 0.5 LSB of the input.
 
 .. list-table:: Converter runs at tt, schematic, each by ``signoff sim signoff/adc.toml adc --corner tt --samples 0`` in a scratch copy that also saved the stage residues and decisions
    :header-rows: 1
@@ -52,3 +52,8 @@ Three settings of the transient take about half the time of ngspice's defaults. 
 The times are ngspice's own ``rusage all`` while three to eight other simulations shared the 8-core machine, so only the counts of points and iterations compare exactly. The whole third run, transfer run and Icarus build included, took 13.25 minutes of one core. The first two runs agree on 68 of their 69 back-end words and differ by one step of Vref/64 in the other. The last two runs have the same start-up and injection sequence. They agree on every stage-1 decision and on 68 of their 69 back-end words, and differ by one step of Vref/64 in the other, which is the accuracy change that the chosen settings make.
 
 In the tt run with the chosen settings, every stage-1 decision and every flash word equals the decision computed from its own input, and the stage residues lie within 5.4 mV (stage 1, against its fitted gain) and 3.2 mV (stages 2 to 5) of the residue computed from their inputs and decisions. The comparators of stages 3 to 5 decide up to 42 mV beyond their +-0.2 V thresholds, inside the stage redundancy of +-0.2 V.
+
+Stage-1 transfer run
+--------------------
+
+The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and is the largest share of CI after the converter. It keeps a relative tolerance of 1e-4, because the default leaves about 1 mV of step noise on the residue, as much as the nonlinearity limit. Device bypass and a 2 ns step ceiling moved the gain by less than 1e-4 and the nonlinearity from 0.137 to 0.130 mV at tt (``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` in a scratch copy, against the tt run of CI).
