@@ -68,7 +68,7 @@ The calibration engine captures each stage's decisions at the end of the phase a
 Results
 -------
 
-All figures come from one ``signoff run signoff/adc.toml`` in a clean clone, simulated on the schematics with junction areas and estimated wire loads. None comes from the model or an extracted layout, which do not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+All figures come from one ``signoff run signoff/adc.toml`` in a clean clone (commit 3a44096), simulated on the schematics with junction areas and estimated wire loads. None comes from the model or an extracted layout, which do not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -82,19 +82,19 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone, sim
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
      - 1.9951
-     - 1.9841
+     - 1.9842
      - 1.9937
      - met, 1.9934 to 1.9966 over 10 samples
    * - Stage-1 residue nonlinearity, input-referred
      - 1.2 mV
-     - 0.14 mV
-     - 2.37 mV
+     - 0.13 mV
+     - 2.38 mV
      - 0.29 mV
-     - missed at ss, 0.11 to 0.31 mV over 10 samples
+     - missed at ss, 0.10 to 0.30 mV over 10 samples
    * - Stage-1 residue error at 40 ns
      - 1 mV
      - not run
-     - 8.4 mV at -40 C, 0.48 mV at 85 C
+     - 8.38 mV at -40 C, 0.48 mV at 85 C
      - not run
      - missed at ss and -40 C
    * - Stage-1 input-referred noise, estimate from .noise plus kT/C
@@ -103,12 +103,12 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone, sim
      - 224 uV
      - 311 uV
      - met
-   * - Worst code error, 64-sample sine, estimate frozen
+   * - Worst code error, 64-sample sine, estimate frozen at the transfer-run gain
      - 2 LSB
-     - 2.5 LSB
+     - 0.5 LSB
      - 10 LSB
-     - 2.5 LSB
-     - missed, 3.5 LSB in the first mismatch sample
+     - 0.75 LSB
+     - missed at ss, 1.5 to 2.5 LSB over 3 mismatch samples
    * - Power from supply, references and bias
      - 5.4 mW
      - 2.66 mW
@@ -139,10 +139,18 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone, sim
      - 0.48 mV
      - 0.41 mV
      - met
+   * - Flash threshold error, stage 5 driving the flash
+     - 50 mV
+     - 7.2 mV
+     - 41.5 mV
+     - 7.1 mV
+     - met
 
-The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 35 minutes of one core at tt, 37 at ss and 32 at ff while eight runs shared the machine, against the 15 minutes planned. The whole CI run took 73 minutes on 8 cores.
+The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff while eight runs shared the machine, against the 15 minutes planned. The whole CI run took 29 minutes on 8 cores.
 
-At tt the code error is made of back-end steps, not of stage 1. The corrected words follow the sine with no delay and no offset, and after the stage-1 residue is computed from the input, D and N of each sample, the back-end value d_b differs from it by up to three steps of Vref/64 at random. A run of stage 2 with stage 3 as its load, on steps of static input, gave residues within 0.4 mV, so the error appears only in the running converter and its cause is not found yet. At ss and -40 C stage 1 itself fails (see the nonlinearity and settling rows), because its amplifier's output common mode falls about 40 mV below vcm in phi2 and the lower output nears the end of its swing.
+The code errors are taken with the gain estimate frozen at the gain of a 16-sample stage-1 transfer run made inside the converter bench at the same corner, because the model that is to supply it does not exist yet. At tt every corrected word lies within the 0.5 LSB of rounding of the input at the sampling instant, and at ff within 0.75 LSB. In the fixed-seed mismatch samples the words carry an offset, in the worst sample 1.35 LSB on average (about 8 mV at the input) from amplifier and comparator mismatch, and the code-error figure counts it in full. At ss and -40 C stage 1 and the back-end stages fail (see the nonlinearity and settling rows), because the amplifiers' output common mode falls about 40 mV below vcm in phi2 and the lower outputs near the end of their swing.
+
+The flash samples the stage-5 residue at the fall of phi2e. Its threshold error is under 8 mV at tt and ff, where the figure is set by the 10 mV steps of the bench. At ss its thresholds at +-0.2 and +-0.4 V lie 22 to 41 mV further from zero, which is inside the row and not yet explained.
 
 The SNDR rows, the agreement of model and transistors, and the 8-bit figure of dout[9:2] wait for the model. The engine's bench, reset test and flow rows wait for the estimator and the flow.
 

@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
      - CPU time of the converter bench and the wall time of CI, recorded in the datasheet.
-     - open: a converter run takes 32 to 37 minutes of one core while eight runs share the machine, above the 15 minutes planned, and a whole CI run took 73 minutes on 8 cores, 61 of them in the specification check and 12 in the planted fault. That fault reran the stage-1 transfer bench. The planted fault now reruns the start-up bench, which takes under 2 minutes of one core at each corner.
+     - closed: in the CI run of commit 3a44096 a converter run took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff while eight runs shared the machine, and the whole CI took 29 minutes on 8 cores, 27 of them in the specification check and 1.1 in the planted fault. See case C3.
    * - R7
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
@@ -133,7 +133,7 @@ Cases from the review of the first cut
      - serious
      - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, and the planted circuit fault on the start-up bench.
      - CPU time of the converter run and wall time of CI, in the datasheet.
-     - TIME_STATE
+     - closed: in the CI run of commit 3a44096 the whole CI took 29 minutes on 8 cores, and a converter run 13.6 minutes of one core at tt while eight runs shared the machine. The verification manual records the settings and their effect on the words.
    * - C4
      - The start-up and loop benches build their own copy of the stage-1 network, so a slip inside the stage-1 array is invisible to them.
      - serious

@@ -232,9 +232,7 @@ Verification
    * - ``engine_reset_tb`` without the reset of ``word_backend``
      - 1500 unknown outputs
    * - ``engine_cosim_check``, ngspice with d_cosim and Icarus, 10 us
-     - not run since the flash moved to the falling edge, the test expects 90 words, 0 mismatches and n right in all 96 cycles
-   * - ``engine_cosim_check`` with the stage-2 and stage-3 hi inputs swapped in the wrapper
-     - not run since the flash moved to the falling edge
+     - 90 words, 0 missing, 0 mismatches, n right in every cycle (``tests/test_engine_front.py``)
    * - ``verilator --lint-only -Wall`` on ``rtl/``
      - no warning
    * - Yosys ``read_slang`` and ``synth``

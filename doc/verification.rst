@@ -57,3 +57,8 @@ Stage-1 transfer run
 --------------------
 
 The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and is the largest share of CI after the converter. It keeps a relative tolerance of 1e-4, because the default leaves about 1 mV of step noise on the residue, as much as the nonlinearity limit. Device bypass and a 2 ns step ceiling moved the gain by less than 1e-4 and the nonlinearity from 0.137 to 0.130 mV at tt (``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` in a scratch copy, against the tt run of CI).
+
+CI
+--
+
+In the CI run of commit 3a44096, ``.ci/run`` in a clean clone with an empty HOME took 29 minutes on 8 cores and ended SIGNOFF OPEN. The specification check took 27 minutes and the planted fault 1.1. The converter runs took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff, and 12.6 to 12.7 in the three mismatch samples, while eight runs shared the machine.
