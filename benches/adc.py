@@ -119,7 +119,7 @@ rusage all
 """
 finish("converter", start("converter", converter), beside=[transfer_run])
 finish("transfer", transfer_run)
-gain = s1_post.figures(folder / "s1.data", minimum=15)["gain"]
+gain = s1_post.transfer(folder / "s1.data", minimum=15)[0]["gain"]
 estimate = 8 * gain
 
 data = read_table(folder / "converter.data", 12)

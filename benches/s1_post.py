@@ -13,7 +13,8 @@ THRESHOLDS = (-0.4, 0.0, 0.4)
 STAGE2_THRESHOLDS = (0.2, -0.2)
 
 
-def figures(path, minimum=60):
+def transfer(path, minimum=60):
+    """Gain, nonlinearity and bottom-plate tracking of a ramp run, with what the comparator figures need."""
     data = read_table(path, 23)
     time = data[:, 0]
     vinp, vinn, r1p, r1n = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
@@ -49,6 +50,14 @@ def figures(path, minimum=60):
     bottom = max(np.max(np.abs(value_at(time, plates[:, k], before) - value_at(time, vinp if k < 5 else vinn, before)))
                  for k in range(10))
 
+    result = {"samples": len(sampled), "gain": gain, "offset_mv": offset * 1e3, "inl_mv": inl * 1e3,
+              "bottom_error_mv": bottom * 1e3}
+    return result, (time, phi1e, half, stage2, vin, residue, decided, settled)
+
+
+def figures(path, minimum=60):
+    result, (time, phi1e, half, stage2, vin, residue, decided, settled) = transfer(path, minimum)
+
     # stage 2 decides at the end of phi2 and is read halfway to the next sampling instant
     following, fired = preceding_instants(crossings(time, phi1e, half, rising=False), settled, 60e-9)
     index = np.searchsorted(settled, fired)
@@ -60,9 +69,7 @@ def figures(path, minimum=60):
     comparator = worst_threshold_error(vin, decided, THRESHOLDS)[0]
     stage2_comparator = worst_threshold_error(residue[index], stage2_decided, STAGE2_THRESHOLDS)[0]
 
-    return {"samples": len(sampled), "gain": gain, "offset_mv": offset * 1e3, "inl_mv": inl * 1e3,
-            "bottom_error_mv": bottom * 1e3, "comparator_error_mv": comparator * 1e3,
-            "stage2_comparator_error_mv": stage2_comparator * 1e3}
+    return result | {"comparator_error_mv": comparator * 1e3, "stage2_comparator_error_mv": stage2_comparator * 1e3}
 
 
 if __name__ == "__main__":

@@ -1,8 +1,4 @@
 * 3-bit flash on the last residue
-* Each comparator decides on its own pair of capacitors, which hold the residue
-* sampled at the end of phi2 less its threshold tap. The comparators kick only these
-* held nodes, and their reference pairs sit at vcm, so a threshold is the ladder's
-* and not a ratio of the two pairs' gm.
 .subckt flash3 inp inn phi2 phi2b phi2e clkc f0 f1 f2 f3 f4 f5 f6
 + t06 t07 t08 t09 t10 t11 t12 vcm vdd vss
 xsample0 inp inn t06 t12 xp0 xn0 phi2 phi2b phi2e vcm vdd vss capsw3
@@ -13,7 +9,9 @@ xsample4 inp inn t10 t08 xp4 xn4 phi2 phi2b phi2e vcm vdd vss capsw3
 xsample5 inp inn t11 t07 xp5 xn5 phi2 phi2b phi2e vcm vdd vss capsw3
 xsample6 inp inn t12 t06 xp6 xn6 phi2 phi2b phi2e vcm vdd vss capsw3
 
-* decide at the end of phi1 on the held differences
+* The held difference xn - xp is the residue less the threshold. With the reference
+* pairs at vcm the threshold is the ladder's, not a ratio of the two pairs' gm, and
+* the kickback lands on the held plates instead of the stage-5 amplifier.
 xcomp0 xn0 xp0 vcm vcm clkc f0 f0b vdd vss comparator
 xcomp1 xn1 xp1 vcm vcm clkc f1 f1b vdd vss comparator
 xcomp2 xn2 xp2 vcm vcm clkc f2 f2b vdd vss comparator
