@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bootstrap ota comparator bias clkgen ladder capsw1 capsw15 capsw3
+CELLS := bootstrap ota comparator bias clkgen ladder mdac1_core capsw15 capsw3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3

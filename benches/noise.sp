@@ -1,7 +1,7 @@
 stage-1 noise in amplification, an estimate from .noise plus kT/C
 xbias ibias vbn vbp vbcn vbcp vdd 0 bias
-xarray vinp vinn low low high high low high xp xn resp resn low high low high low vrefp vrefn vcm vdd 0 capsw1
-xota xp xn resn resp low high vcm vbn vbp vbcn vbcp vdd 0 ota
+xcore vinp vinn low low high high low high resp resn resp resn low high low high low vrefp vrefn vcm
++ vbn vbp vbcn vbcp vdd 0 mdac1_core
 
 * stage 2 sampling as the load
 xloadp vcm resp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
@@ -23,12 +23,12 @@ vinn vinn 0 0.9
 * The summing nodes and the sensing node of the common-mode loop have no DC path.
 * Noiseless resistors with the network's own 10 us time constants place them
 * without changing the network above a few tens of kHz.
-rfp xp resp 25meg noisy=0
-rfn xn resn 25meg noisy=0
-rsp xp vcm 12.5meg noisy=0
-rsn xn vcm 12.5meg noisy=0
-rhold xota.cmfb shift 100meg noisy=0
-eshift shift 0 vol='(v(resp) + v(resn))/2 + v(vbn) - v(vcm)'
+rfp xcore.xp resp 25meg noisy=0
+rfn xcore.xn resn 25meg noisy=0
+rsp xcore.xp vcm 12.5meg noisy=0
+rsn xcore.xn vcm 12.5meg noisy=0
+rhold xcore.cmfb shift 100meg noisy=0
+eshift shift 0 vol='(v(resp) + v(resn))/2 + v(xcore.vsink) - v(vcm)'
 
 * one unit alone, for kT/C at this corner
 vunit unit 0 dc 0 ac 1

@@ -45,15 +45,15 @@ set num_threads=1
 option klu
 * the default reltol leaves about 1 mV of step noise on 0.8 V, as much as the nonlinearity limit
 option reltol=1e-4 bypass=1
-save vinp vinn r1p r1n t1 t2 t3 phi1e phi2 xstage1.xarray.nl xstage1.xarray.bp1 xstage1.xarray.bp2
-+ xstage1.xarray.bp3 xstage1.xarray.bpi xstage1.xarray.bpb xstage1.xarray.bn1 xstage1.xarray.bn2 xstage1.xarray.bn3
-+ xstage1.xarray.bni xstage1.xarray.bnb c2h c2l
+save vinp vinn r1p r1n t1 t2 t3 phi1e phi2 xstage1.xcore.nl xstage1.xcore.bp1 xstage1.xcore.bp2
++ xstage1.xcore.bp3 xstage1.xcore.bpi xstage1.xcore.bpb xstage1.xcore.bn1 xstage1.xcore.bn2 xstage1.xcore.bn3
++ xstage1.xcore.bni xstage1.xcore.bnb c2h c2l
 * bypass and the 2 ns step ceiling moved the nonlinearity by 7 uV at tt
 tran 1n 7.5u 0 2n
 set wr_singlescale
-wrdata s1.data v(vinp) v(vinn) v(r1p) v(r1n) v(t1) v(t2) v(t3) v(phi1e) v(phi2) v(xstage1.xarray.nl)
-+ v(xstage1.xarray.bp1) v(xstage1.xarray.bp2) v(xstage1.xarray.bp3) v(xstage1.xarray.bpi) v(xstage1.xarray.bpb)
-+ v(xstage1.xarray.bn1) v(xstage1.xarray.bn2) v(xstage1.xarray.bn3) v(xstage1.xarray.bni) v(xstage1.xarray.bnb)
+wrdata s1.data v(vinp) v(vinn) v(r1p) v(r1n) v(t1) v(t2) v(t3) v(phi1e) v(phi2) v(xstage1.xcore.nl)
++ v(xstage1.xcore.bp1) v(xstage1.xcore.bp2) v(xstage1.xcore.bp3) v(xstage1.xcore.bpi) v(xstage1.xcore.bpb)
++ v(xstage1.xcore.bn1) v(xstage1.xcore.bn2) v(xstage1.xcore.bn3) v(xstage1.xcore.bni) v(xstage1.xcore.bnb)
 + v(c2h) v(c2l)
 .endc
 .end

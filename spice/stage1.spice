@@ -6,10 +6,15 @@
 xbootp vinp vgp phi1 phi1b vdd vss bootstrap
 xbootn vinn vgn phi1 phi1b vdd vss bootstrap
 
-xarray vinp vinn vgp vgn t1 t2 t3 n xp xn resp resn phi1 phi1b phi1e phi2 phi2b vrefp vrefn vcm vdd vss capsw1
+* array, switches, drivers, latch and amplifier, drawn as one core
+xcore vinp vinn vgp vgn t1 t2 t3 n resp resn resp resn phi1 phi1b phi1e phi2 phi2b vrefp vrefn vcm
++ vbn vbp vbcn vbcp vdd vss mdac1_core
 
-* outputs crossed so that each feedback unit closes a negative loop
-xota xp xn resn resp phi1 phi2 vcm vbn vbp vbcn vbcp vdd vss ota
+* wiring between the core, the bootstraps, the comparators and stage 2
+cwgp vgp vss 20f
+cwgn vgn vss 20f
+cwop resp vss 30f
+cwon resn vss 30f
 
 * thresholds -0.4, 0 and +0.4 V on the input itself
 xcomp1 vinp vinn t07 t11 clkc t1 t1b vdd vss comparator

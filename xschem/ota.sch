@@ -142,7 +142,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=M13 L=0.15 W=0.42 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l60 lab=vbn}
+C {lab_pin.sym} 920 970 0 0 {name=l60 lab=vsink}
 C {lab_pin.sym} 880 1000 0 0 {name=l61 lab=phi2}
 C {lab_pin.sym} 920 1030 0 0 {name=l62 lab=top1}
 C {lab_pin.sym} 920 1000 0 0 {name=l63 lab=vss}
@@ -214,7 +214,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1700 0 0 {name=M23 L=0.15 W=0.42 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1670 0 0 {name=l96 lab=vbn}
+C {lab_pin.sym} 920 1670 0 0 {name=l96 lab=vsink}
 C {lab_pin.sym} 880 1700 0 0 {name=l97 lab=phi1}
 C {lab_pin.sym} 920 1730 0 0 {name=l98 lab=top2}
 C {lab_pin.sym} 920 1700 0 0 {name=l99 lab=vss}
@@ -299,3 +299,55 @@ C {lab_pin.sym} 2500 1030 0 0 {name=l139 lab=vss}
 C {capa.sym} 2700 1000 0 0 {name=C15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2700 970 0 0 {name=l140 lab=bottomn2}
 C {lab_pin.sym} 2700 1030 0 0 {name=l141 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M30 L=0.5 W=24 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -270 0 0 {name=l142 lab=replicafold}
+C {lab_pin.sym} 2380 -300 0 0 {name=l143 lab=vbp}
+C {lab_pin.sym} 2420 -330 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 2420 -300 0 0 {name=l145 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M31 L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l146 lab=vsink}
+C {lab_pin.sym} 2380 0 0 0 {name=l147 lab=vbcp}
+C {lab_pin.sym} 2420 -30 0 0 {name=l148 lab=replicafold}
+C {lab_pin.sym} 2420 0 0 0 {name=l149 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M32 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l150 lab=vsink}
+C {lab_pin.sym} 2380 300 0 0 {name=l151 lab=vbcn}
+C {lab_pin.sym} 2420 330 0 0 {name=l152 lab=replicasink}
+C {lab_pin.sym} 2420 300 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l154 lab=replicasink}
+C {lab_pin.sym} 2380 600 0 0 {name=l155 lab=vsink}
+C {lab_pin.sym} 2420 630 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 2420 600 0 0 {name=l157 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M34 L=0.3 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 0 {name=l158 lab=replicafold}
+C {lab_pin.sym} 2680 0 0 0 {name=l159 lab=vcm}
+C {lab_pin.sym} 2720 30 0 0 {name=l160 lab=replicatail}
+C {lab_pin.sym} 2720 0 0 0 {name=l161 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M35 L=0.5 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 270 0 0 {name=l162 lab=replicatail}
+C {lab_pin.sym} 2680 300 0 0 {name=l163 lab=vbn}
+C {lab_pin.sym} 2720 330 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 2720 300 0 0 {name=l165 lab=vss}
+T {replica of one folded half, each device one finger or a few of its original at the same current a finger, whose sink gate is the bank reference} 2380 -420 0 0 0.2 0.2 {}
+T {6 of the 28 fingers of M4} 2440 -340 0 0 0.2 0.2 {}
+T {two fingers of the tail and one of M1} 2740 -40 0 0 0.2 0.2 {}
+T {one finger each of M8 and M10, drain as in M10} 2440 560 0 0 0.2 0.2 {}
