@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test adc clean
+.PHONY: all netlists rtl test adc clean layout
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Magic writes build/layout/mdac1_core.gds and the device cells beside it. It exits 0 after a
+# script error, so the target checks that the layout is there.
+layout:
+	@rm -f build/layout/mdac1_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1_core.tcl </dev/null
+	@test -s build/layout/mdac1_core.gds || { echo "no layout in build/layout"; exit 1; }
 
 rtl:
 	@mkdir -p build/rtl
@@ -31,3 +38,38 @@ test: all
 
 clean:
 	rm -rf build
+
+# The crossings run outside CI, each bench at every crossing in turn and three benches at a
+# time. A bench's runs share one folder under build/signoff, so its corners never overlap.
+# Each corner is NAME:TEMP. The temperature is given again with --at, because a row's own
+# list of temperatures would otherwise replace the corner's and start one run for each.
+CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
+CROSSING_BENCHES := settle backend_settle loop startup comparator clkgen bootstrap flash noise
+
+.PHONY: crossings
+
+crossings: netlists layout
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@status=0; $(MAKE) --no-print-directory -k -j3 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
+		cat build/crossings/*/*.figures > build/crossings/figures.txt; \
+		cat build/crossings/figures.txt; exit $$status
+
+crossing-core: CROSSING_CONFIG = crossings/mdac1_core_crossings.toml
+crossing-%: CROSSING_CONFIG ?= crossings/adc_crossings.toml
+
+# a run that fails leaves its log and no figures, and fails the target after the others
+crossing-%:
+	@status=0; name=$$(basename $(CROSSING_CONFIG) .toml); \
+	for pair in $(CROSSING_CORNERS); do \
+		corner=$${pair%%:*}; temp=$${pair#*:}; \
+		mkdir -p build/crossings/$$corner; \
+		log=build/crossings/$$corner/$*.log; \
+		if signoff sim $(CROSSING_CONFIG) $* --corner $$corner --at temp=$$temp --samples 0 > $$log 2>&1; then \
+			grep "^$* $$corner[ :]" $$log > build/crossings/$$corner/$*.figures || status=1; \
+		else \
+			echo "$* $$corner: FAILED, see $$log" > build/crossings/$$corner/$*.figures; status=1; \
+		fi; \
+		rm -rf build/crossings/$$corner/$*.runs; \
+		cp -r build/signoff/$$name.sim.$*/spec/$* build/crossings/$$corner/$*.runs 2>/dev/null; \
+	done; exit $$status

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, average_power, code_error_lsb, crossings, nearest_instants, read_table, value_at  # noqa: E402
+from measure import (MeasureError, average_power, code_error_lsb, crossings, nearest_instants,  # noqa: E402
+                     opening_instants, read_table, switch_instance, value_at)
 from model import datapath  # noqa: E402
 import s1_post  # noqa: E402
 
@@ -24,6 +25,11 @@ AMPLITUDE = VREF * 10 ** (-1 / 20)
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = os.environ["SIGNOFF_HEADER"]
 netlist = os.environ["SIGNOFF_NETLIST"]
+
+# Stage 1's top-plate switch takes the sample as it opens. It is found by its nets, because an
+# extracted core renumbers its devices.
+switch = switch_instance(Path(netlist).read_text(), "mdac1_core", "sky130_fd_pr__nfet_01v8_lvt", "phi1e", ("xp", "vcm"))
+threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.msky130_fd_pr__nfet_01v8_lvt[vth]"
 
 
 def start(name, body):
@@ -103,14 +109,14 @@ option klu
 * defaults; the verification manual compares the words of both settings
 option reltol=3e-3 bypass=1
 save vinp vinn xadc.phi1e vdd_source vrefp_source vrefn_source vcm_source
-+ vdd#branch vrefp#branch vrefn#branch vcm#branch
++ vdd#branch vrefp#branch vrefn#branch vcm#branch clk {threshold}
 * residues, decisions and phases for a stage-by-stage reading of a failed run
 save xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n xadc.r4p xadc.r4n xadc.r5p xadc.r5n t1 t2 t3 c2h
 + c2l c3h c3l c4h c4l c5h c5l f0 f1 f2 f3 f4 f5 f6 n xadc.phi2e xadc.clkc1 xadc.clkc2 vcm xadc.t06 xadc.t07 xadc.t09
 tran 1n {STOP} 0 5n
 set wr_singlescale
 wrdata converter.data v(vinp) v(vinn) v(xadc.phi1e) v(vdd_source) i(vdd) v(vrefp_source) i(vrefp)
-+ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm)
++ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(clk) v(vcm) {threshold}
 wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(t1) v(t2)
 + v(t3) v(c2h) v(c2l) v(c3h) v(c3l) v(c4h) v(c4l) v(c5h) v(c5l) v(f0) v(f1) v(f2) v(f3) v(f4)
 + v(f5) v(f6) v(n) v(xadc.phi2e) v(xadc.clkc1) v(xadc.clkc2) v(vcm) v(xadc.t06) v(xadc.t07) v(xadc.t09)
@@ -122,10 +128,12 @@ finish("transfer", transfer_run)
 gain = s1_post.transfer(folder / "s1.data", minimum=15)[0]["gain"]
 estimate = 8 * gain
 
-data = read_table(folder / "converter.data", 12)
+data = read_table(folder / "converter.data", 15)
 time = data[:, 0]
 vin = data[:, 1] - data[:, 2]
-instants = crossings(time, data[:, 3], np.max(data[:, 3]) / 2, rising=False)
+# the sample is taken where phi1e falls through vcm plus the switch's own threshold
+instants = opening_instants(time, data[:, 3], data[:, 13], data[:, 14])
+clock_falls = crossings(time, data[:, 12], float(os.environ["SIGNOFF_VDD"]) / 2, rising=False)
 
 times, words = datapath.read_words(folder / "engine_words.txt")
 chosen = np.nonzero(times * 1e-9 > FIRST_SAMPLE - PERIOD / 2)[0][:SAMPLES]
@@ -135,6 +143,7 @@ sampled = nearest_instants(times[chosen] * 1e-9, instants, 5e-9)
 chosen_words = datapath.Words(*(field[chosen] for field in words))
 dout = datapath.correct(chosen_words, datapath.gain_word(estimate))
 error = code_error_lsb(dout, value_at(time, vin, sampled), VREF)
+aperture = float(np.mean(sampled - nearest_instants(sampled, clock_falls, 5e-9)))
 
 start = FIRST_SAMPLE - PERIOD / 2
 stop = start + 40 * PERIOD
@@ -145,5 +154,6 @@ np.savetxt(folder / "codes.txt", np.column_stack([sampled * 1e9, value_at(time, 
 print(f"gain = {gain:.6f}")
 print(f"estimate = {estimate:.6f}")
 print(f"code_error_lsb = {error:.3f}")
+print(f"aperture_ns = {aperture * 1e9:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")
 print(f"cpu_minutes = {os.times().children_user / 60:.2f}")

@@ -4,8 +4,15 @@ import os
 import sys
 from pathlib import Path
 
+# stage1 is the stage-1 amplifier on its own array, backend the stage-2 amplifier on capsw15
 NETWORKS = ("stage1", "backend")
+# dm is the differential loop through the array, cm the common-mode feedback loop
 MODES = ("dm", "cm")
+# the stage-1 core in loop.sp and its input pair, found by nets since extraction renumbers devices
+CORE_INSTANCE = "xcore"
+CORE_CELL = "mdac1_core"
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+PAIR_TAIL = "tail"
 
 
 def read_table(path):
@@ -75,6 +82,93 @@ def worst(margins):
     return min(margins.values())
 
 
+def netlist_lines(text):
+    """Lines of a SPICE netlist in lower case, continuations joined and comments dropped."""
+    lines = []
+    for line in text.lower().split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def pair_side(netlist, subckt, model, gate, tail):
+    """Instances of a model in a subcircuit with that gate and the tail on either channel net.
+
+    These are the parallel fingers of one side of a differential pair. An extracted netlist keeps
+    net names but renumbers devices and may swap drain and source.
+    """
+    inside, found, defined = False, [], False
+    for line in netlist_lines(netlist):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            defined = defined or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[5] == model:
+            if words[2] == gate and tail in (words[1], words[3]):
+                # a multiplier would need its own check of whether the listing includes it
+                if any(word.split("=")[0] in ("m", "mult") and word.split("=")[1] != "1" for word in words[6:]):
+                    raise ValueError(f"{words[0]} in {subckt} has a multiplier")
+                found.append(words[0])
+    if not defined:
+        raise ValueError(f"no subcircuit {subckt} in the netlist")
+    if not found:
+        raise ValueError(f"no {model} in {subckt} with gate {gate} on {tail}")
+    return found
+
+
+def read_operating_point(text):
+    """Parameters of each device in an ngspice listing of show with altshow set."""
+    devices, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        if not line[0].isspace() and line.rstrip().endswith(":"):
+            current = line.strip()[:-1].lower()
+            if current in devices:
+                raise ValueError(f"line {number}: {current} listed twice")
+            devices[current] = {}
+        elif current is not None and line[0].isspace():
+            words = line.replace("=", " ").split()
+            if len(words) != 2:
+                raise ValueError(f"line {number}: not a parameter and its value")
+            devices[current][words[0].lower()] = words[1]
+        else:
+            raise ValueError(f"line {number}: not part of a device listing")
+    if not devices:
+        raise ValueError("no devices in the operating point listing")
+    return devices
+
+
+def device_parameter(devices, path, instance, name):
+    """A number from the listing for the one device inside an instance at a hierarchical path."""
+    prefix = f"m.{path}.{instance}.".lower()
+    matches = [device for device in devices if device.startswith(prefix)]
+    if len(matches) != 1:
+        raise ValueError(f"{len(matches)} devices in the listing under {prefix}, expected one")
+    try:
+        value = float(devices[matches[0]][name])
+    except (KeyError, ValueError):
+        raise ValueError(f"{matches[0]}: no number for {name}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{matches[0]}: {name} is not finite")
+    return value
+
+
+def side_gm(netlist, devices, gate):
+    """Transconductance of one side of the stage-1 input pair, its fingers added."""
+    total = 0.0
+    for instance in pair_side(netlist, CORE_CELL, PAIR_MODEL, gate, PAIR_TAIL):
+        gm = device_parameter(devices, CORE_INSTANCE, instance, "gm")
+        if gm <= 0:
+            raise ValueError(f"{instance} in {CORE_INSTANCE} has gm {gm:g}, not a conducting pair device")
+        total += gm
+    return total
+
+
 def network_loop(folder, network, mode):
     voltage = read_table(Path(folder, f"{network}_{mode}_voltage.txt"))
     current = read_table(Path(folder, f"{network}_{mode}_current.txt"))
@@ -88,6 +182,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
+    netlist = Path(folder, "cells.spice").read_text()
+    devices = read_operating_point(Path(folder, "operating_point.txt").read_text())
+    # both sides must be found, the figure is the xp side as on the schematic
+    sides = {gate: side_gm(netlist, devices, gate) for gate in ("xp", "xn")}
+    print(f"gm1_ms = {sides['xp'] * 1e3:.6g}")
     margins = {mode: {} for mode in MODES}
     for network in NETWORKS:
         for mode in MODES:
@@ -95,6 +194,7 @@ def main():
             margins[mode][network] = margin
             print(f"{network}_{mode}_ugf_mhz = {crossover / 1e6:.4g}")
             print(f"{network}_{mode}_pm_deg = {margin:.4g}")
+    # worse of the two amplifiers, for the locked phase-margin rows
     for mode in MODES:
         print(f"{mode}_pm_deg = {worst(margins[mode]):.4g}")
 

@@ -43,6 +43,38 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def switch_instance(netlist, subckt, model, gate, channel):
+    """Name of the first instance of a model in a subcircuit with that gate and channel nets.
+
+    The channel's two nets may stand in either order, since an extracted netlist does not keep
+    the schematic's drain and source.
+    """
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 5 and words[5] == model and words[2] == gate:
+            if sorted([words[1], words[3]]) == sorted(channel):
+                return words[0]
+    raise MeasureError(f"no {model} in {subckt} with gate {gate} between {' and '.join(channel)}")
+
+
+def opening_instants(time, gate, source, threshold):
+    """Times at which an n-channel switch opens, its gate falling through its source plus its threshold."""
+    time, gate, source, threshold = (np.asarray(wave, float) for wave in (time, gate, source, threshold))
+    if not len(time) == len(gate) == len(source) == len(threshold) or len(time) < 2:
+        raise MeasureError("gate, source and threshold must be waves of the same length")
+    instants = crossings(time, gate - source - threshold, 0.0, rising=False)
+    if len(instants) == 0:
+        raise MeasureError("the switch never opens")
+    return instants
+
+
 def value_at(time, wave, instants):
     if np.any(np.asarray(instants) < time[0]) or np.any(np.asarray(instants) > time[-1]):
         raise MeasureError("an instant lies outside the simulated time")

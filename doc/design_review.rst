@@ -120,44 +120,44 @@ Cases from the review of the first cut
      - In the typical converter run the flash comparators kick the unloaded stage-5 output by about 140 mV, their thresholds move beyond a whole step, and the flash returns only codes 3 and 4.
      - serious
      - Each flash comparator decides on its own pair of held capacitors whose bottom plates are switched from the residue to its ladder taps (cell capsw3). The reference pairs sit at vcm, so a threshold is set by the ladder alone.
-     - Bench flash (stage 5 driving the flash) with the row flash_thresholds, and the codes rows of the converter bench.
-     - closed at tt: the typical converter run gives 0.5 LSB with every flash word equal to the word computed from the held residue, and the flash bench gives threshold errors of 7.2 mV at tt, 41.5 mV at ss and 7.1 mV at ff against the 50 mV of the row (``signoff sim``). The codes rows at ss and in mismatch stand in the pending list for other causes.
+     - Bench flash (stage 5 driving the flash) with the row flash_threshold, the comparator figures of the s1 bench, and the codes rows of the converter bench.
+     - closed, figures in the datasheet
    * - C2
      - The switched-capacitor common-mode feedback leaves the output common mode about 40 mV low at ss, 1.71 V and -40 C, and stage 1 misses its nonlinearity and settling rows there.
      - serious
-     - Refresh the bank against a voltage that tracks the sinks' gate voltage.
-     - Benches s1, settle and startup at ss.
-     - open, the rows stand in the pending list
+     - The banks are refreshed against vsink, the gate of a replica of one folded half inside the amplifier, so the output common mode tracks vcm over process, supply and temperature. The reading at ss and -40 C found three further causes, each in a failure note. The settling bench had not let the common-mode loop converge from its operating point. Stage 2's 2 um top-plate switch let its summing node relax for about 25 ns after each jump, which stage 1 had to follow (capsw15 now has 8 um lvt switches). In the drawn core, clock wires coupled a few fF into the floating nodes of the common-mode feedback and moved the output common mode by 160 mV (the feedback is now drawn as a shielded, mirrored block, and its capacitors are twice as large).
+     - Benches s1, settle, core and startup at ss, and the crossings.
+     - closed, figures in the datasheet
    * - C3
      - A converter run takes 34 minutes of one core and the whole CI 73 minutes on 8 cores.
      - serious
      - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, and the planted circuit fault on the start-up bench.
-     - CPU time of the converter run and wall time of CI, in the datasheet.
-     - closed: in the CI run of commit 3a44096 the whole CI took 29 minutes on 8 cores, and a converter run 13.6 minutes of one core at tt while eight runs shared the machine. The verification manual records the settings and their effect on the words.
+     - CPU time of the converter run and wall time of CI, in the verification manual.
+     - closed, figures in the verification manual
    * - C4
      - The start-up and loop benches build their own copy of the stage-1 network, so a slip inside the stage-1 array is invisible to them.
      - serious
-     - The planted circuit fault now sits in the amplifier cell that stages 2 to 5 keep after stage 1 is drawn, and the start-up bench catches it. Both benches still use their own networks.
-     - Benches startup and loop.
-     - open for the benches on the real stage 1
+     - The start-up bench ramps the supply under the real stage 1 and a real stage 2 with the clock running. The loop bench opens the loop between the real core's amplifier outputs and array plates, which the core brings out on separate ports, and between capsw15 and ota for the back end. The planted circuit fault sits in the amplifier of stages 2 to 5, which stays a schematic, and slips inside stage 1 are layout faults.
+     - Benches startup and loop, the planted faults bank_precharge_on_vcm and core_input_gate_on_xn.
+     - closed
    * - C5
      - A decision within 1 mV of a threshold resolves late and the residue must then move 0.8 V in what is left of phi2.
      - serious
-     - Keep comparator, latch and DAC drive inside 4 ns at every corner.
-     - Bench settle with a near-threshold step.
-     - open, the step is not in the bench yet
+     - The settle bench adds a step 50 uV below the 0 V threshold after a decision above it, checks that the decision was reversed, and prints how long before phi2 the decision settled. At every corner it settles before phi2 rises (0.41 ns at ss and -40 C), so the late case of the review does not occur with this comparator and clock.
+     - Bench settle, figures error_threshold_mv and decision_lead_ns.
+     - closed
    * - C6
      - The converter bench takes the 50% fall of phi1e as the sampling instant, not the opening of the top-plate switch.
      - minor
-     - The bench takes the input at the opening of the switch and the datasheet states the aperture delay.
-     - Converter bench.
-     - open
+     - The bench takes the input where phi1e falls through vcm plus the switch's own threshold and prints the aperture delay. The array tracks the input with a delay of the top-plate switch's resistance times the 1.2 pF array, 1.2 ns at ss and -40 C with the first 16 um switch, which cost 3.5 LSB at ss. The switch is now 48 um wide.
+     - Converter bench, figure aperture_ns, and the codes rows.
+     - closed, the aperture delay is in the datasheet
    * - C7
      - A bench of the drawn core without its load settles twice as fast and cannot fail.
      - serious
      - The core's bench is the settle bench loaded by stage 2 and driven by the real clock generator, bias and bootstraps.
      - Row core_settling of the drawn core.
-     - open, waits for the layout
+     - open, the row is met on the extracted core but signoff holds it as a schematic row while the blocks around the core are not drawn, see the pending list
    * - C8
      - The codes rows take the estimate from the converter bench's own stage-1 transfer run, not from the model.
      - serious
@@ -167,6 +167,6 @@ Cases from the review of the first cut
    * - C9
      - The corners of CI never reach ss at 85 C, ff at 1.71 V, or passives against transistors, where the back-end amplifiers, comparators and bootstraps are not judged.
      - serious
-     - Run every block's shortest bench once at those crossings and record the figures.
-     - Recorded crossing runs.
-     - open, not run yet
+     - A make target runs every block's shortest bench, with a back-end settling deck, at four crossing corners.
+     - ``make crossings``, recorded in the crossings record.
+     - closed, every row met at the crossings

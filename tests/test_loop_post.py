@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop_post import middlebrook, phase_margin, read_table, worst  # noqa: E402
+from loop_post import middlebrook, phase_margin, read_operating_point, read_table, side_gm, worst  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 # two poles, the second at the crossover: A = sqrt(2 (1 + (10 MHz / 10 kHz)^2)) crosses at 10 MHz
 # with 180 - atan(1000) - 45 = 45.057 deg
@@ -78,10 +80,70 @@ def test_worst_in_both_orders():
     assert worst({"stage1": 61.0, "backend": 80.0}) == 61.0
 
 
-def write_run(folder, loop):
-    return_v, forward_v, forward_i, injected = injections(loop)
+def core_case(naming):
+    netlist = (CASES / f"loop_{naming}_cells.spice").read_text()
+    listing = (CASES / f"loop_{naming}_operating_point.txt").read_text()
+    return netlist, listing
+
+
+def test_schematic_pair_by_its_nets():
+    netlist, listing = core_case("schematic")
+    devices = read_operating_point(listing)
+    assert side_gm(netlist, devices, "xp") == pytest.approx(1.12e-3, rel=1e-6)
+    assert side_gm(netlist, devices, "xn") == pytest.approx(0.98e-3, rel=1e-6)
+
+
+def test_extracted_fingers_add_up():
+    # four fingers a side, two of each with drain and source swapped, beside devices that share a net
+    netlist, listing = core_case("extracted")
+    devices = read_operating_point(listing)
+    assert side_gm(netlist, devices, "xp") == pytest.approx(1.00e-3, rel=1e-6)
+    assert side_gm(netlist, devices, "xn") == pytest.approx(1.20e-3, rel=1e-6)
+
+
+def test_missing_finger_fails():
+    netlist, listing = core_case("extracted")
+    devices = read_operating_point(listing)
+    del devices["m.xcore.x323.msky130_fd_pr__nfet_01v8_lvt"]
+    with pytest.raises(ValueError):
+        side_gm(netlist, devices, "xp")
+
+
+def test_netlist_without_the_pair_fails():
+    netlist, listing = core_case("extracted")
+    devices = read_operating_point(listing)
+    with pytest.raises(ValueError):
+        side_gm(netlist.replace(" tail ", " tailx "), devices, "xp")
+    with pytest.raises(ValueError):
+        side_gm(netlist.replace("mdac1_core", "other_core"), devices, "xp")
+
+
+def test_multiplied_device_is_refused():
+    netlist, listing = core_case("schematic")
+    devices = read_operating_point(listing)
+    with pytest.raises(ValueError):
+        side_gm(netlist.replace("sd=0 mult=1 m=1", "sd=0 mult=1 m=2"), devices, "xp")
+
+
+def test_garbled_listing_fails():
+    _, listing = core_case("extracted")
+    with pytest.raises(ValueError):
+        read_operating_point(listing.replace("gm           0.00025", "gm 0.00025 0.1"))
+    with pytest.raises(ValueError):
+        read_operating_point("")
+    netlist, _ = core_case("extracted")
+    devices = read_operating_point(listing.replace("0.00026", "nan"))
+    with pytest.raises(ValueError):
+        side_gm(netlist, devices, "xp")
+
+
+def write_run(folder, loop, loops=None):
+    netlist, listing = core_case("extracted")
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "operating_point.txt").write_text(listing)
     for network in ("stage1", "backend"):
         for mode in ("dm", "cm"):
+            return_v, forward_v, forward_i, injected = injections((loops or {}).get((network, mode), loop))
             with open(folder / f"{network}_{mode}_voltage.txt", "w") as out:
                 out.write(" frequency return return forward forward\n")
                 for f, a, b in zip(frequencies(), return_v, forward_v):
@@ -105,6 +167,26 @@ def test_script_prints_the_margin(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(figures["dm_pm_deg"]) == pytest.approx(45.06, abs=0.3)
     assert float(figures["stage1_cm_ugf_mhz"]) == pytest.approx(10.0, rel=0.01)
+    assert float(figures["gm1_ms"]) == pytest.approx(1.00, rel=1e-6)
+
+
+def test_missing_listing_fails(tmp_path):
+    write_run(tmp_path, two_pole())
+    (tmp_path / "operating_point.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_each_figure_comes_from_its_own_loop(tmp_path):
+    write_run(tmp_path, two_pole(), {("backend", "dm"): two_pole(2.0), ("stage1", "cm"): two_pole(2.0)})
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert figures["stage1_dm_pm_deg"] == pytest.approx(45.06, abs=0.3)
+    assert figures["backend_dm_pm_deg"] < 36
+    assert figures["backend_cm_pm_deg"] == pytest.approx(45.06, abs=0.3)
+    assert figures["dm_pm_deg"] == figures["backend_dm_pm_deg"]
+    assert figures["cm_pm_deg"] == figures["stage1_cm_pm_deg"]
+    assert figures["backend_dm_ugf_mhz"] > 14
 
 
 def test_missing_file_fails(tmp_path):

@@ -222,3 +222,74 @@ def test_wrong_words_fails_on_bad_input():
         measure.wrong_words(level, words, [-0.2, 0.0], 0.05)
     with pytest.raises(measure.MeasureError):
         measure.wrong_words(level, words, [0.2, 0.0, -0.2], 0.05)
+
+
+def falling_gate(time, start, fall):
+    """A 1.8 V gate that falls linearly to zero from the start over the fall time."""
+    return np.clip(1.8 * (1 - (time - start) / fall), 0, 1.8)
+
+
+def test_opening_instants_known_edge():
+    time = np.linspace(0, 20e-9, 20001)
+    gate = falling_gate(time, 5e-9, 1.8e-9)
+    source = np.full_like(time, 0.9)
+    # 1.8 - 1.3 = 0.5 V into a 1 V/ns edge
+    threshold = np.full_like(time, 0.4)
+    assert measure.opening_instants(time, gate, source, threshold) == pytest.approx([5.5e-9], abs=1e-12)
+    # a threshold rising at 0.5 V/ns along the edge meets the gate earlier
+    moving = 0.4 + 0.5e9 * np.clip(time - 5e-9, 0, None)
+    assert measure.opening_instants(time, gate, source, moving) == pytest.approx([5e-9 + 0.5e-9 / 1.5], abs=1e-12)
+    # the source is subtracted, not added
+    assert measure.opening_instants(time, gate, source - 0.2, threshold) == pytest.approx([5.7e-9], abs=1e-12)
+
+
+def test_opening_instants_only_falling_edges():
+    time = np.linspace(0, 20e-9, 20001)
+    # falls at 5 ns and rises again from 13.2 ns to 15 ns
+    gate = falling_gate(time, 5e-9, 1.8e-9) + falling_gate(-time, -15e-9, 1.8e-9)
+    source, threshold = np.full_like(time, 0.9), np.full_like(time, 0.4)
+    assert measure.opening_instants(time, gate, source, threshold) == pytest.approx([5.5e-9], abs=1e-12)
+    # a switch whose gate never rises above source and threshold never opens
+    with pytest.raises(measure.MeasureError):
+        measure.opening_instants(time, gate, source + 1.0, threshold)
+
+
+def test_opening_instants_fails_on_bad_input():
+    time = np.linspace(0, 20e-9, 101)
+    gate = falling_gate(time, 5e-9, 1.8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.opening_instants(time, gate, np.full(100, 0.9), np.full_like(time, 0.4))
+    with pytest.raises(measure.MeasureError):
+        measure.opening_instants([], [], [], [])
+
+
+CORE = """.subckt core xp xn phi1e vcm vss
+XMoutp resp phi1 xp vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8
+XMtopn xn phi1e vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16
+XMtopp xp phi1e vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=16
+.ends core
+.subckt other xp phi1e vcm vss
+XMtopp xp phi1e vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2
+.ends other
+"""
+
+
+def test_switch_instance_schematic_and_extracted():
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
+    assert measure.switch_instance(CORE, "core", lvt, "phi1e", ("xp", "vcm")) == "XMtopp"
+    assert measure.switch_instance(CORE, "core", lvt, "phi1e", ("xn", "vcm")) == "XMtopn"
+    extracted = ".subckt core xp phi1e vcm vss\nX12 vcm phi1e xn vss sky130_fd_pr__nfet_01v8_lvt\n" \
+                "X33 vcm phi1e xp vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 w=4 l=0.15\n.ends\n"
+    assert measure.switch_instance(extracted, "core", lvt, "phi1e", ("xp", "vcm")) == "X33"
+
+
+def test_switch_instance_fails_when_missing():
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
+    with pytest.raises(measure.MeasureError):
+        measure.switch_instance(CORE, "core", lvt, "phi1", ("xp", "vcm"))
+    with pytest.raises(measure.MeasureError):
+        measure.switch_instance(CORE, "core", "sky130_fd_pr__nfet_01v8", "phi1e", ("xp", "vcm"))
+    with pytest.raises(measure.MeasureError):
+        measure.switch_instance(CORE, "absent", lvt, "phi1e", ("xp", "vcm"))
+    with pytest.raises(measure.MeasureError):
+        measure.switch_instance("", "core", lvt, "phi1e", ("xp", "vcm"))

@@ -63,15 +63,15 @@ C {lab_pin.sym} 1220 170 0 0 {name=l29 lab=vinn}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=vgn}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=fn}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=Mflnp L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=Mflnp L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l33 lab=fp}
 C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=phia}
 C {lab_pin.sym} 1620 230 0 0 {name=l35 lab=resp}
 C {lab_pin.sym} 1620 200 0 0 {name=l36 lab=vss}
-T {output swings 0.5 to 1.3 V} 1660 160 0 0 0.2 0.2 {}
+T {output swings 0.5 to 1.3 V, lvt nmos for the middle of that range at ss and -40 C} 1660 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=Mflpp L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,10 +80,10 @@ C {lab_pin.sym} 2020 230 0 0 {name=l37 lab=fp}
 C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=phiab}
 C {lab_pin.sym} 2020 170 0 0 {name=l39 lab=resp}
 C {lab_pin.sym} 2020 200 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=Mflnn L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=Mflnn L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l41 lab=fn}
 C {lab_pin.sym} 2380 200 0 0 {name=l42 lab=phia}
 C {lab_pin.sym} 2420 230 0 0 {name=l43 lab=resn}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=l157 lab=mid}
 C {lab_pin.sym} 1180 1000 0 0 {name=l158 lab=lob}
 C {lab_pin.sym} 1220 1030 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=Mtopp L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=Mtopp L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 1620 970 0 0 {name=l161 lab=xp}
 C {lab_pin.sym} 1580 1000 0 0 {name=l162 lab=phise}
 C {lab_pin.sym} 1620 1030 0 0 {name=l163 lab=vcm}
 C {lab_pin.sym} 1620 1000 0 0 {name=l164 lab=vss}
-T {opens first} 1660 960 0 0 0.2 0.2 {}
+T {opens first, wide so the summing node is back at vcm early in sampling} 1660 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=Moutp L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -342,7 +342,7 @@ C {lab_pin.sym} 1980 1000 0 0 {name=l166 lab=phis}
 C {lab_pin.sym} 2020 1030 0 0 {name=l167 lab=vcm}
 C {lab_pin.sym} 2020 1000 0 0 {name=l168 lab=vss}
 T {output reset while sampling} 2060 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1000 0 0 {name=Mtopn L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1000 0 0 {name=Mtopn L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -116,18 +116,18 @@ C {lab_pin.sym} 1200 570 0 0 {name=l45 lab=cmfb}
 C {lab_pin.sym} 1200 630 0 0 {name=l46 lab=cmfbgate}
 C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=vss}
 T {The gate resistor gives the loop bench a place to break the common-mode loop.} 1220 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l48 lab=cmfb}
 C {lab_pin.sym} 1200 30 0 0 {name=l49 lab=outp}
-T {sensing, twice each bank capacitor for a fast start} 1220 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {sensing, twice each bank capacitor for a fast start, large so that clock coupling into the floating node moves the common mode little} 1220 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l50 lab=cmfb}
 C {lab_pin.sym} 1500 30 0 0 {name=l51 lab=outn}
 T {bank 1, across the sensing capacitors in phi1} 0 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l52 lab=top1}
 C {lab_pin.sym} 0 1030 0 0 {name=l53 lab=bottomp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l54 lab=top1}
 C {lab_pin.sym} 300 1030 0 0 {name=l55 lab=bottomn1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
@@ -196,10 +196,10 @@ C {lab_pin.sym} 1780 1300 0 0 {name=l85 lab=phi2}
 C {lab_pin.sym} 1820 1330 0 0 {name=l86 lab=bottomn1}
 C {lab_pin.sym} 1820 1300 0 0 {name=l87 lab=vss}
 T {bank 2, across the sensing capacitors in phi2} 0 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l88 lab=top2}
 C {lab_pin.sym} 0 1730 0 0 {name=l89 lab=bottomp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l90 lab=top2}
 C {lab_pin.sym} 300 1730 0 0 {name=l91 lab=bottomn2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1700 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1

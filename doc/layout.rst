@@ -1,0 +1,251 @@
+Stage-1 core layout
+===================
+
+The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.8 by 137.1 um (13,543 um²).
+
+.. figure:: mdac1_core_layout.png
+
+   Layout of mdac1_core, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
+
+Floorplan
+---------
+
+The capacitor array fills the top of the cell. The common-mode feedback sits in a block of its own along the bottom edge, and the other transistors sit between the two in five rows, each with a tap strip and supply rail along its bottom edge and a routing channel above it. From the array downwards the rows are the following.
+
+.. list-table:: Rows below the array
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - Array switches
+     - Input switches, vrefn switches, balance, output-reset and top-plate switches, the p side on the left and its mirror image, the n side, on the right
+   * - Amplifier nmos
+     - Input pair M1 and M2 as two halves each in the order M1 M2 M2 M1, tail M3 in two halves outside them, cascodes M8 and M9, sinks M10 and M11, and the replica branch with M32 and M33 at the left end and M34 and M35 at the right, so that the pair sits on the centre of the cell
+   * - Amplifier pmos
+     - Sources M4 and M5, cascodes M6 and M7, replica M30 and M31, with the vrefp switches of the p side on the left and of the n side on the right
+   * - Drivers pmos
+     - pmos halves of the four DAC drivers and of the latch
+   * - Drivers nmos
+     - nmos halves of the drivers and of the latch
+   * - Common-mode feedback
+     - Sensing capacitors C1 and C2, bank capacitors C3 to C6, bank switches M12 to M29 and the bank resistor R1
+
+Each pmos row sits in one n-well tied to vdd along its bottom, and each nmos row has a substrate tap strip on vss. Two metal2 straps on the left edge carry vss and vdd to the rails. Single-finger switches wider than 4 um are drawn as parallel 4 um devices (each 48 um top-plate switch as twelve, each 8 um vrefp switch as two), the input devices and the tail as two halves each, and LVS merges the parallel devices. The twelve top-plate switches of each side sit in one run beside the output-reset switch, nearest the centre of the row and below the summing node's trunk.
+
+In the array switch row every device of the n side is drawn as the mirror image of its p-side twin, with its gate contact on the right and, for a single finger, drain and source swapped. The whole row is therefore mirror-symmetric about the centre of the cell, and so are the channel above it and the array, which share that centre.
+
+Capacitor array
+---------------
+
+The array is ten by five units of 6.92 by 6.92 um at the kit's own pitch of 9.98 by 8.52 um. The outer ring holds 26 dummy units with both plates on vss. The p side takes the inner four columns on the left and the n side the four on the right. The right half of the array, the units themselves included, is the mirror image of the left, so each unit of the n side has its bottom-plate contact strip on its left. Each side is a four by three block that is point-symmetric about its centre.
+
+.. list-table:: Units of one side (p side, top row first)
+   :header-rows: 1
+
+   * - Column 1
+     - Column 2
+     - Column 3
+     - Column 4
+   * - S1
+     - F
+     - F
+     - S2
+   * - S3
+     - I
+     - B
+     - S3
+   * - S2
+     - F
+     - F
+     - S1
+
+F marks the feedback units, S1 to S3 the two units of each DAC group, I the injection unit and B the balance unit. The feedback units and each DAC group have their centroid at the centre of the side. The injection and balance units are single units, so they sit on either side of the centre, half a pitch from it.
+
+The top plates, the summing node, are joined up each column on metal4 and across the columns by two metal5 bars, which run in the gaps above the bottom and the top active rows. The lower bar comes down on metal5 to a metal4 trunk below the array. The bottom plates are taken down on metal2 under the array to a routing channel beneath it.
+
+Every unit's parasitic capacitance from its bottom plate to its own summing node acts as part of that unit, so a unit with more of it than the others changes the ratio of the DAC to the feedback capacitors and shifts the residue. The array is drawn so that every unit sees the same surroundings. A metal4 vss line runs in each gap between a bottom-plate contact strip and the next column's top plate, and each metal5 bar overlaps one edge of each active row alike, where a single bar along the middle row would cross some units' contact strips and not others. The bottom plates then couple to their own summing node as follows (extracted).
+
+.. list-table:: Bottom plate to summing node, per unit (extracted)
+   :header-rows: 1
+
+   * - Units
+     - p side to xp
+     - n side to xn
+   * - F (four)
+     - 5.48 fF
+     - 5.48 fF
+   * - S1, S2, S3 (two each)
+     - 5.26, 5.17 and 5.31 fF
+     - 5.26, 5.17 and 5.31 fF
+   * - I and B
+     - 5.39 fF
+     - 5.38 and 5.41 fF
+
+A bottom plate couples to the other side's summing node by 0.03 fF at most.
+
+Wiring
+------
+
+Outside the common-mode feedback block, gates and drains leave every device upwards on metal2 to a channel of horizontal metal3 tracks, one track per net, and metal4 trunks join the tracks of a net that appears in several channels. The quiet nets xp, xn and cmfbgate keep 3 um from every other trunk and take the lowest tracks of their channels. Ports are labelled on a track of their net, vdd and vss on their straps. The internal nets xp, xn, cmfb and vsink carry labels for probing.
+
+The summing nodes have tracks in the amplifier nmos channel, to the input pair's gates, and in the array switch channel, to the output-reset and top-plate switches. In both channels the track above the quiet nets carries a metal3 vss shield, tied to the vss strap at the left edge, and a second vss shield takes the top track of the amplifier nmos channel, beneath the switches' drains. No other net's trunk passes within 5 um of the x range of a summing-node track in a channel that the trunk crosses or ends in, because a trunk that reaches a higher track crosses the lowest ones. The only wires that cross a summing-node track are then those of the devices beneath it, which the mirror repeats on the other side.
+
+``signoff extract signoff/mdac1_core.toml mdac1_core`` gives the following couplings to the summing nodes (extracted).
+
+.. list-table:: Couplings to the summing nodes (extracted)
+   :header-rows: 1
+
+   * - Net
+     - To xp
+     - To xn
+   * - phi1e
+     - 4.001 fF
+     - 4.003 fF
+   * - vcm
+     - 14.806 fF
+     - 14.804 fF
+   * - phi1
+     - 0.161 fF
+     - 0.161 fF
+   * - phi2, vrefn
+     - 0.073 and 0.072 fF
+     - 0.072 fF
+   * - up1, up2
+     - 0.072 and 0.067 fF
+     - 0.072 and 0.067 fF
+   * - dn2, dn3, dni
+     - 0.069, 0.078 and 0.069 fF
+     - 0.077, 0.078 and 0.069 fF
+   * - Other clock, driver and reference nets
+     - under 0.005 fF
+     - under 0.005 fF
+   * - tail
+     - 0.965 fF
+     - 0.726 fF
+   * - cmfbgate
+     - 0.936 fF
+     - 0.303 fF
+   * - foldn, foldp
+     - 0.962 and 0.441 fF
+     - 0.534 and 1.427 fF
+   * - outn (resn in stage 1)
+     - 0.096 fF
+     - 0.000 fF
+
+Every clock, driver and reference net reaches xp and xn alike within 0.01 fF. The amplifier's own nodes and cmfbgate differ by up to 1 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 114.4 and 114.6 fF.
+
+Common-mode feedback
+--------------------
+
+The switched-capacitor common-mode feedback holds charge on floating nodes, cmfb, top1, top2 and the four bank bottom nodes, and every clock edge that reaches one of them moves the amplifier's output common mode. The block is therefore drawn apart from the drivers, so that no clock or driver wire runs beside a floating one, and bank 2 is the mirror image of bank 1 about the centre of the cell.
+
+From the bottom edge upwards the block holds a row of capacitors, a channel of floating tracks, a row of nmos switches and a row of pmos switches. The sensing capacitors C1 and C2 sit in the middle, bank 1 (C3 and C4) on the left and bank 2 (C5 and C6) on the right, each bank with its p side outwards. The capacitors' top plates are aligned, and the contact strip of every bottom plate faces away from the centre of its pair. Above each bank its switches are spread at a pitch of about 3 um, the p side's switches on the outer half and the n side's mirrored on the inner half, and the two top-plate switches at the bank's centre. The pmos halves of the transmission gates sit in the row above, between the nmos switches.
+
+.. list-table:: Wires of the block
+   :header-rows: 1
+
+   * - Wire
+     - Route
+   * - Floating nodes
+     - From the switches down on metal2 to metal3 tracks in the channel beneath them, then down to the capacitors
+   * - Clocks and driven nets (phi1, phi2, outp, outn, vcm, vsink)
+     - From the switches up on metal2 to the channel above the block
+   * - cmfb
+     - One metal3 track along the whole block, from R1 at the left end to the mirror point on the right, so both banks' floating wires cross it alike
+   * - cmfbgate
+     - From R1 up to the lowest track of the channel above and on a metal4 trunk along the cell's left edge to the amplifier
+
+The gate via of each switch sits on the side away from its floating diffusion, so the only clock next to a floating node is the switch's own gate. A metal3 vss shield runs over the floating tracks on the nmos rail of the block and keeps them from the clock tracks of the channel above.
+
+``signoff extract signoff/mdac1_core.toml mdac1_core`` gives the following couplings of the feedback's floating nodes (extracted).
+
+.. list-table:: Couplings of the floating nodes (extracted)
+   :header-rows: 1
+
+   * - Node
+     - Largest coupling to a clock or driver net
+     - All couplings to clock and driver nets
+     - Total wiring capacitance
+   * - cmfb
+     - 0.06 fF (phi1)
+     - 0.11 fF
+     - 27.5 fF
+   * - cmfbgate
+     - 0.07 fF (dn1)
+     - 0.38 fF
+     - 22.1 fF
+   * - top1, top2
+     - 0.02 fF (phi2 and phi1)
+     - 0.04 fF
+     - 9.4 fF
+   * - bottomp1, bottomp2
+     - 0.11 fF (phi2 and phi1)
+     - 0.13 fF
+     - 7.4 fF
+   * - bottomn1, bottomn2
+     - 0.10 and 0.09 fF (phi1 and phi2)
+     - 0.14 and 0.13 fF
+     - 7.5 fF
+
+The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF.
+
+Verification
+------------
+
+``signoff run signoff/mdac1_core.toml`` on the working tree with this layout gives the following results.
+
+.. list-table:: Checks
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 152 devices and 26 ports match, ports in the schematic's order
+   * - Extraction
+     - 1512 fF of wiring capacitance
+   * - Core settling row at ss, -40 C and 85 C
+     - 0.098 and 0.154 mV, failed because sign-off counts the row as taken on the schematic while the blocks round the core have no layout
+   * - Planted layout fault (M1b gate on xn)
+     - caught by LVS
+
+The cell's area figure is 13,543 um². The verdict is SIGNOFF FAIL, on the core settling row alone. The run's errors equal those of ``signoff sim`` in "Settling".
+
+Settling
+--------
+
+The core bench ``benches/core.sp`` runs the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, the first holding zero, the second stepping to +0.56 V with N = +1 and the third to -0.56 V with N = -1. The figure is the residue error 40 ns into phi2 against the value 330 ns into phi2.
+
+The extracted figures below come from ``signoff sim signoff/mdac1_core.toml core --corner ss --samples 0`` and the schematic figures from the same command with ``--schematic``, both with the 48 um top-plate switches of the current schematic.
+
+.. list-table:: Core bench at ss and 1.71 V
+   :header-rows: 1
+
+   * - Temperature
+     - View
+     - Positive residue
+     - Negative residue
+     - Error 40 ns into phi2
+   * - -40 C
+     - extracted
+     - +0.558882 V
+     - -0.558031 V
+     - 0.098 mV
+   * - -40 C
+     - schematic
+     - +0.558756 V
+     - -0.558674 V
+     - 0.026 mV
+   * - 85 C
+     - extracted
+     - +0.558489 V
+     - -0.557733 V
+     - 0.154 mV
+   * - 85 C
+     - schematic
+     - +0.558547 V
+     - -0.558564 V
+     - 0.037 mV
+
+The row allows 1 mV, and the extracted core meets it at both temperatures. The extracted positive residue lies within 0.13 mV of the schematic's and the negative one within 0.83 mV, the negative one smaller in magnitude. On the drawing before the array's metal5 bars and vss lines, whose residues at 85 C were +0.561375 and -0.558720 V, removing only the bottom plates' couplings to the summing nodes from the extracted netlist gave +0.558667 and -0.558312 V. What is left most likely comes from the same source, the bottom plates' parasitic capacitance to the summing nodes, which still differs by up to 0.31 fF from unit to unit (see "Capacitor array"). Sign-off counts the row as taken on the schematic while the blocks round the core in the bench have no layout.
