@@ -3,7 +3,7 @@ BogTwinResidue datasheet
 
 BogTwinResidue is an 8-bit, 10 MS/s pipeline ADC on SKY130 with a differential input of ±0.8 V about 0.9 V. Its first stage has two residue characteristics, selected by a pseudorandom bit N, so that a background estimator can measure the interstage gain from the correlation of N with the back-end output and divide it out. Four 1.5-bit flip-around stages and a 3-bit flash follow the first stage and are not calibrated.
 
-This edition describes the first cut. Every analog block is at transistor level and the whole converter converts at the typical corner with the gain estimate held at the value taken from its own stage-1 transfer run, not yet at the model's value. The estimator, tester mode and scan of the calibration engine, the Python model of errors and noise, and the drawn stage-1 core are not built yet.
+This edition describes the second cut. Every analog block is at transistor level, the stage-1 core is drawn and extracted, and the whole converter converts at tt, ss and ff with the gain estimate held at the value taken from its own stage-1 transfer run, not yet at the model's value. The estimator, tester mode and scan of the calibration engine and the Python model of errors and noise are not built yet.
 
 Design
 ------
@@ -16,7 +16,7 @@ Design
    * - bootstrap
      - Boosted gate drive for all unit input switches of one side of a stage
    * - ota
-     - Fully differential folded cascode with NMOS inputs and switched-capacitor common-mode feedback, used in all five stages
+     - Fully differential folded cascode with NMOS inputs and switched-capacitor common-mode feedback, used in stages 2 to 5. The feedback's banks are refreshed against vsink, the gate of a replica of one folded half at the same current density, so the output common mode tracks vcm over process, supply and temperature
    * - comparator
      - StrongARM with two input pairs, comparing (inp - inn) with (refp - refn), followed by an SR latch
    * - bias
@@ -25,14 +25,14 @@ Design
      - Non-overlapping phases phi1 and phi2 with early copies, complements and the comparator clocks
    * - ladder
      - Eight res_high_po resistors from vrefp to vrefn with decoupled taps at 0.6 to 1.2 V
-   * - capsw1
-     - Stage-1 array of 8 sampling and 4 feedback units of 100 fF per side, with the injection unit C_N, its switches and drivers, and the latch that holds n through phi2
+   * - mdac1_core
+     - Stage-1 core, drawn. The array of 8 sampling and 4 feedback units of 100 fF per side with the injection unit C_N and the balance unit, their switches and drivers, the latch that holds n through phi2, and the stage-1 amplifier (the ota's circuit). Its amplifier outputs and the array's output plates are separate ports, joined in stage1
    * - capsw15
      - Flip-around array of 2 + 2 units per side for the 1.5-bit stages
    * - capsw3
      - Input network of one flash comparator, a pair of 100 fF units that hold the stage-5 residue less the comparator's threshold
 
-Stage 1 samples the input on the bottom plates in phi1 and the opening of phi1e sets the sampling instant. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
+Stage 1 samples the input on the bottom plates in phi1 and the opening of the top-plate switch at the fall of phi1e sets the sampling instant. The aperture delay from the falling edge of clk to that instant is 1.02 ns at tt and 1.25 ns at ss (converter bench, schematic). The array follows the input through the top-plate switch with a further delay of that switch's resistance times the 1.2 pF array, 0.06 ns at tt and 0.53 ns at ss and -40 C on the schematic, and about 0.75 ns at ss on the extracted core. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
 
 Stages 2 to 5 alternate their phases, so stage 5 amplifies in phi2. Each flash comparator has its own pair of capacitors. Their bottom plates follow the stage-5 residue during phi2 while their top plates are held at vcm, and the fall of phi2e sets the flash's sampling instant. After phi2 the bottom plates go to the comparator's two ladder taps, so the top plates carry the residue less the threshold. The comparator, whose reference pair sits at vcm, decides on them at the end of the following phi1 together with stages 1, 3 and 5. A flash threshold is therefore set by the ladder alone, and the comparators' kickback lands on the held plates and not on the stage-5 amplifier.
 
@@ -68,7 +68,7 @@ The calibration engine captures each stage's decisions at the end of the phase a
 Results
 -------
 
-All figures come from one ``signoff run signoff/adc.toml`` in a clean clone (commit 3a44096), simulated on the schematics with junction areas and estimated wire loads. None comes from the model or an extracted layout, which do not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+All figures come from the CI run of commit e658f43 in a clean clone, ``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``. The converter's rows are simulated on the schematics with junction areas and estimated wire loads between blocks, the stage-1 core included as its schematic. The core's own row is simulated on the core as extracted by Magic. None comes from the model, which does not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -81,57 +81,69 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone (com
      - State
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
-     - 1.9951
-     - 1.9842
-     - 1.9937
-     - met, 1.9934 to 1.9966 over 10 samples
+     - 1.9948
+     - 1.9961
+     - 1.9938
+     - met, 1.9928 to 1.9963 over 10 samples
    * - Stage-1 residue nonlinearity, input-referred
      - 1.2 mV
-     - 0.13 mV
-     - 2.38 mV
-     - 0.29 mV
-     - missed at ss, 0.10 to 0.30 mV over 10 samples
+     - 0.52 mV
+     - 0.21 mV
+     - 0.98 mV
+     - met, 0.48 to 0.65 mV over 10 samples
    * - Stage-1 residue error at 40 ns
      - 1 mV
      - not run
-     - 8.38 mV at -40 C, 0.48 mV at 85 C
+     - 0.028 mV at -40 C, 0.039 mV at 85 C
      - not run
-     - missed at ss and -40 C
+     - met
+   * - Drawn core's residue error at 40 ns, extracted core loaded by stage 2
+     - 1 mV
+     - not run
+     - 0.098 mV at -40 C, 0.154 mV at 85 C
+     - not run
+     - met on the extracted core, held open by signoff while the blocks round the core are not drawn
    * - Stage-1 input-referred noise, estimate from .noise plus kT/C
      - 350 uV
-     - 268 uV
-     - 224 uV
-     - 311 uV
+     - 263 uV
+     - 222 uV
+     - 305 uV
      - met
    * - Worst code error, 64-sample sine, estimate frozen at the transfer-run gain
      - 2 LSB
      - 0.5 LSB
-     - 10 LSB
+     - 1.5 LSB
      - 0.75 LSB
-     - missed at ss, 1.5 to 2.5 LSB over 3 mismatch samples
+     - met, 0.5 to 1.5 LSB over 3 mismatch samples
+   * - Aperture delay from the falling edge of clk
+     - none
+     - 1.02 ns
+     - 1.25 ns
+     - 0.86 ns
+     - figure of the converter bench
    * - Power from supply, references and bias
      - 5.4 mW
-     - 2.66 mW
+     - 2.93 mW
      - not run
      - not run
-     - met, and the 3.0 mW stretch goal
+     - met, and the 3.0 mW stretch goal; 2.68 to 3.41 mW over 3 mismatch samples
    * - Differential loop phase margin, worst amplifier
      - 60 deg
-     - 80.0 deg
-     - 79.7 deg
-     - 79.2 deg
+     - 88.9 deg
+     - 99.7 deg
+     - 86.4 deg
      - met
    * - Common-mode loop phase margin, worst amplifier
      - 45 deg
-     - 82.7 deg
-     - 86.2 deg
-     - 84.7 deg
+     - 87.9 deg
+     - 99.9 deg
+     - 87.4 deg
      - met
-   * - Output common-mode error 2 us after a supply ramp
+   * - Output common-mode error 2 us after a supply ramp, real stages 1 to 3
      - 20 mV
-     - 2.6 mV
-     - 1.2 mV
-     - 6.1 mV
+     - 1.0 mV
+     - 18.7 mV
+     - 6.9 mV
      - met
    * - Bottom plates against input at the end of phi1, 3 MHz sine
      - 1 mV
@@ -141,18 +153,29 @@ All figures come from one ``signoff run signoff/adc.toml`` in a clean clone (com
      - met
    * - Flash threshold error, stage 5 driving the flash
      - 50 mV
-     - 7.2 mV
-     - 41.5 mV
-     - 7.1 mV
-     - met
+     - 6.4 mV
+     - 50.0 mV
+     - 6.7 mV
+     - met, with no margin at ss
 
-The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff while eight runs shared the machine, against the 15 minutes planned. The whole CI run took 29 minutes on 8 cores.
+The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 17.1 minutes of one core at tt, 17.6 at ss and 16.1 at ff while eight runs shared the machine, against the 15 minutes planned, and the whole CI run took 50 minutes on 8 cores against 45. Both stand in the pending list.
 
-The code errors are taken with the gain estimate frozen at the gain of a 16-sample stage-1 transfer run made inside the converter bench at the same corner, because the model that is to supply it does not exist yet. At tt every corrected word lies within the 0.5 LSB of rounding of the input at the sampling instant, and at ff within 0.75 LSB. In the fixed-seed mismatch samples the words carry an offset, in the worst sample 1.35 LSB on average (about 8 mV at the input) from amplifier and comparator mismatch, and the code-error figure counts it in full. At ss and -40 C stage 1 and the back-end stages fail (see the nonlinearity and settling rows), because the amplifiers' output common mode falls about 40 mV below vcm in phi2 and the lower outputs near the end of their swing.
+The code errors are taken with the gain estimate frozen at the gain of a 16-sample stage-1 transfer run made inside the converter bench at the same corner, because the model that is to supply it does not exist yet. The input is taken where the stage-1 top-plate switch opens. The stage-1 residues of the CI run match inputs taken 0.06 ns before that instant at tt and 0.53 ns before it at ss (median over 48 samples, read from the saved inner nodes). At ss, where the array follows the input through a top-plate switch with little gate drive, that delay costs up to about 1.1 LSB of the 1.5 LSB there.
 
-The flash samples the stage-5 residue at the fall of phi2e. Its threshold error is under 8 mV at tt and ff, where the figure is set by the 10 mV steps of the bench. At ss its thresholds at +-0.2 and +-0.4 V lie 22 to 41 mV further from zero, which is inside the row and not yet explained.
+On the extracted core, single runs with the core's layout key added to the converter's configuration gave a stage-1 gain of 1.9916 and a nonlinearity of 0.61 mV at tt, settling errors of 0.10 and 0.16 mV at ss, and a code error of 2.5 LSB at ss, where the array follows the input 0.75 ns behind the opening of the top-plate switch. The pending list carries that miss and the reason the converter's configuration keeps the core's schematic.
+
+The flash threshold error at ss reaches the 50 mV of its row with no margin, and the output common-mode error after start-up at ss is 18.7 mV of 20. Both are met, and both are the first figures to watch when a circuit changes. The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors.
 
 The SNDR rows, the agreement of model and transistors, and the 8-bit figure of dout[9:2] wait for the model. The engine's bench, reset test and flow rows wait for the estimator and the flow.
+
+Layout
+------
+
+The stage-1 core is drawn by a Magic script from the kit's own devices. It measures 98.8 by 137.1 um and is clean in the kit's KLayout deck and in Magic's full rules, and its extraction matches the schematic in netgen (CI run of commit e658f43). The layout manual of the core describes its floorplan, common-centroid array and the couplings of its floating nodes.
+
+.. figure:: mdac1_core_layout.png
+
+   Layout of mdac1_core.
 
 Figures
 -------

@@ -133,7 +133,7 @@ Cases from the review of the first cut
      - serious
      - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, and the planted circuit fault on the start-up bench.
      - CPU time of the converter run and wall time of CI, in the verification manual.
-     - closed, figures in the verification manual
+     - open: the CI run of commit e658f43 took 50 minutes and a converter run 17.1 minutes of one core at tt, both in the pending list
    * - C4
      - The start-up and loop benches build their own copy of the stage-1 network, so a slip inside the stage-1 array is invisible to them.
      - serious

@@ -58,7 +58,16 @@ Stage-1 transfer run
 
 The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and is the largest share of CI after the converter. It keeps a relative tolerance of 1e-4, because the default leaves about 1 mV of step noise on the residue, as much as the nonlinearity limit. Device bypass and a 2 ns step ceiling moved the gain by less than 1e-4 and the nonlinearity from 0.137 to 0.130 mV at tt (``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` in a scratch copy, against the tt run of CI).
 
+Drawn core
+----------
+
+``signoff run signoff/mdac1_core.toml`` judges the drawn stage-1 core alone. It runs DRC in the kit's KLayout deck and in Magic, matches the extracted core against its schematic with netgen, extracts its capacitance, and runs the core bench, the settle bench on the extracted core loaded by a schematic stage 2 and driven by the schematic clock generator, bias and bootstraps, at ss, 1.71 V, -40 C and 85 C. Its planted fault draws the gate of one half of the stage-1 input device onto the xn track, and LVS catches it.
+
+The converter's configuration simulates the core's schematic. In single runs with the core's layout key added to that configuration, the stage-1 transfer bench took 17 minutes of one core at tt, against about 8 on the schematic, and the converter run 24 minutes at ss, against 15 to 19. The extracted core has 314 devices where the schematic has 152, because the drawing places wide devices as parallel fingers, and 1.5 pF of coupling capacitance in about 1,300 elements. With 13 transfer runs and six converter runs in CI, that would take CI past its 45 minutes. The pending list keeps this open with the figures of those runs.
+
 CI
 --
 
-In the CI run of commit 3a44096, ``.ci/run`` in a clean clone with an empty HOME took 29 minutes on 8 cores and ended SIGNOFF OPEN. The specification check took 27 minutes and the planted fault 1.1. The converter runs took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff, and 12.6 to 12.7 in the three mismatch samples, while eight runs shared the machine.
+In the CI run of commit e658f43, ``.ci/run`` in a clean clone with an empty HOME took 50 minutes on 8 cores and ended SIGNOFF OPEN for both configurations. The converter's specification check took 37 minutes, its planted fault 7, and the drawn core's configuration 6, most of it the core bench. The converter runs took 17.1 minutes of one core at tt, 17.6 at ss and 16.1 at ff, and 17.2 to 18.0 in the three mismatch samples, while eight runs shared the machine. The 13 stage-1 transfer runs, about 9 minutes each, fill the cores for the first 20 minutes, and the mismatch converter runs start only after them. Both times are over their aims of 15 and 45 minutes and stand in the pending list.
+
+The earlier CI run of commit 3a44096 took 29 minutes, with converter runs of 13.6 minutes at tt. Since then the start-up bench runs three real stages for 3.2 us, the settling bench has a lead-in of twelve periods, the stage-1 top-plate switches are three times wider and the amplifiers carry a replica branch each.

@@ -1,5 +1,3 @@
-# stage-1 core: capacitor array, switches, drivers, latch and amplifier
-# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1_core.tcl
 # every coordinate below is in microns; magic works on a 5 nm grid
 
 snap internal

@@ -1,4 +1,3 @@
-"""Draw the stage-1 core layout as a small PNG for the datasheet."""
 import os
 import sys
 
