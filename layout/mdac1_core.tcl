@@ -1,4 +1,4 @@
-# every coordinate below is in microns; magic works on a 5 nm grid
+# coordinates in microns on magic's 5 nm grid
 
 snap internal
 load mdac1_core
