@@ -4,6 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import subcircuit_devices  # noqa: E402
+
 # stage1 is the stage-1 amplifier on its own array, backend the stage-2 amplifier on capsw15
 NETWORKS = ("stage1", "backend")
 # dm is the differential loop through the array, cm the common-mode feedback loop
@@ -82,39 +85,19 @@ def worst(margins):
     return min(margins.values())
 
 
-def netlist_lines(text):
-    """Lines of a SPICE netlist in lower case, continuations joined and comments dropped."""
-    lines = []
-    for line in text.lower().split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def pair_side(netlist, subckt, model, gate, tail):
     """Instances of a model in a subcircuit with that gate and the tail on either channel net.
 
     These are the parallel fingers of one side of a differential pair. An extracted netlist keeps
     net names but renumbers devices and may swap drain and source.
     """
-    inside, found, defined = False, [], False
-    for line in netlist_lines(netlist):
-        words = line.split()
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-            defined = defined or inside
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x") and len(words) > 5 and words[5] == model:
-            if words[2] == gate and tail in (words[1], words[3]):
-                # a multiplier would need its own check of whether the listing includes it
-                if any(word.split("=")[0] in ("m", "mult") and word.split("=")[1] != "1" for word in words[6:]):
-                    raise ValueError(f"{words[0]} in {subckt} has a multiplier")
-                found.append(words[0])
-    if not defined:
-        raise ValueError(f"no subcircuit {subckt} in the netlist")
+    found = []
+    for words in subcircuit_devices(netlist, subckt, model):
+        if words[2] == gate and tail in (words[1], words[3]):
+            # a multiplier would need its own check of whether the listing includes it
+            if any(word.split("=")[0] in ("m", "mult") and word.split("=")[1] != "1" for word in words[6:]):
+                raise ValueError(f"{words[0]} in {subckt} has a multiplier")
+            found.append(words[0].lower())
     if not found:
         raise ValueError(f"no {model} in {subckt} with gate {gate} on {tail}")
     return found

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 
@@ -43,24 +43,43 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def subcircuit_devices(netlist, subckt, model):
+    """Word lists of the instances of a model in a subcircuit, continuation lines joined.
+
+    Names keep their case. Subcircuit, model and nets compare in lower case, because an
+    extracted netlist writes them so.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    inside, defined, found = False, False, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            defined = defined or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) > 5 and words[5].lower() == model.lower():
+            found.append([words[0]] + [word.lower() for word in words[1:]])
+    if not defined:
+        raise MeasureError(f"no subcircuit {subckt} in the netlist")
+    return found
+
+
 def switch_instance(netlist, subckt, model, gate, channel):
     """Name of the first instance of a model in a subcircuit with that gate and channel nets.
 
     The channel's two nets may stand in either order, since an extracted netlist does not keep
     the schematic's drain and source.
     """
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 5 and words[5] == model and words[2] == gate:
-            if sorted([words[1], words[3]]) == sorted(channel):
-                return words[0]
+    for words in subcircuit_devices(netlist, subckt, model):
+        if words[2] == gate and sorted([words[1], words[3]]) == sorted(channel):
+            return words[0]
     raise MeasureError(f"no {model} in {subckt} with gate {gate} between {' and '.join(channel)}")
 
 

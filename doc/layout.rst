@@ -215,7 +215,9 @@ The cell's area figure is 13,543 um². The verdict is SIGNOFF FAIL, on the core 
 Settling
 --------
 
-The core bench ``benches/core.sp`` runs the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, the first holding zero, the second stepping to +0.56 V with N = +1 and the third to -0.56 V with N = -1. The figure is the residue error 40 ns into phi2 against the value 330 ns into phi2.
+The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2. With that deck, ``signoff sim signoff/mdac1_core.toml core --corner ss --samples 0`` gave 0.098 mV at -40 C and 0.159 mV at 85 C on the extracted core.
+
+Before the core took the settling deck, its bench had only the two large steps. The figures below come from that bench.
 
 The extracted figures below come from ``signoff sim signoff/mdac1_core.toml core --corner ss --samples 0`` and the schematic figures from the same command with ``--schematic``, both with the 48 um top-plate switches of the current schematic.
 

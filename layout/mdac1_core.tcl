@@ -11,26 +11,31 @@ proc area {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# a rectangle by its centre and half sizes
+proc centred {layer x y dx dy} {
+    area $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
 # vias with the directional enclosure along y, where the wires run
 proc via1 {x y} {
-    area m1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
-    area m2 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
-    area via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    centred m1 $x $y 0.13 0.165
+    centred m2 $x $y 0.13 0.165
+    centred via1 $x $y 0.13 0.13
 }
 proc via2 {x y} {
-    area m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    area m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    centred m2 $x $y 0.14 0.19
+    centred m3 $x $y 0.165 0.165
+    centred via2 $x $y 0.14 0.14
 }
 proc via3 {x y} {
-    area m3 [expr {$x - 0.195}] [expr {$y - 0.16}] [expr {$x + 0.195}] [expr {$y + 0.16}]
-    area m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    area via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    centred m3 $x $y 0.195 0.16
+    centred m4 $x $y 0.165 0.165
+    centred via3 $x $y 0.16 0.16
 }
 proc via4 {x y} {
-    area m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    area m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    area via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    centred m4 $x $y 0.59 0.59
+    centred m5 $x $y 0.8 0.8
+    centred via4 $x $y 0.59 0.59
 }
 
 # one cell definition for each set of generator parameters
