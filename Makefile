@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test adc clean layout
+.PHONY: all netlists rtl test adc clean layout extracted
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac1_core.tcl </dev/null
 	@test -s build/layout/mdac1_core.gds || { echo "no layout in build/layout"; exit 1; }
 
+# Magic's extraction of the core, as signoff extract writes it, with each set of parallel
+# fingers as one instance. Drawn finger by finger, the core has 273 transistors where its
+# schematic has 121, which made the stage-1 runs twice as long.
+extracted: netlists layout
+	signoff extract signoff/mdac1_core.toml mdac1_core -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/mdac1_core.spice build/layout/mdac1_core.spice
+
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/engine rtl/*.sv
@@ -31,10 +38,19 @@ rtl:
 adc: all
 	signoff sim signoff/adc.toml adc --corner tt --samples 0
 
+# The other configurations are short and run beside the converter's, each into its own log,
+# which is printed after the converter's verdict.
+OTHER_CONFIGS := $(filter-out signoff/adc.toml %.limits.toml,$(CONFIGS))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; done
+	@status=0; pids=; \
+	for config in $(OTHER_CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run signoff/adc.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -28,8 +28,9 @@ netlist = os.environ["SIGNOFF_NETLIST"]
 
 # Stage 1's top-plate switch takes the sample as it opens. It is found by its nets, because an
 # extracted core renumbers its devices.
-switch = switch_instance(Path(netlist).read_text(), "mdac1_core", "sky130_fd_pr__nfet_01v8_lvt", "phi1e", ("xp", "vcm"))
-threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.msky130_fd_pr__nfet_01v8_lvt[vth]"
+SWITCH_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
+switch = switch_instance(Path(netlist).read_text(), "mdac1_core", SWITCH_MODEL, "phi1e", ("xp", "vcm"))
+threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.m{SWITCH_MODEL}[vth]"
 
 
 def start(name, body):
@@ -58,9 +59,9 @@ transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".
 # The gain alone is a fit over a short ramp of 16 samples and needs neither the 64 samples
 # nor the tolerance that the nonlinearity figure needs.
 for old, new in [(r"(?m)^option reltol=.*\n", "option bypass=1\n"),
-                 (r"pwl\(0 0\.5 1u 0\.5 7\.4u 1\.3 7\.6u 1\.3\)", "pwl(0 0.5 1u 0.5 2.6u 1.3 2.8u 1.3)"),
-                 (r"pwl\(0 1\.3 1u 1\.3 7\.4u 0\.5 7\.6u 0\.5\)", "pwl(0 1.3 1u 1.3 2.6u 0.5 2.8u 0.5)"),
-                 (r"(?m)^tran 1n 7\.5u 0 2n$", "tran 1n 2.75u 0 2n")]:
+                 (r"pwl\(0 0\.5 1\.6u 0\.5 8u 1\.3 8\.2u 1\.3\)", "pwl(0 0.5 1.6u 0.5 3.2u 1.3 3.4u 1.3)"),
+                 (r"pwl\(0 1\.3 1\.6u 1\.3 8u 0\.5 8\.2u 0\.5\)", "pwl(0 1.3 1.6u 1.3 3.2u 0.5 3.4u 0.5)"),
+                 (r"(?m)^tran 1n 8\.1u 0 2n$", "tran 1n 3.35u 0 2n")]:
     transfer, count = re.subn(old, new, transfer)
     if count != 1:
         sys.exit(f"the transfer deck no longer has the line that {old} shortens")

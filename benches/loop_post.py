@@ -94,9 +94,7 @@ def pair_side(netlist, subckt, model, gate, tail):
     found = []
     for words in subcircuit_devices(netlist, subckt, model):
         if words[2] == gate and tail in (words[1], words[3]):
-            # a multiplier would need its own check of whether the listing includes it
-            if any(word.split("=")[0] in ("m", "mult") and word.split("=")[1] != "1" for word in words[6:]):
-                raise ValueError(f"{words[0]} in {subckt} has a multiplier")
+            # ngspice lists the gm of an instance with m = 2 as twice that of one finger
             found.append(words[0].lower())
     if not found:
         raise ValueError(f"no {model} in {subckt} with gate {gate} on {tail}")

@@ -8,7 +8,7 @@ from measure import (MeasureError, crossings, preceding_instants, read_table, st
                      worst_threshold_error)
 
 VREF = 0.8
-RAMP_START = 1.0e-6
+RAMP_START = 1.6e-6
 THRESHOLDS = (-0.4, 0.0, 0.4)
 STAGE2_THRESHOLDS = (0.2, -0.2)
 

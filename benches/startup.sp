@@ -46,7 +46,9 @@ xstage3 r2p r2n r3p r3n c3h c3l phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vc
 .control
 option klu
 save vdd vcm phi1 phi2 r1p r1n r2p r2n
-tran 0.1n 3.2u
+* ngspice takes the print step as the step ceiling unless one is given; with 0.1 ns it took
+* 3.5 times as long and moved the figure by 0.2 mV at ss
+tran 0.1n 3.2u 0 1n
 
 * 2 us after the ramp, 1 ns before each amplifier's own phase ends
 meas tran phi2_end when v(phi2)=0.8 fall=1 from=3u

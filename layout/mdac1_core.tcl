@@ -134,7 +134,7 @@ set row_namp {
     {M35 nfet_01v8 2 0.5 2 replicatail vbn vss}
 }
 
-# array switches, the 48 um top-plate switch as twelve 4 um devices
+# array switches, the 16 um native top-plate switch as four 4 um devices
 set row_switch {}
 foreach {side in gate ref up dn} {p vinp vgp bp up dn n vinn vgn bn dn up} {
     set part {}
@@ -145,7 +145,7 @@ foreach {side in gate ref up dn} {p vinp vgp bp up dn n vinn vgn bn dn up} {
     lappend part [list Mrni$side nfet_01v8 2 0.15 1 ${ref}i ${dn}i vrefn]
     lappend part [list Mbal$side nfet_01v8_lvt 2 0.15 1 ${ref}b phi2 vcm]
     lappend part [list Mout$side nfet_01v8_lvt 4 0.15 1 res$side phi1 x$side]
-    foreach k {1 2 3 4 5 6 7 8 9 10 11 12} { lappend part [list Mtop$side$k nfet_01v8_lvt 4 0.15 1 x$side phi1e vcm] }
+    foreach k {1 2 3 4} { lappend part [list Mtop$side$k nfet_03v3_nvt 4 0.5 1 x$side phi1e vcm] }
     if {$side eq "n"} {
         set part [lreverse $part]
         foreach d $part { set mirrored([lindex $d 0]) 1 }
@@ -222,12 +222,12 @@ foreach row $rows {
 set xcentre 49.5
 set bankoffset 24.0
 set cmfb_caps {
-    {C3 5 top1 bottomp1 -1 -5.5}
-    {C4 5 top1 bottomn1 -1 5.5}
+    {C3 3.54 top1 bottomp1 -1 -5.5}
+    {C4 3.54 top1 bottomn1 -1 5.5}
     {C1 7.07 cmfb outn 0 -7.0}
     {C2 7.07 cmfb outp 0 7.0}
-    {C6 5 top2 bottomn2 1 -5.5}
-    {C5 5 top2 bottomp2 1 5.5}
+    {C6 3.54 top2 bottomn2 1 -5.5}
+    {C5 3.54 top2 bottomp2 1 5.5}
 }
 # a switch is {name model drain gate source bank offset}, its source floating
 # The gate via sits on the side away from the bank's centre, mirrored with the switch.

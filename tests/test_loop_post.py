@@ -118,11 +118,13 @@ def test_netlist_without_the_pair_fails():
         side_gm(netlist.replace("mdac1_core", "other_core"), devices, "xp")
 
 
-def test_multiplied_device_is_refused():
+def test_multiplied_device_counted_once():
+    # the listing's gm already includes the multiplier, as merged fingers are listed
     netlist, listing = core_case("schematic")
     devices = read_operating_point(listing)
-    with pytest.raises(ValueError):
-        side_gm(netlist.replace("sd=0 mult=1 m=1", "sd=0 mult=1 m=2"), devices, "xp")
+    multiplied = netlist.replace("sd=0 mult=1 m=1", "sd=0 mult=2 m=2")
+    assert multiplied != netlist
+    assert side_gm(multiplied, devices, "xp") == pytest.approx(1.12e-3, rel=1e-6)
 
 
 def test_garbled_listing_fails():

@@ -9,7 +9,8 @@ import s1_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 100e-9
-STOP = 7.5e-6
+STOP = 8.1e-6
+RAMP = 1.6e-6
 VDD = 1.8
 
 
@@ -31,14 +32,14 @@ def write_run(path, shift=(0.0, 0.0, 0.0), stage2_shift=(0.0, 0.0)):
     periods = int(STOP / PERIOD) + 1
     start = np.arange(periods) * PERIOD
     sampled = start + 50e-9
-    vin = np.clip(-0.8 + 0.25e6 * (sampled - 1e-6), -0.8, 0.8)
+    vin = np.clip(-0.8 + 0.25e6 * (sampled - RAMP), -0.8, 0.8)
     thermometer = vin[:, None] > np.array([-0.4, 0.0, 0.4]) + np.array(shift)
     code = thermometer.sum(axis=1) - 2
     injection = np.where(np.arange(periods) % 2, 1, -1)
     residue = 2 * (vin - (code + 0.5) * 0.4 + injection * 0.1)
     stage2 = residue[:, None] > np.array([0.2, -0.2]) + np.array(stage2_shift)
 
-    ramp = (np.array([0, 1e-6, 7.4e-6, STOP]), np.array([-0.8, -0.8, 0.8, 0.8]))
+    ramp = (np.array([0, RAMP, RAMP + 6.4e-6, STOP]), np.array([-0.8, -0.8, 0.8, 0.8]))
     waves = {
         "vin": ramp,
         "residue": steps(sampled + 5e-9, residue, 15e-9),

@@ -32,8 +32,11 @@ Attempts
    * - Top-plate switch of 48 um, core extracted
      - 2.5 LSB, missed
      - the same command with the core's layout key in the converter's configuration
+   * - Native top-plate switch, nfet_03v3_nvt of 16 um and 0.5 um length, core extracted
+     - 1.5 LSB, met
+     - ``signoff sim signoff/adc.toml adc --corner ss --samples 0``, extracted core
 
 Fix
 ---
 
-The top-plate switch is 48 um wide, which meets the row on the schematic. On the extracted core the delay is still about 0.75 ns at ss. The next step is a pmos half for the switch, driven by phi1eb, which has about 0.9 V of gate drive at vcm where the nfet has 20 mV.
+The top-plate switch is a native nfet_03v3_nvt, 16 um wide and 0.5 um long, drawn as four 4 um devices. Its top plate and source sit at vcm, where the native device's threshold at ss and -40 C is about 0.03 V with the body on vss, so it has about 0.8 V of overdrive where the 01v8 device had 20 mV. At that corner a native device conducts about eight times as much as an lvt device of the same width, so a third of the width gives two and a half to three times the conductance with half the gate load on phi1e. It opens when phi1e falls through about 0.93 V, still ahead of the bottom-plate switches. With it the best-fitting delay between input and residue at ss fell from about 0.75 ns to about 0.35 ns on the extracted core, and the code error to 1.5 LSB. The pmos half on phi1eb, with its body on vdd, would have added only 0.6 times the nfet's conductance.
