@@ -125,7 +125,7 @@ Cases from the review of the first cut
    * - C2
      - The switched-capacitor common-mode feedback leaves the output common mode about 40 mV low at ss, 1.71 V and -40 C, and stage 1 misses its nonlinearity and settling rows there.
      - serious
-     - The banks are refreshed against vsink, the gate of a replica of one folded half inside the amplifier, so the output common mode tracks vcm over process, supply and temperature. The reading at ss and -40 C found three further causes, each in a failure note. The settling bench had not let the common-mode loop converge from its operating point. Stage 2's 2 um top-plate switch let its summing node relax for about 25 ns after each jump, which stage 1 had to follow (capsw15 now has 8 um lvt switches). In the drawn core, clock wires coupled a few fF into the floating nodes of the common-mode feedback and moved the output common mode by 160 mV (the feedback is now drawn as a shielded, mirrored block, and its capacitors are twice as large).
+     - The banks are refreshed against vsink, the gate of a replica of one folded half inside the amplifier, so the output common mode tracks vcm over process, supply and temperature. The reading at ss and -40 C found three further causes, each in a failure note. The settling bench had not let the common-mode loop converge from its operating point. Stage 2's 2 um top-plate switch let its summing node relax for about 25 ns after each jump, which stage 1 had to follow (capsw15 now has 8 um lvt switches). In the drawn core, clock wires coupled a few fF into the floating nodes of the common-mode feedback and moved the output common mode by 160 mV (the feedback is now drawn as a shielded, mirrored block with larger sensing capacitors). On the extracted core each bank kicked the output common mode as it joined, 25.5 mV at the end of phi2 in the start-up bench at ss, and the banks are now a quarter of the sensing capacitors.
      - Benches s1, settle, core and startup at ss, and the crossings.
      - closed, figures in the datasheet
    * - C3
@@ -149,7 +149,7 @@ Cases from the review of the first cut
    * - C6
      - The converter bench takes the 50% fall of phi1e as the sampling instant, not the opening of the top-plate switch.
      - minor
-     - The bench takes the input where phi1e falls through vcm plus the switch's own threshold and prints the aperture delay. The array tracks the input with a delay of the top-plate switch's resistance times the 1.2 pF array, 1.2 ns at ss and -40 C with the first 16 um switch, which cost 3.5 LSB at ss. The switch is now 48 um wide.
+     - The bench takes the input where phi1e falls through vcm plus the switch's own threshold and prints the aperture delay. The array tracks the input with a delay of the top-plate switch's resistance times the 1.2 pF array, 1.2 ns at ss and -40 C with the first 16 um switch, which cost 3.5 LSB at ss. The switch is now a native device of 16 um, which has about 0.8 V of overdrive at vcm where the lvt device had 20 mV at ss and -40 C.
      - Converter bench, figure aperture_ns, and the codes rows.
      - closed, the aperture delay is in the datasheet
    * - C7
@@ -169,4 +169,4 @@ Cases from the review of the first cut
      - serious
      - A make target runs every block's shortest bench, with a back-end settling deck, at four crossing corners.
      - ``make crossings``, recorded in the crossings record.
-     - closed, every row met at the crossings
+     - closed, every row met at the crossings in the recorded run, which was made before the native top-plate switch and the smaller common-mode banks and not repeated since

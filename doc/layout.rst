@@ -30,7 +30,7 @@ The capacitor array fills the top of the cell. The common-mode feedback sits in 
    * - Common-mode feedback
      - Sensing capacitors C1 and C2, bank capacitors C3 to C6, bank switches M12 to M29 and the bank resistor R1
 
-Each pmos row sits in one n-well tied to vdd along its bottom, and each nmos row has a substrate tap strip on vss. Two metal2 straps on the left edge carry vss and vdd to the rails. Single-finger switches wider than 4 um are drawn as parallel 4 um devices (each 48 um top-plate switch as twelve, each 8 um vrefp switch as two), the input devices and the tail as two halves each, and LVS merges the parallel devices. The twelve top-plate switches of each side sit in one run beside the output-reset switch, nearest the centre of the row and below the summing node's trunk.
+Each pmos row sits in one n-well tied to vdd along its bottom, and each nmos row has a substrate tap strip on vss. Two metal2 straps on the left edge carry vss and vdd to the rails. Single-finger switches wider than 4 um are drawn as parallel 4 um devices (each 16 um native top-plate switch as four, each 8 um vrefp switch as two), the input devices and the tail as two halves each, and LVS merges the parallel devices. The four top-plate switches of each side sit in one run beside the output-reset switch, nearest the centre of the row and below the summing node's trunk. They are the cell's only thick-oxide devices, and the kit's generator draws their native implant and thick-oxide marker.
 
 In the array switch row every device of the n side is drawn as the mirror image of its p-side twin, with its gate contact on the right and, for a single finger, drain and source swapped. The whole row is therefore mirror-symmetric about the centre of the cell, and so are the channel above it and the array, which share that centre.
 
@@ -99,40 +99,40 @@ The summing nodes have tracks in the amplifier nmos channel, to the input pair's
      - To xp
      - To xn
    * - phi1e
-     - 4.001 fF
-     - 4.003 fF
+     - 1.945 fF
+     - 1.945 fF
    * - vcm
-     - 14.806 fF
-     - 14.804 fF
+     - 3.277 fF
+     - 3.279 fF
    * - phi1
-     - 0.161 fF
-     - 0.161 fF
-   * - phi2, vrefn
-     - 0.073 and 0.072 fF
-     - 0.072 fF
+     - 0.162 fF
+     - 0.164 fF
+   * - phi2
+     - 0.103 fF
+     - 0.077 fF
+   * - vrefn
+     - 0.077 fF
+     - 0.076 fF
    * - up1, up2
-     - 0.072 and 0.067 fF
-     - 0.072 and 0.067 fF
+     - 0.068 and 0.066 fF
+     - 0.067 and 0.066 fF
    * - dn2, dn3, dni
-     - 0.069, 0.078 and 0.069 fF
-     - 0.077, 0.078 and 0.069 fF
-   * - Other clock, driver and reference nets
-     - under 0.005 fF
-     - under 0.005 fF
+     - 0.066, 0.075 and 0.074 fF
+     - 0.188, 0.073 and 0.070 fF
    * - tail
-     - 0.965 fF
-     - 0.726 fF
+     - 0.961 fF
+     - 0.721 fF
    * - cmfbgate
      - 0.936 fF
      - 0.303 fF
    * - foldn, foldp
-     - 0.962 and 0.441 fF
-     - 0.534 and 1.427 fF
+     - 0.961 and 0.437 fF
+     - 0.524 and 1.427 fF
    * - outn (resn in stage 1)
-     - 0.096 fF
+     - 0.081 fF
      - 0.000 fF
 
-Every clock, driver and reference net reaches xp and xn alike within 0.01 fF. The amplifier's own nodes and cmfbgate differ by up to 1 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 114.4 and 114.6 fF.
+Every clock, driver and reference net reaches xp and xn alike within 0.01 fF except phi2, by 0.026 fF, and dn2, by 0.12 fF. Since the run of top-plate switches became shorter, dn2 reaches xn by 0.12 fF more than xp. A step of dn2 in phi2 then puts about 0.2 fC more on the n side, estimated as 0.25 mV at the input for the decisions that switch it. The stage-1 nonlinearity of the extracted core at ss, 0.30 mV, includes it. The amplifier's own nodes and cmfbgate differ by up to 1 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 98.5 and 98.7 fF.
 
 Common-mode feedback
 --------------------
@@ -171,23 +171,30 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - 0.11 fF
      - 27.5 fF
    * - cmfbgate
-     - 0.07 fF (dn1)
-     - 0.38 fF
-     - 22.1 fF
+     - 0.10 fF (phi1)
+     - 0.71 fF
+     - 22.3 fF
    * - top1, top2
      - 0.02 fF (phi2 and phi1)
      - 0.04 fF
-     - 9.4 fF
+     - 6.8 fF
    * - bottomp1, bottomp2
      - 0.11 fF (phi2 and phi1)
      - 0.13 fF
-     - 7.4 fF
+     - 5.8 fF
    * - bottomn1, bottomn2
      - 0.10 and 0.09 fF (phi1 and phi2)
-     - 0.14 and 0.13 fF
-     - 7.5 fF
+     - 0.14 fF
+     - 5.7 fF
 
-The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF.
+The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors, because a larger bank kicks the output common mode further as it joins (see the failure note on the stage-1 output common mode at ss). The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF.
+
+Extracted netlist
+-----------------
+
+``make extracted`` runs ``signoff extract`` on the core, which writes Magic's extraction with the schematic's port order and net names, and ``layout/merge_fingers.py`` turns each set of parallel fingers into one instance. Fingers are parallel when model, gate, bulk, width and length agree and their channels join the same two nets in either order. The merged instance carries the count in m and mult, which the kit's mismatch model reads, and the mean junction areas and perimeters, so its junctions sum to those of the fingers. Every capacitance of the extraction is kept. Both configurations simulate this netlist (``build/layout/mdac1_core.spice``), and sign-off matches it against the schematic like the layout.
+
+Drawn finger by finger the core has 273 transistors, where the schematic has 121, and the stage-1 transfer bench at tt took 7.6 minutes against 4.4 on the schematic. With the fingers merged it has 121 and took 5.1 minutes, and gave the same nonlinearity within 1 uV (0.6125 and 0.6132 mV). These three runs, ``signoff sim`` of the s1 bench at tt on copies of the converter's configuration, shared the machine with two converter runs, and were made before the native top-plate switch.
 
 Verification
 ------------

@@ -26,11 +26,11 @@ def save(axis, xlabel, ylabel, title, legend, name):
 def stage1_transfer(folder):
     data = read_table(folder / "s1.data", 23)
     time = data[:, 0]
-    ramp = time > 1e-6
+    ramp = time > 1.6e-6
     _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(1e6 * time[ramp], data[ramp, 1] - data[ramp, 2], label="input")
     axis.plot(1e6 * time[ramp], data[ramp, 3] - data[ramp, 4], label="residue", linewidth=0.7)
-    save(axis, "time (us)", "differential (V)", "Stage-1 transfer at tt, schematic", "upper left", "stage1_transfer.png")
+    save(axis, "time (us)", "differential (V)", "Stage-1 transfer at tt, extracted core", "upper left", "stage1_transfer.png")
 
 
 def converter_codes(folder):
@@ -38,7 +38,7 @@ def converter_codes(folder):
     _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(codes[:, 1] * 512 / 0.8, "o", markersize=3, label="512 Vin / Vref")
     axis.plot(codes[:, 2], "x", markersize=4, label="dout")
-    save(axis, "sample", "code (Vref / 512)", "Whole converter at tt, schematic, 64-sample sine", "upper right",
+    save(axis, "sample", "code (Vref / 512)", "Whole converter at tt, extracted stage-1 core, 64-sample sine", "upper right",
          "converter_codes.png")
 
 

@@ -123,14 +123,14 @@ set row_namp {
     {M10 nfet_01v8 2 0.5 6 sinkp cmfbgate vss}
     {M8 nfet_01v8 2 0.5 6 outn vbcn sinkp}
     {M3a nfet_01v8 2 0.5 8 tail vbn vss}
-    {M1a nfet_01v8_lvt 3 0.3 2 foldn xp tail}
-    {M2a nfet_01v8_lvt 3 0.3 2 foldp xn tail}
-    {M2b nfet_01v8_lvt 3 0.3 2 foldp xn tail}
-    {M1b nfet_01v8_lvt 3 0.3 2 foldn xp tail}
+    {M1a nfet_01v8_lvt 3 0.6 4 foldn xp tail}
+    {M2a nfet_01v8_lvt 3 0.6 4 foldp xn tail}
+    {M2b nfet_01v8_lvt 3 0.6 4 foldp xn tail}
+    {M1b nfet_01v8_lvt 3 0.6 4 foldn xp tail}
     {M3b nfet_01v8 2 0.5 8 tail vbn vss}
     {M9 nfet_01v8 2 0.5 6 outp vbcn sinkn}
     {M11 nfet_01v8 2 0.5 6 sinkn cmfbgate vss}
-    {M34 nfet_01v8_lvt 3 0.3 1 replicafold vcm replicatail}
+    {M34 nfet_01v8_lvt 3 0.6 2 replicafold vcm replicatail}
     {M35 nfet_01v8 2 0.5 2 replicatail vbn vss}
 }
 

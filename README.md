@@ -14,7 +14,7 @@ The input range is ±0.8 V differential about 0.9 V. Stage 1 resolves D from -2 
 
 ## Status
 
-Every analog block exists as transistors, and the stage-1 core (array, switches, drivers, latch and amplifier) is drawn in Magic, clean in DRC and matched in LVS. The whole converter converts on the schematics at tt, ss and ff and in three mismatch samples within the 2 LSB of its code-error row. Its configuration still simulates the core's schematic, because the extracted core makes the stage-1 runs too slow for CI. On the extracted core a single converter run at ss gives 2.5 LSB, which the pending list carries with its cause. The calibration engine has its front end (injection sequence, capture and alignment) in SystemVerilog. The estimator, tester mode, scan, the full Python model and the engine's flow do not exist yet. CI prints every row not met and every part not built in `signoff/pending`.
+Every analog block exists as transistors, and the stage-1 core (array, switches, drivers, latch and amplifier) is drawn in Magic, clean in DRC and matched in LVS. Both configurations simulate the core as extracted by Magic, with its parallel fingers merged into one instance each, and the other blocks as schematics. The whole converter converts at tt, ss and ff and in three mismatch samples within the 2 LSB of its code-error row. The calibration engine has its front end (injection sequence, capture and alignment) in SystemVerilog. The estimator, tester mode, scan, the full Python model and the engine's flow do not exist yet. CI prints every row not met and every part not built in `signoff/pending`.
 
 ## Results
 
@@ -47,7 +47,7 @@ Two commands do all the set-up and work from a fresh clone.
 | Command | What it does |
 |---|---|
 | `make adc` | Netlists the schematics, compiles the engine, runs the whole converter at the typical corner and prints its codes and figures |
-| `make test` | Builds everything from source (netlists, engine, the core's layout), runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Builds everything from source (netlists, engine, the core's layout and its extracted netlist), runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what these need (make, rsync, patch, numpy, scipy, matplotlib, pytest) and calls `make test`. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about 75 minutes on 3 cores, and its figures are recorded in the crossings record among the documents.
 
@@ -56,7 +56,7 @@ Two commands do all the set-up and work from a fresh clone.
 | Folder | Holds |
 |---|---|
 | `xschem/` | Leaf cells: bootstrap, ota, comparator, bias, clkgen, ladder, mdac1_core, capsw15, capsw3 |
-| `layout/` | Magic script that draws mdac1_core, and the script of its picture |
+| `layout/` | Magic script that draws mdac1_core, the script that merges the parallel fingers of its extraction, and the script of its picture |
 | `spice/` | stage1, stage15, flash3 and adc, hand-written above the leaf cells |
 | `benches/` | ngspice decks, their post scripts and the measurement code |
 | `model/` | Bit-true Python datapath of the calibration engine |
