@@ -9,7 +9,7 @@ In the CI run of commit 3ed342e, the first with the extracted core in the conver
 Cause
 -----
 
-Read sample by sample, the words of each failing run were shifted by a constant of -1.40 and -1.43 LSB, with the same spread about that constant as the nominal run. The stage-1 transfer bench's samples of the same run gave output offsets of -13.2, -10.7 and -11.3 mV for the first three seeds, and from -16.4 to +16.8 mV over all ten, about 10 mV of standard deviation. That is the input offset of the stage-1 amplifier, about 2.8 mV, times the stage's noise gain of about 3.7, since the top plates are reset to vcm and nothing cancels the amplifier's offset. Seeds are drawn in the order of the netlist's devices, so the extracted core, whose devices come in another order than the schematic's, met other draws, and the first three happened to be large and of one sign.
+Read sample by sample, the words of each failing run were shifted by a constant of -1.40 and -1.43 LSB, with the same spread about that constant as the nominal run. The stage-1 transfer bench's samples of the same run gave output offsets of -13.2, -10.7 and -11.3 mV for the first three seeds, and from -16.4 to +16.8 mV over all ten, about 10 mV of standard deviation. That fits the input offset of the stage-1 amplifier times the stage's noise gain, estimated as 3.7 from 1.5 pF on each summing node against 0.4 pF of feedback, which puts the amplifier's offset at about 2.8 mV. The top plates are reset to vcm, so nothing cancels it. Seeds are drawn in the order of the netlist's devices, so the extracted core, whose devices come in another order than the schematic's, met other draws, and the first three happened to be large and of one sign.
 
 Attempts
 --------
@@ -30,4 +30,4 @@ Attempts
 Fix
 ---
 
-The input pair is 24 um by 0.6 um per side, four times the area at the same width to length, which halves its threshold mismatch at the same gm. The replica's pair device follows at the same finger size. A larger sink pair, also tried in a copy, left the three samples of the transfer bench within the same spread, and was not kept because it halves the common-mode loop's bandwidth. The figure still depends on which draws its three seeds meet, so the verification manual gives the offset over the ten samples of the transfer bench.
+The input pair is 24 um by 0.6 um per side, four times the area at the same width to length, which halves its threshold mismatch at the same gm. The replica's pair device follows at the same finger size. A larger sink pair, also tried in a copy, left the three samples of the transfer bench within the same spread, and was not kept because it lowered the common-mode loop's unity-gain frequency at ss from 78 to 47 MHz. The figure still depends on which draws its three seeds meet, so the verification manual gives the offset over the ten samples of the transfer bench.
