@@ -69,7 +69,8 @@ crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; $(MAKE) --no-print-directory -k -j3 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
 		cat build/crossings/*/*.figures > build/crossings/figures.txt; \
-		cat build/crossings/figures.txt; exit $$status
+		cat build/crossings/figures.txt; \
+		$(PYTHON) crossings/record.py build/crossings doc/crossings_figures.rst || status=1; exit $$status
 
 crossing-core: CROSSING_CONFIG = crossings/mdac1_core_crossings.toml
 crossing-%: CROSSING_CONFIG ?= crossings/adc_crossings.toml

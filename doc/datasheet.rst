@@ -26,13 +26,13 @@ Design
    * - ladder
      - Eight res_high_po resistors from vrefp to vrefn with decoupled taps at 0.6 to 1.2 V
    * - mdac1_core
-     - Stage-1 core, drawn. The array of 8 sampling and 4 feedback units of 100 fF per side with the injection unit C_N and the balance unit, their switches and drivers, the latch that holds n through phi2, and the stage-1 amplifier (the ota's circuit). Its amplifier outputs and the array's output plates are separate ports, joined in stage1
+     - Stage-1 core, drawn. The array of 8 sampling and 4 feedback units of 100 fF per side with the injection unit C_N and the balance unit, their switches and drivers, the latch that holds n through phi2, and the stage-1 amplifier (the ota's circuit with an input pair of four times the area and common-mode banks of a quarter of the sensing capacitors). The top-plate switches are native devices. Its amplifier outputs and the array's output plates are separate ports, joined in stage1
    * - capsw15
      - Flip-around array of 2 + 2 units per side for the 1.5-bit stages
    * - capsw3
      - Input network of one flash comparator, a pair of 100 fF units that hold the stage-5 residue less the comparator's threshold
 
-Stage 1 samples the input on the bottom plates in phi1 and the opening of the top-plate switch at the fall of phi1e sets the sampling instant. The aperture delay from the falling edge of clk to that instant is 1.02 ns at tt and 1.25 ns at ss (converter bench, schematic). The array follows the input through the top-plate switch with a further delay of that switch's resistance times the 1.2 pF array, 0.06 ns at tt and 0.53 ns at ss and -40 C on the schematic, and about 0.75 ns at ss on the extracted core. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
+Stage 1 samples the input on the bottom plates in phi1 and the opening of the top-plate switch at the fall of phi1e sets the sampling instant. The aperture delay from the falling edge of clk to that instant is 1.05 ns at tt, 1.30 ns at ss and 0.88 ns at ff (converter bench, extracted core). The array follows the input through the top-plate switch with a further delay of that switch's resistance times the 1.2 pF array. The switch is a native nfet_03v3_nvt, because the top plates sit at vcm, where a 1.8 V device with its body on vss has about 20 mV of overdrive at ss and -40 C. With it the codes of the ss run in CI fit inputs taken 0.35 ns before the opening best, against about 0.75 ns with the earlier 48 um lvt switch. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
 
 Stages 2 to 5 alternate their phases, so stage 5 amplifies in phi2. Each flash comparator has its own pair of capacitors. Their bottom plates follow the stage-5 residue during phi2 while their top plates are held at vcm, and the fall of phi2e sets the flash's sampling instant. After phi2 the bottom plates go to the comparator's two ladder taps, so the top plates carry the residue less the threshold. The comparator, whose reference pair sits at vcm, decides on them at the end of the following phi1 together with stages 1, 3 and 5. A flash threshold is therefore set by the ladder alone, and the comparators' kickback lands on the held plates and not on the stage-5 amplifier.
 
@@ -68,7 +68,7 @@ The calibration engine captures each stage's decisions at the end of the phase a
 Results
 -------
 
-All figures come from the CI run of commit e658f43 in a clean clone, ``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``. The converter's rows are simulated on the schematics with junction areas and estimated wire loads between blocks, the stage-1 core included as its schematic. The core's own row is simulated on the core as extracted by Magic. None comes from the model, which does not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+All figures come from the CI run of commit 16abb73 in a clean clone, ``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``. Every row is simulated on the stage-1 core as extracted by Magic, with its parallel fingers merged, and on the schematics of the other blocks with junction areas and estimated wire loads between blocks. None comes from the model, which does not exist yet. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -81,69 +81,63 @@ All figures come from the CI run of commit e658f43 in a clean clone, ``signoff r
      - State
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
-     - 1.9948
-     - 1.9961
-     - 1.9938
-     - met, 1.9928 to 1.9963 over 10 samples
+     - 1.9913
+     - 1.9943
+     - 1.9896
+     - met, 1.9905 to 1.9922 over 10 samples
    * - Stage-1 residue nonlinearity, input-referred
      - 1.2 mV
-     - 0.52 mV
+     - 0.45 mV
      - 0.21 mV
-     - 0.98 mV
-     - met, 0.48 to 0.65 mV over 10 samples
-   * - Stage-1 residue error at 40 ns
+     - 0.57 mV
+     - met, 0.39 to 0.57 mV over 10 samples
+   * - Stage-1 residue error at 40 ns, extracted core loaded by stage 2
      - 1 mV
      - not run
-     - 0.028 mV at -40 C, 0.039 mV at 85 C
+     - 0.056 mV at -40 C, 0.104 mV at 85 C
      - not run
-     - met
-   * - Drawn core's residue error at 40 ns, extracted core loaded by stage 2
-     - 1 mV
-     - not run
-     - 0.098 mV at -40 C, 0.154 mV at 85 C
-     - not run
-     - met on the extracted core, held open by signoff while the blocks round the core are not drawn
+     - met, and held open in the core's own configuration while the blocks round the core are not drawn
    * - Stage-1 input-referred noise, estimate from .noise plus kT/C
      - 350 uV
-     - 263 uV
-     - 222 uV
-     - 305 uV
+     - 258 uV
+     - 218 uV
+     - 297 uV
      - met
    * - Worst code error, 64-sample sine, estimate frozen at the transfer-run gain
      - 2 LSB
-     - 0.5 LSB
-     - 1.5 LSB
      - 0.75 LSB
-     - met, 0.5 to 1.5 LSB over 3 mismatch samples
+     - 1.75 LSB
+     - 0.75 LSB
+     - met, 0.75 to 1.5 LSB over 3 mismatch samples
    * - Aperture delay from the falling edge of clk
      - none
-     - 1.02 ns
-     - 1.25 ns
-     - 0.86 ns
+     - 1.05 ns
+     - 1.30 ns
+     - 0.88 ns
      - figure of the converter bench
    * - Power from supply, references and bias
      - 5.4 mW
-     - 2.93 mW
+     - 2.94 mW
      - not run
      - not run
-     - met, and the 3.0 mW stretch goal; 2.68 to 3.41 mW over 3 mismatch samples
+     - met, and the 3.0 mW stretch goal; 2.70 to 3.43 mW over 3 mismatch samples
    * - Differential loop phase margin, worst amplifier
      - 60 deg
-     - 88.9 deg
-     - 99.7 deg
+     - 88.4 deg
+     - 96.7 deg
      - 86.4 deg
      - met
    * - Common-mode loop phase margin, worst amplifier
      - 45 deg
-     - 87.9 deg
-     - 99.9 deg
+     - 88.5 deg
+     - 97.2 deg
      - 87.4 deg
      - met
    * - Output common-mode error 2 us after a supply ramp, real stages 1 to 3
      - 20 mV
-     - 1.0 mV
-     - 18.7 mV
-     - 6.9 mV
+     - 1.3 mV
+     - 5.2 mV
+     - 3.7 mV
      - met
    * - Bottom plates against input at the end of phi1, 3 MHz sine
      - 1 mV
@@ -154,24 +148,22 @@ All figures come from the CI run of commit e658f43 in a clean clone, ``signoff r
    * - Flash threshold error, stage 5 driving the flash
      - 50 mV
      - 6.4 mV
-     - 50.0 mV
+     - 49.97 mV
      - 6.7 mV
      - met, with no margin at ss
 
-The input pair of the stage-1 amplifier has a gm of 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A whole-converter run took 17.1 minutes of one core at tt, 17.6 at ss and 16.1 at ff while eight runs shared the machine, against the 15 minutes planned, and the whole CI run took 50 minutes on 8 cores against 45. Both stand in the pending list.
+The input pair of the stage-1 amplifier has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -9.2 and +14.1 mV, with a standard deviation of 7 mV, which is about 0.55 LSB at the input. A whole-converter run took 10.7 minutes of one core at tt, 11.6 at ss and 10.3 at ff, transfer run and Icarus build included, while eight runs shared the machine, and the whole CI run took 24 minutes on 8 cores.
 
-The code errors are taken with the gain estimate frozen at the gain of a 16-sample stage-1 transfer run made inside the converter bench at the same corner, because the model that is to supply it does not exist yet. The input is taken where the stage-1 top-plate switch opens. The stage-1 residues of the CI run match inputs taken 0.06 ns before that instant at tt and 0.53 ns before it at ss (median over 48 samples, read from the saved inner nodes). At ss, where the array follows the input through a top-plate switch with little gate drive, that delay costs up to about 1.1 LSB of the 1.5 LSB there.
+The code errors are taken with the gain estimate frozen at the gain of a 16-sample stage-1 transfer run made inside the converter bench at the same corner, because the model that is to supply it does not exist yet. The input is taken where the stage-1 top-plate switch opens. At ss the worst sample is 1.33 LSB from the input before rounding, and 0.56 LSB from the input taken 0.35 ns earlier, so the array's delay behind the switch's opening accounts for about 0.8 LSB of it.
 
-On the extracted core, single runs with the core's layout key added to the converter's configuration gave a stage-1 gain of 1.9916 and a nonlinearity of 0.61 mV at tt, settling errors of 0.10 and 0.16 mV at ss, and a code error of 2.5 LSB at ss, where the array follows the input 0.75 ns behind the opening of the top-plate switch. The pending list carries that miss and the reason the converter's configuration keeps the core's schematic.
-
-The flash threshold error at ss reaches the 50 mV of its row with no margin, and the output common-mode error after start-up at ss is 18.7 mV of 20. Both are met, and both are the first figures to watch when a circuit changes. The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors.
+The flash threshold error at ss reaches the 50 mV of its row with no margin, and is the first figure to watch when a circuit changes. The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors.
 
 The SNDR rows, the agreement of model and transistors, and the 8-bit figure of dout[9:2] wait for the model. The engine's bench, reset test and flow rows wait for the estimator and the flow.
 
 Layout
 ------
 
-The stage-1 core is drawn by a Magic script from the kit's own devices. It measures 98.8 by 137.1 um and is clean in the kit's KLayout deck and in Magic's full rules, and its extraction matches the schematic in netgen (CI run of commit e658f43). The layout manual of the core describes its floorplan, common-centroid array and the couplings of its floating nodes.
+The stage-1 core is drawn by a Magic script from the kit's own devices. It measures 98.8 by 137.8 um and is clean in the kit's KLayout deck and in Magic's full rules, and its extraction matches the schematic in netgen (CI run of commit 16abb73). The layout manual of the core describes its floorplan, common-centroid array and the couplings of its floating nodes.
 
 .. figure:: mdac1_core_layout.png
 
@@ -182,10 +174,10 @@ Figures
 
 .. figure:: stage1_transfer.png
 
-   Stage-1 input ramp and residue at tt, from the schematic transfer run of CI.
+   Stage-1 input ramp and residue at tt, from the transfer run of CI on the extracted core.
 
 .. figure:: converter_codes.png
 
-   Corrected codes of the whole converter against 512 Vin/Vref at the sampling instants, tt, from the schematic converter run of CI.
+   Corrected codes of the whole converter against 512 Vin/Vref at the sampling instants, tt, from the converter run of CI on the extracted stage-1 core.
 
 Both figures are made by ``doc/plots.py`` from the run folders of ``signoff run``.

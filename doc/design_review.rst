@@ -51,7 +51,7 @@ Findings on the plan
      - serious
      - Time one converter run at tt and ss first. The engine runs through d_cosim, planted circuit faults aim at short benches, and the converter bench is allowed 60 minutes.
      - CPU time of the converter bench and the wall time of CI, recorded in the datasheet.
-     - closed: in the CI run of commit 3a44096 a converter run took 13.6 minutes of one core at tt, 15.1 at ss and 12.9 at ff while eight runs shared the machine, and the whole CI took 29 minutes on 8 cores, 27 of them in the specification check and 1.1 in the planted fault. See case C3.
+     - closed: in the CI run of commit 16abb73 a converter run took 10.7 minutes of one core at tt, 11.6 at ss and 10.3 at ff while eight runs shared the machine, and the whole CI took 24 minutes on 8 cores, 22 of them in the specification check and 1.5 in the planted fault. See case C3.
    * - R7
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
@@ -131,9 +131,9 @@ Cases from the review of the first cut
    * - C3
      - A converter run takes 34 minutes of one core and the whole CI 73 minutes on 8 cores.
      - serious
-     - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, and the planted circuit fault on the start-up bench.
+     - Simulator settings of the converter run, a shorter start-up, a stage-1 transfer run of 16 samples inside the converter bench, the planted circuit fault on the start-up bench with a 1 ns step ceiling, the extracted core with its parallel fingers merged, and the core's configuration run beside the converter's.
      - CPU time of the converter run and wall time of CI, in the verification manual.
-     - open: the CI run of commit e658f43 took 50 minutes and a converter run 17.1 minutes of one core at tt, both in the pending list
+     - closed: the CI run of commit 16abb73 took 24 minutes on 8 cores and a converter run 10.7 minutes of one core at tt
    * - C4
      - The start-up and loop benches build their own copy of the stage-1 network, so a slip inside the stage-1 array is invisible to them.
      - serious
@@ -157,7 +157,7 @@ Cases from the review of the first cut
      - serious
      - The core's bench is the settle bench loaded by stage 2 and driven by the real clock generator, bias and bootstraps.
      - Row core_settling of the drawn core.
-     - open, the row is met on the extracted core but signoff holds it as a schematic row while the blocks around the core are not drawn, see the pending list
+     - open, the row is met on the extracted core (0.056 and 0.104 mV in the CI run of commit 16abb73) but signoff holds it as a schematic row while the blocks around the core are not drawn, see the pending list
    * - C8
      - The codes rows take the estimate from the converter bench's own stage-1 transfer run, not from the model.
      - serious
@@ -169,4 +169,4 @@ Cases from the review of the first cut
      - serious
      - A make target runs every block's shortest bench, with a back-end settling deck, at four crossing corners.
      - ``make crossings``, recorded in the crossings record.
-     - closed, every row met at the crossings in the recorded run, which was made before the native top-plate switch and the smaller common-mode banks and not repeated since
+     - closed, every row met at the crossings in the recorded run on commit 16abb73

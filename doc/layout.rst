@@ -1,7 +1,7 @@
 Stage-1 core layout
 ===================
 
-The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.8 by 137.1 um (13,543 um²).
+The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.8 by 137.8 um (13,612 um²).
 
 .. figure:: mdac1_core_layout.png
 
@@ -99,40 +99,40 @@ The summing nodes have tracks in the amplifier nmos channel, to the input pair's
      - To xp
      - To xn
    * - phi1e
-     - 1.945 fF
-     - 1.945 fF
+     - 1.954 fF
+     - 1.954 fF
    * - vcm
-     - 3.277 fF
-     - 3.279 fF
+     - 3.276 fF
+     - 3.278 fF
    * - phi1
-     - 0.162 fF
      - 0.164 fF
-   * - phi2
-     - 0.103 fF
-     - 0.077 fF
-   * - vrefn
-     - 0.077 fF
-     - 0.076 fF
+     - 0.166 fF
+   * - phi2, vrefn
+     - 0.075 and 0.085 fF
+     - 0.073 and 0.081 fF
    * - up1, up2
-     - 0.068 and 0.066 fF
-     - 0.067 and 0.066 fF
+     - 0.070 and 0.066 fF
+     - 0.070 and 0.066 fF
    * - dn2, dn3, dni
-     - 0.066, 0.075 and 0.074 fF
-     - 0.188, 0.073 and 0.070 fF
+     - 0.075, 0.070 and 0.075 fF
+     - 0.176, 0.066 and 0.070 fF
+   * - Other clock, driver and reference nets
+     - under 0.005 fF
+     - under 0.005 fF
    * - tail
-     - 0.961 fF
-     - 0.721 fF
+     - 1.898 fF
+     - 1.598 fF
    * - cmfbgate
-     - 0.936 fF
-     - 0.303 fF
+     - 1.633 fF
+     - 0.355 fF
    * - foldn, foldp
-     - 0.961 and 0.437 fF
-     - 0.524 and 1.427 fF
+     - 1.993 and 0.522 fF
+     - 0.559 and 2.395 fF
    * - outn (resn in stage 1)
-     - 0.081 fF
-     - 0.000 fF
+     - 0.084 fF
+     - 0.052 fF
 
-Every clock, driver and reference net reaches xp and xn alike within 0.01 fF except phi2, by 0.026 fF, and dn2, by 0.12 fF. Since the run of top-plate switches became shorter, dn2 reaches xn by 0.12 fF more than xp. A step of dn2 in phi2 then puts about 0.2 fC more on the n side, estimated as 0.25 mV at the input for the decisions that switch it. The stage-1 nonlinearity of the extracted core at ss, 0.30 mV, includes it. The amplifier's own nodes and cmfbgate differ by up to 1 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 98.5 and 98.7 fF.
+Every clock, driver and reference net reaches xp and xn alike within 0.01 fF except dn2, which reaches xn by 0.10 fF more than xp since the run of top-plate switches became shorter. A step of dn2 in phi2 then puts about 0.17 fC more on the n side, estimated as 0.2 mV at the input for the decisions that switch it. The stage-1 nonlinearity of the extracted core includes it. The amplifier's own nodes and cmfbgate differ by up to 1.9 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 103.3 and 102.9 fF.
 
 Common-mode feedback
 --------------------
@@ -171,9 +171,9 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - 0.11 fF
      - 27.5 fF
    * - cmfbgate
-     - 0.10 fF (phi1)
-     - 0.71 fF
-     - 22.3 fF
+     - 0.11 fF (up1)
+     - 0.80 fF
+     - 23.7 fF
    * - top1, top2
      - 0.02 fF (phi2 and phi1)
      - 0.04 fF
@@ -199,7 +199,7 @@ Drawn finger by finger the core has 273 transistors, where the schematic has 121
 Verification
 ------------
 
-``signoff run signoff/mdac1_core.toml`` on the working tree with this layout gives the following results.
+``signoff run signoff/mdac1_core.toml`` in the CI run of commit 16abb73 in a clean clone gave the following results.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -211,50 +211,17 @@ Verification
    * - LVS
      - 152 devices and 26 ports match, ports in the schematic's order
    * - Extraction
-     - 1512 fF of wiring capacitance
+     - 1437 fF of wiring capacitance in the merged netlist
    * - Core settling row at ss, -40 C and 85 C
-     - 0.098 and 0.154 mV, failed because sign-off counts the row as taken on the schematic while the blocks round the core have no layout
+     - 0.056 and 0.104 mV on the extracted core, open because sign-off counts the row as taken on the schematic while the blocks round the core have no layout
    * - Planted layout fault (M1b gate on xn)
      - caught by LVS
 
-The cell's area figure is 13,543 um². The verdict is SIGNOFF FAIL, on the core settling row alone. The run's errors equal those of ``signoff sim`` in "Settling".
+The cell's area figure is 13,612 um². The verdict is SIGNOFF OPEN, on the core settling row alone, which the pending list carries.
 
 Settling
 --------
 
-The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2. With that deck, ``signoff sim signoff/mdac1_core.toml core --corner ss --samples 0`` gave 0.098 mV at -40 C and 0.159 mV at 85 C on the extracted core.
+The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2, 0.056 mV at -40 C and 0.104 mV at 85 C in the CI run above. The row allows 1 mV.
 
-Before the core took the settling deck, its bench had only the two large steps. The figures below come from that bench.
-
-The extracted figures below come from ``signoff sim signoff/mdac1_core.toml core --corner ss --samples 0`` and the schematic figures from the same command with ``--schematic``, both with the 48 um top-plate switches of the current schematic.
-
-.. list-table:: Core bench at ss and 1.71 V
-   :header-rows: 1
-
-   * - Temperature
-     - View
-     - Positive residue
-     - Negative residue
-     - Error 40 ns into phi2
-   * - -40 C
-     - extracted
-     - +0.558882 V
-     - -0.558031 V
-     - 0.098 mV
-   * - -40 C
-     - schematic
-     - +0.558756 V
-     - -0.558674 V
-     - 0.026 mV
-   * - 85 C
-     - extracted
-     - +0.558489 V
-     - -0.557733 V
-     - 0.154 mV
-   * - 85 C
-     - schematic
-     - +0.558547 V
-     - -0.558564 V
-     - 0.037 mV
-
-The row allows 1 mV, and the extracted core meets it at both temperatures. The extracted positive residue lies within 0.13 mV of the schematic's and the negative one within 0.83 mV, the negative one smaller in magnitude. On the drawing before the array's metal5 bars and vss lines, whose residues at 85 C were +0.561375 and -0.558720 V, removing only the bottom plates' couplings to the summing nodes from the extracted netlist gave +0.558667 and -0.558312 V. What is left most likely comes from the same source, the bottom plates' parasitic capacitance to the summing nodes, which still differs by up to 0.31 fF from unit to unit (see "Capacitor array"). Sign-off counts the row as taken on the schematic while the blocks round the core in the bench have no layout.
+The core bench and the converter's settle bench run the same deck on the same netlists, and gave the same figures. Earlier drawings of the core and the effect of the summing nodes' couplings on the residues are in the failure notes on the core.

@@ -39,4 +39,4 @@ Attempts
 Fix
 ---
 
-The top-plate switch is a native nfet_03v3_nvt, 16 um wide and 0.5 um long, drawn as four 4 um devices. Its top plate and source sit at vcm, where the native device's threshold at ss and -40 C is about 0.03 V with the body on vss, so it has about 0.8 V of overdrive where the 01v8 device had 20 mV. At that corner a native device conducts about eight times as much as an lvt device of the same width, so a third of the width gives two and a half to three times the conductance with half the gate load on phi1e. It opens when phi1e falls through about 0.93 V, still ahead of the bottom-plate switches. With it the best-fitting delay between input and residue at ss fell from about 0.75 ns to about 0.35 ns on the extracted core, and the code error to 1.5 LSB. The pmos half on phi1eb, with its body on vdd, would have added only 0.6 times the nfet's conductance.
+The top-plate switch is a native nfet_03v3_nvt, 16 um wide and 0.5 um long, drawn as four 4 um devices. Its top plate and source sit at vcm, where the native device's threshold at ss and -40 C is about 0.03 V with the body on vss, so it has about 0.8 V of overdrive where the 01v8 device had 20 mV. At that corner a native device conducts about eight times as much as an lvt device of the same width, so a third of the width gives two and a half to three times the conductance with half the gate load on phi1e. It opens when phi1e falls through about 0.93 V, still ahead of the bottom-plate switches. With it the best-fitting delay between input and residue at ss fell from about 0.75 ns to about 0.35 ns on the extracted core, and the code error to 1.5 LSB, and to 1.75 LSB in the CI run of commit 16abb73 after the smaller common-mode banks and the larger input pair. The pmos half on phi1eb, with its body on vdd, would have added only 0.6 times the nfet's conductance.

@@ -18,25 +18,24 @@ Every analog block exists as transistors, and the stage-1 core (array, switches,
 
 ## Results
 
-All figures below come from the CI run of commit e658f43 in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). The converter's rows are simulated on the schematics with junction areas and estimated wire loads between blocks (the stage-1 core's schematic has none inside it), and the core's settling row on the extracted core. None comes from the model, which does not exist yet. Mismatch figures are fixed-seed samples at tt. The code errors are taken with the estimate frozen at the gain of the converter bench's own 16-sample stage-1 transfer run, not at the model's value.
+All figures below come from the CI run of commit 16abb73 in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). Every row is simulated on the stage-1 core as extracted by Magic, with its parallel fingers merged, and on the schematics of the other blocks with junction areas and estimated wire loads between blocks. None comes from the model, which does not exist yet. Mismatch figures are fixed-seed samples at tt. The code errors are taken with the estimate frozen at the gain of the converter bench's own 16-sample stage-1 transfer run, not at the model's value.
 
 | Figure | Limit | tt | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | State |
 |---|---|---|---|---|---|
-| Stage-1 gain before calibration | 1.92 to 2.08 | 1.9948 | 1.9961 | 1.9938 | met, 1.9928 to 1.9963 over 10 samples |
-| Stage-1 residue nonlinearity, input-referred | 1.2 mV | 0.52 mV | 0.21 mV | 0.98 mV | met, 0.48 to 0.65 mV over 10 samples |
-| Stage-1 residue error at 40 ns | 1 mV | | 0.028 mV at -40 C, 0.039 mV at 85 C | | met |
-| Drawn core's residue error at 40 ns, extracted | 1 mV | | 0.098 mV at -40 C, 0.154 mV at 85 C | | met, held open by signoff (see the pending list) |
-| Stage-1 input-referred noise, estimate from .noise plus kT/C | 350 uV | 263 uV | 222 uV | 305 uV | met |
-| Worst code error, 64-sample sine, estimate frozen | 2 LSB | 0.5 LSB | 1.5 LSB | 0.75 LSB | met, 0.5 to 1.5 LSB over 3 samples |
-| Power from supply, references and bias | 5.4 mW (stretch 3.0) | 2.93 mW | | | met, stretch met |
-| Differential loop phase margin, worst amplifier | 60 deg | 88.9 deg | 99.7 deg | 86.4 deg | met |
-| Common-mode loop phase margin, worst amplifier | 45 deg | 87.9 deg | 99.9 deg | 87.4 deg | met |
-| Output common-mode error 2 us after a supply ramp | 20 mV | 1.0 mV | 18.7 mV | 6.9 mV | met |
+| Stage-1 gain before calibration | 1.92 to 2.08 | 1.9913 | 1.9943 | 1.9896 | met, 1.9905 to 1.9922 over 10 samples |
+| Stage-1 residue nonlinearity, input-referred | 1.2 mV | 0.45 mV | 0.21 mV | 0.57 mV | met, 0.39 to 0.57 mV over 10 samples |
+| Stage-1 residue error at 40 ns, stage 2 as the load | 1 mV | | 0.056 mV at -40 C, 0.104 mV at 85 C | | met, held open in the core's own configuration (see the pending list) |
+| Stage-1 input-referred noise, estimate from .noise plus kT/C | 350 uV | 258 uV | 218 uV | 297 uV | met |
+| Worst code error, 64-sample sine, estimate frozen | 2 LSB | 0.75 LSB | 1.75 LSB | 0.75 LSB | met, 0.75 to 1.5 LSB over 3 samples |
+| Power from supply, references and bias | 5.4 mW (stretch 3.0) | 2.94 mW | | | met, stretch met |
+| Differential loop phase margin, worst amplifier | 60 deg | 88.4 deg | 96.7 deg | 86.4 deg | met |
+| Common-mode loop phase margin, worst amplifier | 45 deg | 88.5 deg | 97.2 deg | 87.4 deg | met |
+| Output common-mode error 2 us after a supply ramp | 20 mV | 1.3 mV | 5.2 mV | 3.7 mV | met |
 | Bottom plates against input at the end of phi1, 3 MHz full-scale sine | 1 mV | 0.45 mV | 0.48 mV | 0.41 mV | met |
-| Flash threshold error, stage 5 driving the flash | 50 mV | 6.4 mV | 50.0 mV | 6.7 mV | met, with no margin at ss |
+| Flash threshold error, stage 5 driving the flash | 50 mV | 6.4 mV | 49.97 mV | 6.7 mV | met, with no margin at ss |
 | Calibrated SNDR, model | 46 dB | | | | model not built |
 
-The stage-1 input pair's gm is 1.10 mS at tt, 1.19 mS at ss and 1.03 mS at ff (loop bench). A converter run took 17.1 minutes of one core at tt, 17.6 at ss and 16.1 at ff while eight runs shared the machine, and the whole CI run took 50 minutes on 8 cores. Both are over their aims of 15 and 45 minutes and stand in the pending list. The planted circuit fault puts the precharge switch of one common-mode feedback bank in the amplifier of stages 2 to 5 on vcm in place of vsink, and the start-up row catches it at every corner. The planted layout fault draws the gate of one half of the stage-1 input device onto the wrong summing node, and LVS catches it.
+The stage-1 input pair's gm is 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). A converter run took 10.7 minutes of one core at tt, 11.6 at ss and 10.3 at ff while eight runs shared the machine, and the whole CI run took 24 minutes on 8 cores. The drawn core is clean in DRC, matches its schematic in LVS and has 1437 fF of wiring capacitance. The planted circuit fault puts the precharge switch of one common-mode feedback bank in the amplifier of stages 2 to 5 on vcm in place of vsink, and the start-up row catches it at every corner. The planted layout fault draws the gate of one half of the stage-1 input device onto the wrong summing node, and LVS catches it.
 
 ## Using it
 
@@ -49,7 +48,7 @@ Two commands do all the set-up and work from a fresh clone.
 | `make adc` | Netlists the schematics, compiles the engine, runs the whole converter at the typical corner and prints its codes and figures |
 | `make test` | Builds everything from source (netlists, engine, the core's layout and its extracted netlist), runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what these need (make, rsync, patch, numpy, scipy, matplotlib, pytest) and calls `make test`. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about 75 minutes on 3 cores, and its figures are recorded in the crossings record among the documents.
+`.ci/run` installs what these need (make, rsync, patch, numpy, scipy, matplotlib, pytest) and calls `make test`. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about 18 minutes on 3 cores, and its figures are recorded in the crossings record among the documents.
 
 ## Layout
 
@@ -62,6 +61,6 @@ Two commands do all the set-up and work from a fresh clone.
 | `model/` | Bit-true Python datapath of the calibration engine |
 | `rtl/`, `tb/` | Calibration engine front end and its Icarus benches |
 | `signoff/` | Configurations of the converter and of the drawn core, the copied locked limits, and the pending list |
-| `crossings/` | Configurations and a back-end settling deck for the crossing corners, run by `make crossings` outside CI |
+| `crossings/` | Configurations and a back-end settling deck for the crossing corners, run by `make crossings` outside CI, and the script that writes their figures into the documents |
 | `doc/` | Datasheet, design review, engine manual, verification manual and design notes |
 | `tests/` | Unit tests, their cases and the planted faults |
