@@ -26,7 +26,7 @@ layout:
 
 # Magic's extraction of the core, as signoff extract writes it, with each set of parallel
 # fingers as one instance. Drawn finger by finger, the core has 273 transistors where its
-# schematic has 121, which made the stage-1 runs twice as long.
+# schematic has 121, which made a stage-1 transfer run 1.7 times as long.
 extracted: netlists layout
 	signoff extract signoff/mdac1_core.toml mdac1_core -D core_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/mdac1_core.spice build/layout/mdac1_core.spice
