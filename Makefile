@@ -60,6 +60,7 @@ clean:
 # Each corner is NAME:TEMP. The temperature is given again with --at, because a row's own
 # list of temperatures would otherwise replace the corner's and start one run for each.
 CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
+CROSSING_NAMES := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
 CROSSING_BENCHES := settle backend_settle loop startup comparator clkgen bootstrap flash noise
 
 .PHONY: crossings
@@ -70,7 +71,7 @@ crossings: netlists layout
 	@status=0; $(MAKE) --no-print-directory -k -j3 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
 		cat build/crossings/*/*.figures > build/crossings/figures.txt; \
 		cat build/crossings/figures.txt; \
-		$(PYTHON) crossings/record.py build/crossings doc/crossings_figures.rst || status=1; exit $$status
+		$(PYTHON) crossings/record.py build/crossings doc/crossings_figures.rst $(CROSSING_NAMES) || status=1; exit $$status
 
 crossing-core: CROSSING_CONFIG = crossings/mdac1_core_crossings.toml
 crossing-%: CROSSING_CONFIG ?= crossings/adc_crossings.toml

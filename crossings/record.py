@@ -2,7 +2,6 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ("ss_hot", "ff_low", "ss_passives_low", "ff_passives_high")
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*)$")
 
 
@@ -25,10 +24,11 @@ def rows(log):
     return found
 
 
-def table(runs):
+def table(runs, corners, failed=()):
     """An rst table of the rows of every bench at every crossing.
 
-    runs maps (bench, corner) to the text of its log, or None where the run left no log.
+    runs maps (bench, corner) to the text of its log, or None where the run left no log, and
+    failed holds the (bench, corner) pairs whose run failed.
     """
     benches = sorted({bench for bench, _ in runs})
     cells = {}
@@ -39,45 +39,44 @@ def table(runs):
             continue
         found = rows(log)
         if not found:
-            cells[(bench, "*", corner)] = "no row" if "FAILED" not in log else "run failed"
+            cells[(bench, "*", corner)] = "run failed" if (bench, corner) in failed else "no row"
         for name, verdict, figure in found:
             if name not in names.setdefault(bench, []):
                 names[bench].append(name)
             cells[(bench, name, corner)] = f"{verdict}, {figure}"
     lines = [".. list-table:: Rows at the crossings", "   :header-rows: 1", "",
-             "   * - Bench and row", *[f"     - {corner}" for corner in CORNERS]]
+             "   * - Bench and row", *[f"     - {corner}" for corner in corners]]
     for bench in benches:
         for name in names.get(bench, ["*"]):
             label = bench if name == "*" else f"{bench}, {name}"
             lines.append(f"   * - {label}")
-            for corner in CORNERS:
+            for corner in corners:
                 cell = cells.get((bench, name, corner)) or cells.get((bench, "*", corner)) or "not reported"
                 lines.append(f"     - {cell}")
     return "\n".join(lines) + "\n"
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: record.py CROSSINGS_FOLDER OUTPUT")
-    folder = Path(sys.argv[1])
-    runs = {}
-    for corner in CORNERS:
+    if len(sys.argv) < 4:
+        sys.exit("usage: record.py CROSSINGS_FOLDER OUTPUT CORNER...")
+    folder, corners = Path(sys.argv[1]), sys.argv[3:]
+    runs, failed = {}, set()
+    for corner in corners:
         if not (folder / corner).is_dir():
             sys.exit(f"record.py: no runs for {corner} in {folder}")
         for figures in sorted((folder / corner).glob("*.figures")):
             bench = figures.stem
             log = folder / corner / f"{bench}.log"
-            text = log.read_text() if log.exists() else None
-            if text is not None and "FAILED" in figures.read_text():
-                text += "\nFAILED"
-            runs[(bench, corner)] = text
+            runs[(bench, corner)] = log.read_text() if log.exists() else None
+            if "FAILED" in figures.read_text():
+                failed.add((bench, corner))
     if not runs:
         sys.exit(f"record.py: no runs in {folder}")
     try:
-        body = table(runs)
+        body = table(runs, corners, failed)
     except RecordError as error:
         sys.exit(f"record.py: {error}")
-    figures = "\n".join(f"   {line}" for corner in CORNERS
+    figures = "\n".join(f"   {line}" for corner in corners
                         for path in sorted((folder / corner).glob("*.figures"))
                         for line in path.read_text().splitlines())
     Path(sys.argv[2]).write_text(

@@ -17,8 +17,8 @@ def test_rows_with_their_verdicts_and_worst_figures():
 
 def test_table_marks_missing_and_failed_runs():
     log = (CASES / "crossing_settle.log").read_text()
-    runs = {("settle", "ss_hot"): log, ("settle", "ff_low"): None, ("settle", "ss_passives_low"): "FAILED"}
-    text = record.table(runs)
+    runs = {("settle", "ss_hot"): log, ("settle", "ff_low"): None, ("settle", "ss_passives_low"): "settle: error"}
+    text = record.table(runs, ("ss_hot", "ff_low", "ss_passives_low", "ff_passives_high"), {("settle", "ss_passives_low")})
     assert "met, 0.1214 mV" in text and "missed, 412.5 uV" in text
     assert "no log" in text and "run failed" in text and "not reported" in text
 
