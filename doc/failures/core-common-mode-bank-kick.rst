@@ -36,4 +36,4 @@ Attempts
 Fix
 ---
 
-The four bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors. At tt and ff the schematic gives -0.5 and 6.0 mV. In the stage-1 transfer bench at ss on the extracted core, whose operating point starts the outputs at the rail, the common mode comes within 10 mV of vcm after the same 16 periods with the small banks as with the large ones.
+The four bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors. At tt and ff the schematic gives -0.5 and 6.0 mV. In the stage-1 transfer bench at ss on the extracted core, whose operating point starts the outputs at the rail, the common mode comes within 10 mV of vcm after the same 16 periods with the small banks as with the large ones. The same smaller banks in the amplifier of stages 2 to 5 raised the flash threshold error at ss from 49.97 to 51.77 mV (``signoff sim`` of the flash bench at ss on a copy of the configuration), above its 50 mV row, and were not kept there.
