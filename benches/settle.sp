@@ -1,6 +1,15 @@
 stage-1 settling, largest residue steps of both signs and a reversed decision at a threshold, with a long phi2
 .include ../spice/stage1.spice
 .include ../spice/stage15.spice
+* The drawn core's configuration lists the core alone, so the blocks round it come from their
+* schematic netlists here. A configuration that lists a cell drops these copies of it.
+.include ../build/xschem/clkgen.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ladder.spice
+.include ../build/xschem/bootstrap.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/capsw15.spice
 
 xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc1 clkc2 vdd 0 clkgen
 xbias ibias vbn vbp vbcn vbcp vdd 0 bias
