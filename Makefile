@@ -61,14 +61,20 @@ clean:
 # list of temperatures would otherwise replace the corner's and start one run for each.
 CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
 CROSSING_NAMES := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
-CROSSING_BENCHES := settle backend_settle loop startup comparator clkgen bootstrap flash noise
+CROSSING_BENCHES := settle backend_settle loop startup comparator clkgen bootstrap flash noise s1 adc
+
+# The stage-1 transfer and the converter are long, and run only at the low supply and 85 C,
+# where the edge of phi2 moved the stage-1 residue most.
+LOW_SUPPLY_CORNERS := ss_hot:85 ff_low:85
+crossing-s1 crossing-adc: CROSSING_PAIRS = $(LOW_SUPPLY_CORNERS)
+crossing-%: CROSSING_PAIRS ?= $(CROSSING_CORNERS)
 
 .PHONY: crossings
 
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@status=0; $(MAKE) --no-print-directory -k -j3 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
+	@status=0; $(MAKE) --no-print-directory -k -j4 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
 		cat build/crossings/*/*.figures > build/crossings/figures.txt; \
 		cat build/crossings/figures.txt; \
 		$(PYTHON) crossings/record.py build/crossings doc/crossings_figures.rst $(CROSSING_NAMES) || status=1; exit $$status
@@ -79,7 +85,7 @@ crossing-%: CROSSING_CONFIG ?= crossings/adc_crossings.toml
 # a run that fails leaves its log and no figures, and fails the target after the others
 crossing-%:
 	@status=0; name=$$(basename $(CROSSING_CONFIG) .toml); \
-	for pair in $(CROSSING_CORNERS); do \
+	for pair in $(CROSSING_PAIRS); do \
 		corner=$${pair%%:*}; temp=$${pair#*:}; \
 		mkdir -p build/crossings/$$corner; \
 		log=build/crossings/$$corner/$*.log; \

@@ -28,7 +28,8 @@ def table(runs, corners, failed=()):
     """An rst table of the rows of every bench at every crossing.
 
     runs maps (bench, corner) to the text of its log, or None where the run left no log, and
-    failed holds the (bench, corner) pairs whose run failed.
+    failed holds the (bench, corner) pairs whose run failed. A pair missing from runs was not
+    run at that crossing.
     """
     benches = sorted({bench for bench, _ in runs})
     cells = {}
@@ -51,9 +52,13 @@ def table(runs, corners, failed=()):
             label = bench if name == "*" else f"{bench}, {name}"
             lines.append(f"   * - {label}")
             for corner in corners:
-                cell = cells.get((bench, name, corner)) or cells.get((bench, "*", corner)) or "not reported"
+                cell = cells.get((bench, name, corner)) or cells.get((bench, "*", corner)) or not_run(runs, bench, corner)
                 lines.append(f"     - {cell}")
     return "\n".join(lines) + "\n"
+
+
+def not_run(runs, bench, corner):
+    return "not reported" if (bench, corner) in runs else "not run"
 
 
 def main():
