@@ -50,6 +50,7 @@ test: all
 	signoff run signoff/adc.toml || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	$(PYTHON) benches/run_times.py build/signoff/adc $(OTHER_CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
 	exit $$status
 
 clean:
