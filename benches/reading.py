@@ -75,13 +75,12 @@ def stage1(vin, thermometer, injection, residue):
 def backend(vin, high, low, residue):
     """A 1.5-bit stage's residue against 2 v - D Vref from its own input and decisions."""
     # lo is asserted above -0.2 V and hi above +0.2 V, so D = hi + lo - 1
-    if np.any(high & ~low):
-        raise MeasureError("a stage decided above +0.2 V and below -0.2 V at once")
     code = high.astype(int) + low.astype(int) - 1
     error = residue - (2 * vin - code * VREF)
     decisions = np.column_stack([low, high])
     return {"residue_error_mv": float(np.max(np.abs(error))) * 1e3,
-            "beyond_threshold_mv": beyond(vin, decisions, BACKEND_THRESHOLDS) * 1e3}
+            "beyond_threshold_mv": beyond(vin, decisions, BACKEND_THRESHOLDS) * 1e3,
+            "bubbles": int(np.count_nonzero(high & ~low))}
 
 
 def figures(converter_path, inner_path, start, count):

@@ -106,6 +106,17 @@ def test_ideal_pipeline_reads_no_error(tmp_path):
         assert found[f"stage{stage}_beyond_threshold_mv"] == 0
         assert abs(found[f"stage{stage}_common_low_mv"]) < 1e-9
     assert found["flash_wrong_words"] == 0
+    assert all(found[f"stage{stage}_bubbles"] == 0 for stage in range(2, 6))
+
+
+def test_high_without_low_is_a_bubble(tmp_path):
+    synthetic_run(tmp_path)
+    inner = np.loadtxt(tmp_path / "inner.data")
+    # stage 3's decisions of the sample read at 2.199 us: high set and low cleared
+    rows = (inner[:, 0] > 2.15e-6) & (inner[:, 0] < 2.25e-6)
+    inner[rows, 16], inner[rows, 17] = 1.8, 0.0
+    np.savetxt(tmp_path / "inner.data", inner)
+    assert figures(tmp_path)["stage3_bubbles"] == 1
 
 
 def test_gain_error_shows_in_its_own_stage_alone(tmp_path):
