@@ -57,14 +57,13 @@ def absolute_includes(text, base):
 transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
 
 # The gain alone is a fit over a short ramp of 16 samples and needs neither the 64 samples
-# nor the tolerance that the nonlinearity figure needs.
-for old, new in [(r"(?m)^option reltol=.*\n", "option bypass=1\n"),
-                 (r"pwl\(0 0\.5 1\.6u 0\.5 8u 1\.3 8\.2u 1\.3\)", "pwl(0 0.5 1.6u 0.5 3.2u 1.3 3.4u 1.3)"),
-                 (r"pwl\(0 1\.3 1\.6u 1\.3 8u 0\.5 8\.2u 0\.5\)", "pwl(0 1.3 1.6u 1.3 3.2u 0.5 3.4u 0.5)"),
-                 (r"(?m)^tran 1n 8\.1u 0 2n$", "tran 1n 3.35u 0 2n")]:
-    transfer, count = re.subn(old, new, transfer)
-    if count != 1:
-        sys.exit(f"the transfer deck no longer has the line that {old} shortens")
+# nor the tolerance that the nonlinearity figure needs. The ramp lines come from s1_post, so a
+# deck whose lines differ stops the run.
+SHORT_RAMP = 16
+TOLERANCE = "option reltol=1e-4 bypass=1\n"
+if transfer.count(TOLERANCE) != 1:
+    sys.exit(f"the transfer deck no longer has the line {TOLERANCE.strip()}")
+transfer = s1_post.shortened(transfer.replace(TOLERANCE, "option bypass=1\n"), SHORT_RAMP)
 
 # the transfer run only sets the estimate for the words, so it runs beside the converter
 transfer_run = start("transfer", absolute_includes(transfer, ROOT / "benches"))
@@ -126,7 +125,7 @@ rusage all
 """
 finish("converter", start("converter", converter), beside=[transfer_run])
 finish("transfer", transfer_run)
-gain = s1_post.transfer(folder / "s1.data", minimum=15)[0]["gain"]
+gain = s1_post.transfer(folder / "s1.data", SHORT_RAMP)[0]["gain"]
 estimate = 8 * gain
 
 data = read_table(folder / "converter.data", 15)
