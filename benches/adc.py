@@ -56,11 +56,11 @@ def absolute_includes(text, base):
 # stage-1 gain at this corner, the estimate the model starts from
 transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
 
-# The gain alone is a fit over a short ramp of 16 samples and needs neither the 64 samples
+# The gain alone is a fit over a short ramp of 16 samples and needs neither the 32 samples
 # nor the tolerance that the nonlinearity figure needs. The ramp lines come from s1_post, so a
 # deck whose lines differ stops the run.
 SHORT_RAMP = 16
-TOLERANCE = "option reltol=1e-4 bypass=1\n"
+TOLERANCE = "option reltol=3e-4 bypass=1\n"
 if transfer.count(TOLERANCE) != 1:
     sys.exit(f"the transfer deck no longer has the line {TOLERANCE.strip()}")
 transfer = s1_post.shortened(transfer.replace(TOLERANCE, "option bypass=1\n"), SHORT_RAMP)
@@ -125,7 +125,7 @@ rusage all
 """
 finish("converter", start("converter", converter), beside=[transfer_run])
 finish("transfer", transfer_run)
-gain = s1_post.transfer(folder / "s1.data", SHORT_RAMP)[0]["gain"]
+gain = s1_post.transfer(folder / "s1.data", SHORT_RAMP)["gain"]
 estimate = 8 * gain
 
 data = read_table(folder / "converter.data", 15)

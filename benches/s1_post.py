@@ -4,18 +4,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from measure import (MeasureError, crossings, preceding_instants, read_table, stage_transfer, value_at,
-                     worst_threshold_error)
+from measure import MeasureError, crossings, read_table, stage_transfer, value_at
 
 VREF = 0.8
 PERIOD = 100e-9
-THRESHOLDS = (-0.4, 0.0, 0.4)
-STAGE2_THRESHOLDS = (0.2, -0.2)
 
-# The deck's ramp, which the converter bench shortens by these lines. Both stop on a deck whose
-# lines differ.
+# The transfer deck's ramp, which the converter bench shortens by these lines and the
+# thresholds deck lengthens. Each stops on a deck whose lines differ.
 RAMP_START = 1.6e-6
-RAMP_SAMPLES = 64
+RAMP_SAMPLES = 32
 RAMP_LOW, RAMP_HIGH = 0.5, 1.3
 
 
@@ -27,7 +24,6 @@ def ramp_lines(samples=RAMP_SAMPLES, start=RAMP_START):
     """The two input sources and the transient line of a ramp over that many samples."""
     end = start + samples * PERIOD
     points = [0, start, end, end + 2 * PERIOD]
-    low, high = microseconds(start), microseconds(end)
 
     def source(first, last):
         values = [first, first, last, last]
@@ -38,7 +34,7 @@ def ramp_lines(samples=RAMP_SAMPLES, start=RAMP_START):
 
 
 def shortened(deck, samples):
-    """The deck with its ramp over fewer samples; a deck whose ramp lines differ stops it."""
+    """The transfer deck with its ramp over another count of samples; a deck whose ramp lines differ stops it."""
     for old, new in zip(ramp_lines(), ramp_lines(samples)):
         if deck.count(old) != 1:
             raise MeasureError(f"the transfer deck no longer has the line {old}")
@@ -46,22 +42,13 @@ def shortened(deck, samples):
     return deck
 
 
-def transfer(path, samples=RAMP_SAMPLES, start=RAMP_START):
-    """Gain, nonlinearity and bottom-plate tracking of a ramp run, with what the comparator figures need.
+def ramp_instants(time, phi1e, phi2e, samples, start=RAMP_START):
+    """Sampling instants on the ramp, each with the next fall of phi2e, where stage 2 takes the residue.
 
-    The residue is read where stage 2 samples it, at the fall of phi2e through half supply. The
-    fall of phi2 follows and moves the residue.
+    Stage 2's top-plate switch opens slightly before phi2e crosses half supply, and the fall of
+    phi2 that follows moves the residue.
     """
-    data = read_table(path, 24)
-    time = data[:, 0]
-    vinp, vinn, r1p, r1n = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    thermometer = data[:, 5:8]
-    phi1e, phi2e, latched = data[:, 8], data[:, 10], data[:, 11]
-    plates = data[:, 12:22]
-    stage2 = data[:, 22:24]
     half = np.max(phi1e) / 2
-
-    # sampling instant, then decisions mid phi2, residue where stage 2 takes it
     instants = crossings(time, phi1e, half, rising=False)
     instants = instants[(instants > start) & (instants < start + samples * PERIOD)]
     ends = crossings(time, phi2e, half, rising=False)
@@ -72,13 +59,37 @@ def transfer(path, samples=RAMP_SAMPLES, start=RAMP_START):
             pairs.append((instant, later[0]))
     if len(pairs) != samples:
         raise MeasureError(f"{len(pairs)} samples found on a ramp of {samples}")
-    sampled, settled = np.array(pairs).T
-    middle = (sampled + settled) / 2
+    sampled, taken = np.array(pairs).T
+    return sampled, taken, half
 
-    vin = value_at(time, vinp - vinn, sampled)
-    residue = value_at(time, r1p - r1n, settled)
-    decided = np.column_stack([value_at(time, column, middle) > half for column in thermometer.T])
-    code = np.sum(decided, axis=1) - 2
+
+def ramp_input(time, vin, sampled):
+    """The input at each sampling instant, which must step by the full scale over the count of samples."""
+    values = value_at(time, vin, sampled)
+    step = 2 * (RAMP_HIGH - RAMP_LOW) / len(sampled)
+    if np.any(np.abs(np.diff(values) - step) > 0.1 * step):
+        raise MeasureError(f"the input does not step by {step * 1e3:.4g} mV from sample to sample")
+    return values
+
+
+def decisions(time, columns, instants, half):
+    return np.column_stack([value_at(time, column, instants) > half for column in np.asarray(columns).T])
+
+
+def transfer(path, samples=RAMP_SAMPLES):
+    """Gain, nonlinearity and bottom-plate tracking of a ramp run, the residue read where stage 2 takes it."""
+    data = read_table(path, 21)
+    time = data[:, 0]
+    vinp, vinn, r1p, r1n = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    thermometer, phi1e, phi2e, latched = data[:, 5:8], data[:, 8], data[:, 9], data[:, 10]
+    plates = data[:, 11:21]
+    sampled, taken, half = ramp_instants(time, phi1e, phi2e, samples)
+
+    # decisions and injection bit mid phi2
+    middle = (sampled + taken) / 2
+    vin = ramp_input(time, vinp - vinn, sampled)
+    residue = value_at(time, r1p - r1n, taken)
+    code = np.sum(decisions(time, thermometer, middle, half), axis=1) - 2
     injection = np.where(value_at(time, latched, middle) > half, 1, -1)
     gain, offset, inl = stage_transfer(vin, residue, code, injection, VREF)
 
@@ -87,28 +98,10 @@ def transfer(path, samples=RAMP_SAMPLES, start=RAMP_START):
     bottom = max(np.max(np.abs(value_at(time, plates[:, k], before) - value_at(time, vinp if k < 5 else vinn, before)))
                  for k in range(10))
 
-    result = {"samples": len(sampled), "gain": gain, "offset_mv": offset * 1e3, "inl_mv": inl * 1e3,
-              "bottom_error_mv": bottom * 1e3}
-    return result, (time, phi1e, half, stage2, vin, residue, decided, settled)
-
-
-def figures(path):
-    result, (time, phi1e, half, stage2, vin, residue, decided, settled) = transfer(path)
-
-    # stage 2 decides after it has sampled and is read halfway to the next sampling instant
-    following, fired = preceding_instants(crossings(time, phi1e, half, rising=False), settled, 60e-9)
-    index = np.searchsorted(settled, fired)
-    stage2_decided = np.column_stack([value_at(time, column, (fired + following) / 2) > half for column in stage2.T])
-
-    # Each threshold lies between the highest level decided low and the lowest decided high, so these
-    # bounds are no finer than the gaps between levels near it, 25 mV of input for stage 1 and
-    # 100 mV of residue for stage 2 on this ramp.
-    comparator = worst_threshold_error(vin, decided, THRESHOLDS)[0]
-    stage2_comparator = worst_threshold_error(residue[index], stage2_decided, STAGE2_THRESHOLDS)[0]
-
-    return result | {"comparator_error_mv": comparator * 1e3, "stage2_comparator_error_mv": stage2_comparator * 1e3}
+    return {"samples": len(sampled), "gain": gain, "offset_mv": offset * 1e3, "inl_mv": inl * 1e3,
+            "bottom_error_mv": bottom * 1e3}
 
 
 if __name__ == "__main__":
-    for name, value in figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "s1.data")).items():
+    for name, value in transfer(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "s1.data")).items():
         print(f"{name} = {value:.6g}")
