@@ -99,7 +99,169 @@ At ss the stage-1 residues follow the input 0.35 ns behind the opening of the to
 Stage-1 transfer run
 --------------------
 
-The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and is the largest share of CI after the converter. Its ramp starts after 1.6 us, because the operating point leaves the amplifier outputs at the rail and the common-mode feedback needs about 15 periods to bring them to vcm (failure note on the transfer bench's start). It keeps a relative tolerance of 1e-4, because the default leaves about 1 mV of step noise on the residue, as much as the nonlinearity limit. Device bypass and a 2 ns step ceiling moved the gain by less than 1e-4 and the nonlinearity from 0.137 to 0.130 mV at tt (``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` in a scratch copy, against the tt run of CI).
+The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and gives the gain and nonlinearity rows. It ramps the input over 32 samples after 1.6 us of start-up with the injection bit alternating, and reads each residue at the fall of phi2e through half supply, where stage 2 samples it (failure note on the residue read on the phi2 edge). The comparator figures come from the thresholds bench (``benches/thresholds.sp``), which runs the same circuit over a ramp of 64 samples, 25 mV of input apart, so that each threshold is bounded to 25 mV of input for stage 1 and 100 mV of residue for stage 2. The thresholds bench is not yet listed in the converter's configuration.
+
+.. list-table:: Settings of the transfer bench
+   :header-rows: 1
+
+   * - Setting
+     - Commit f38aebd
+     - Now
+   * - Residue read
+     - 0.3 ns before phi2 falls through half supply
+     - phi2e falls through half supply
+   * - Start-up before the ramp
+     - 1.6 us
+     - 1.6 us
+   * - Ramp
+     - 64 samples, 25 mV of input apart
+     - 32 samples, 50 mV of input apart
+   * - Relative tolerance
+     - 1e-4
+     - 3e-4
+   * - Device bypass, step ceiling
+     - on, 2 ns
+     - on, 2 ns
+   * - Comparator figures
+     - from the same run
+     - thresholds bench, 64 samples at the default tolerance
+
+Each cut was judged against the settings of commit f38aebd read at the fall of phi2e, and had to keep the gain within 1e-4 and the nonlinearity within about 0.05 mV at tt, ss and ff. The start-up was not cut. At the fall of phi2e the output common mode at ss is still 45 mV above vcm after 1.2 us and 10.5 mV after 1.6 us (6.9 and -3.8 mV at tt), and a first sample taken 71 mV high once cost 5.8 mV of nonlinearity (failure note on the transfer bench's start). The default tolerance left the comparator figures unchanged but moved the gain by 4e-4 to 7e-4 and the nonlinearity at ss by 0.13 mV, so the tolerance is 3e-4.
+
+.. list-table:: Cuts against the settings of commit f38aebd read at the fall of phi2e, change of gain and of nonlinearity
+   :header-rows: 1
+
+   * - Cut
+     - tt
+     - ss
+     - ff
+   * - Default tolerance, 64 samples
+     - +3.6e-4, +0.011 mV
+     - +4.3e-4, +0.129 mV
+     - +7.1e-4, +0.039 mV
+   * - 24 samples, reltol 1e-4
+     - -5.9e-5, -0.013 mV
+     - not run
+     - not run
+   * - 32 samples, reltol 1e-4
+     - -2.0e-5, -0.014 mV
+     - not run
+     - not run
+   * - 32 samples, reltol 3e-4, chosen
+     - -1.6e-5, -0.018 mV
+     - -7.8e-5, -0.010 mV
+     - +5.5e-5, +0.008 mV
+
+.. list-table:: Stage-1 figures, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, 1.71 V, -40 C
+     - ff, 1.89 V, 85 C
+   * - Gain, settings of f38aebd, read before phi2 falls
+     - 1.991264
+     - 1.994311
+     - 1.989562
+   * - Gain, settings of f38aebd, read at the fall of phi2e
+     - 1.991569
+     - 1.992971
+     - 1.989592
+   * - Gain, bench now
+     - 1.991553
+     - 1.992894
+     - 1.989647
+   * - Nonlinearity, settings of f38aebd, read before phi2 falls
+     - 0.449 mV
+     - 0.214 mV
+     - 0.574 mV
+   * - Nonlinearity, settings of f38aebd, read at the fall of phi2e
+     - 0.341 mV
+     - 0.227 mV
+     - 0.362 mV
+   * - Nonlinearity, bench now
+     - 0.323 mV
+     - 0.217 mV
+     - 0.369 mV
+   * - Bottom-plate error, settings of f38aebd and now
+     - 0.41 and 0.72 mV
+     - 0.05 and 0.15 mV
+     - 0.83 and 0.96 mV
+   * - Stage-1 and stage-2 comparator bounds, settings of f38aebd, read before phi2 falls
+     - 12.86 and 74.57 mV
+     - 12.97 and 74.41 mV
+     - 12.76 and 74.04 mV
+   * - The same, read at the fall of phi2e
+     - 12.86 and 74.45 mV
+     - 12.97 and 74.12 mV
+     - 12.76 and 74.44 mV
+   * - The same, thresholds bench
+     - 12.83 and 74.26 mV
+     - 12.88 and 74.08 mV
+     - 12.73 and 74.68 mV
+
+Each figure comes from a single run of ``signoff sim signoff/adc.toml s1 --corner C --samples 0`` on the extracted stage-1 core and the schematics of the other blocks, with the deck's settings as named and phi2 and phi2e saved, read again by the measurement of the bench now, which is commit 95e50a9. The figures read before phi2 falls equal those of the CI run of commit 16abb73. The thresholds bench was run through a scratch configuration that adds it to the converter's, and gave the same bounds as the transfer deck of f38aebd at the default tolerance. At ss, 1.71 V and 85 C the settings of f38aebd give a gain of 1.989916 and 0.275 mV read before phi2 falls, 1.991658 and 0.224 mV read at the fall of phi2e, and the bench now gives 1.99162 and 0.205 mV.
+
+The CPU time, user plus system from ``/usr/bin/time -v``, of ``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` was measured for commit f38aebd in its own checkout and for the bench now beside it, on the same 8-core machine with other simulations sharing it at a load average of 2 to 4. The bench now ran twice in turn while the one of f38aebd ran.
+
+.. list-table:: Transfer bench at tt, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Wall time
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+   * - Commit f38aebd
+     - 350 s
+     - 5.8 minutes
+     - 44499
+     - not printed
+     - not printed
+   * - Now, first run
+     - 158 s
+     - 2.6 minutes
+     - 17414
+     - 6139
+     - 92186
+   * - Now, second run
+     - 136 s
+     - 2.3 minutes
+     - 17414
+     - 6139
+     - 92186
+
+The bench of f38aebd prints no counts of its own, and its accepted points are the rows that it writes. The bench now takes 0.45 and 0.39 of the CPU time of f38aebd. The thresholds bench took 128 s at tt, 152 s at ss and 112 s at ff in single runs under a similar load, about as long as the transfer bench now, so the 13 transfer runs and three threshold runs together take about half of the 13 transfer runs before.
+
+The converter bench's own transfer run is the transfer deck with the ramp shortened to 16 samples by s1_post's ramp lines and the tolerance line replaced by the default, and it stops when a line is not found. It now reads the residue at the fall of phi2e as well. The converter run at tt, ``signoff sim signoff/adc.toml adc --corner tt --samples 0``, gave the same words from both benches.
+
+.. list-table:: Converter run at tt, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Commit f38aebd
+     - Now
+   * - Gain of the transfer run
+     - 1.991546
+     - 1.991637
+   * - Estimate
+     - 15.932370
+     - 15.933093
+   * - Code error
+     - 0.750 LSB
+     - 0.750 LSB
+   * - Aperture delay
+     - 1.0498 ns
+     - 1.0498 ns
+   * - Power
+     - 2.9447 mW
+     - 2.9447 mW
+   * - CPU time of the bench
+     - 11.61 minutes
+     - 11.37 minutes
+
+The two runs wrote the same engine words, and one of the 64 corrected codes differs by a quarter of an LSB.
 
 Start-up bench
 --------------
