@@ -46,8 +46,8 @@ rinn vinn_source vinn 50
 .control
 set num_threads=1
 option klu
-* At the fall of phi2e the residue is flat. reltol 3e-4 moved the gain by less than 1e-5 from
-* 1e-4, where the default moved it by 4e-4 to 7e-4.
+* At the fall of phi2e the residue is flat. reltol 3e-4 moved the gain at tt by 4e-6 from 1e-4,
+* where the default moved it by 4e-4 to 7e-4 and left 0.4 mV of step noise on each residue.
 option reltol=3e-4 bypass=1
 save vinp vinn r1p r1n t1 t2 t3 phi1e phi2e xstage1.xcore.nl xstage1.xcore.bp1 xstage1.xcore.bp2
 + xstage1.xcore.bp3 xstage1.xcore.bpi xstage1.xcore.bpb xstage1.xcore.bn1 xstage1.xcore.bn2 xstage1.xcore.bn3

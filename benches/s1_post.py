@@ -9,8 +9,8 @@ from measure import MeasureError, crossings, read_table, stage_transfer, value_a
 VREF = 0.8
 PERIOD = 100e-9
 
-# The transfer deck's ramp, which the converter bench shortens by these lines and the
-# thresholds deck lengthens. Each stops on a deck whose lines differ.
+# The transfer deck's ramp. The converter bench shortens it by these lines and stops when one is
+# not found, and the thresholds deck holds the same lines over 64 samples.
 RAMP_START = 1.6e-6
 RAMP_SAMPLES = 32
 RAMP_LOW, RAMP_HIGH = 0.5, 1.3
@@ -20,10 +20,10 @@ def microseconds(seconds):
     return f"{round(seconds * 1e6, 6):g}u"
 
 
-def ramp_lines(samples=RAMP_SAMPLES, start=RAMP_START):
+def ramp_lines(samples=RAMP_SAMPLES):
     """The two input sources and the transient line of a ramp over that many samples."""
-    end = start + samples * PERIOD
-    points = [0, start, end, end + 2 * PERIOD]
+    end = RAMP_START + samples * PERIOD
+    points = [0, RAMP_START, end, end + 2 * PERIOD]
 
     def source(first, last):
         values = [first, first, last, last]
@@ -42,7 +42,7 @@ def shortened(deck, samples):
     return deck
 
 
-def ramp_instants(time, phi1e, phi2e, samples, start=RAMP_START):
+def ramp_instants(time, phi1e, phi2e, samples):
     """Sampling instants on the ramp, each with the next fall of phi2e, where stage 2 takes the residue.
 
     Stage 2's top-plate switch opens slightly before phi2e crosses half supply, and the fall of
@@ -50,7 +50,7 @@ def ramp_instants(time, phi1e, phi2e, samples, start=RAMP_START):
     """
     half = np.max(phi1e) / 2
     instants = crossings(time, phi1e, half, rising=False)
-    instants = instants[(instants > start) & (instants < start + samples * PERIOD)]
+    instants = instants[(instants > RAMP_START) & (instants < RAMP_START + samples * PERIOD)]
     ends = crossings(time, phi2e, half, rising=False)
     pairs = []
     for instant in instants:
