@@ -54,11 +54,15 @@ def test_residue_moved_before_phi2_falls_is_not_read(tmp_path):
     assert np.max(np.abs(moved - clean)) > 4e-3
 
 
-def test_bottom_plate_lag_known(tmp_path):
+def test_bottom_plate_lag_worst_in_both_orders(tmp_path):
     found = waves(s1_post.RAMP_SAMPLES)
-    found["late"] = found["vinn"] + 2e-3
-    path = write(tmp_path / "s1.data", found, COLUMNS[:-1] + ["late"])
-    assert s1_post.transfer(path)["bottom_error_mv"] == pytest.approx(2.0, abs=1e-6)
+    found["early"], found["late"] = found["vinp"] - 3e-3, found["vinn"] + 1e-3
+    plates = ["early"] + ["vinp"] * 4 + ["vinn"] * 4 + ["late"]
+    path = write(tmp_path / "s1.data", found, COLUMNS[:11] + plates)
+    assert s1_post.transfer(path)["bottom_error_mv"] == pytest.approx(3.0, abs=1e-6)
+    found["early"], found["late"] = found["vinp"] - 1e-3, found["vinn"] + 3e-3
+    path = write(tmp_path / "s1.data", found, COLUMNS[:11] + plates)
+    assert s1_post.transfer(path)["bottom_error_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_deck_holds_the_ramp_lines():
