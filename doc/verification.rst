@@ -126,7 +126,7 @@ The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mism
      - from the same run
      - thresholds bench, 64 samples at the default tolerance
 
-Each cut was judged against the settings of commit f38aebd read at the fall of phi2e, and had to keep the gain within 1e-4 and the nonlinearity within about 0.05 mV at tt, ss and ff. The start-up was not cut. At the fall of phi2e the output common mode at ss is still 45 mV above vcm after 1.2 us and 10.5 mV after 1.6 us (6.9 and -3.8 mV at tt), and a first sample taken 71 mV high once cost 5.8 mV of nonlinearity (failure note on the transfer bench's start). The default tolerance left the comparator figures unchanged but moved the gain by 4e-4 to 7e-4 and the nonlinearity at ss by 0.13 mV, so the tolerance is 3e-4.
+Each cut was judged against the settings of commit f38aebd read at the fall of phi2e, and had to keep the gain within 1e-4 and the nonlinearity within about 0.05 mV at tt, ss and ff. The start-up was not cut. At the fall of phi2e the output common mode at ss is still 45 mV above vcm after 1.2 us and 10.5 mV after 1.6 us (6.9 and -3.8 mV at tt), and a first sample taken 71 mV high once cost 5.8 mV of nonlinearity (failure note on the transfer bench's start). Read at the fall of phi2e, the residue still carries step noise at the default tolerance, up to 0.47 mV from sample to sample against the run at 1e-4 at ff. The default moved the gain by 4e-4 to 7e-4 and the nonlinearity at ss by 0.13 mV, and the comparator figures by less than 0.3 mV, so the transfer bench keeps 3e-4 and the thresholds bench the default.
 
 .. list-table:: Cuts against the settings of commit f38aebd read at the fall of phi2e, change of gain and of nonlinearity
    :header-rows: 1
