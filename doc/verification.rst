@@ -200,7 +200,7 @@ Each cut was judged against the settings of commit f38aebd read at the fall of p
      - 12.88 and 74.08 mV
      - 12.73 and 74.68 mV
 
-Each figure comes from a single run of ``signoff sim signoff/adc.toml s1 --corner C --samples 0`` on the extracted stage-1 core and the schematics of the other blocks, with the deck's settings as named and phi2 and phi2e saved, read again by the measurement of the bench now, which is commit 95e50a9. The figures read before phi2 falls equal those of the CI run of commit 16abb73. The thresholds bench was run through a scratch configuration that adds it to the converter's, and gave the same bounds as the transfer deck of f38aebd at the default tolerance. At ss, 1.71 V and 85 C the settings of f38aebd give a gain of 1.989916 and 0.275 mV read before phi2 falls, 1.991658 and 0.224 mV read at the fall of phi2e, and the bench now gives 1.99162 and 0.205 mV.
+Each figure comes from a single run of ``signoff sim signoff/adc.toml s1 --corner C --samples 0`` on the extracted stage-1 core and the schematics of the other blocks, with the deck's settings as named and phi2 and phi2e saved, read again by the measurement of the bench now, which is commit 95e50a9. The figures read before phi2 falls equal those of the CI run of commit 16abb73. The thresholds bench was run through a scratch configuration that adds it to the converter's, and gave the same bounds as the transfer deck of f38aebd at the default tolerance. In the ten fixed-seed mismatch samples at tt (``signoff sim signoff/adc.toml s1 --corner tt -j 3``) the bench now gives gains of 1.9908 to 1.9924 and 0.240 to 0.427 mV, where the CI run of commit 16abb73, read before phi2 falls, gave 1.9905 to 1.9922 and 0.39 to 0.57 mV. At ss, 1.71 V and 85 C the settings of f38aebd give a gain of 1.989916 and 0.275 mV read before phi2 falls, 1.991658 and 0.224 mV read at the fall of phi2e, and the bench now gives 1.99162 and 0.205 mV.
 
 The CPU time, user plus system from ``/usr/bin/time -v``, of ``signoff sim signoff/adc.toml s1 --corner tt --samples 0`` was measured for commit f38aebd in its own checkout and for the bench now beside it, on the same 8-core machine with other simulations sharing it at a load average of 2 to 4. The bench now ran twice in turn while the one of f38aebd ran.
 
