@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import (MeasureError, average_power, code_error_lsb, crossings, nearest_instants,  # noqa: E402
                      opening_instants, read_table, switch_instance, value_at)
 from model import datapath  # noqa: E402
+import reading  # noqa: E402
 import s1_post  # noqa: E402
 
 VREF = 0.8
@@ -31,6 +32,14 @@ netlist = os.environ["SIGNOFF_NETLIST"]
 SWITCH_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
 switch = switch_instance(Path(netlist).read_text(), "mdac1_core", SWITCH_MODEL, "phi1e", ("xp", "vcm"))
 threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.m{SWITCH_MODEL}[vth]"
+
+# the later stages' and the flash's top-plate switches, where the reading takes each residue
+BACKEND_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+backend_switch = switch_instance(Path(netlist).read_text(), "capsw15", BACKEND_MODEL, "phise", ("xp", "vcm"))
+flash_switch = switch_instance(Path(netlist).read_text(), "capsw3", BACKEND_MODEL, "phie", ("xp", "vcm"))
+later_thresholds = " ".join(f"@m.xadc.{path}.{name.lower()}.m{BACKEND_MODEL}[vth]" for path, name in
+                            (("xstage2.xarray", backend_switch), ("xstage3.xarray", backend_switch),
+                             ("xflash.xsample3", flash_switch)))
 
 
 def start(name, body):
@@ -109,14 +118,14 @@ option klu
 * defaults; the verification manual compares the words of both settings
 option reltol=3e-3 bypass=1
 save vinp vinn xadc.phi1e vdd_source vrefp_source vrefn_source vcm_source
-+ vdd#branch vrefp#branch vrefn#branch vcm#branch clk {threshold}
++ vdd#branch vrefp#branch vrefn#branch vcm#branch clk {threshold} {later_thresholds}
 * residues, decisions and phases for a stage-by-stage reading of a failed run
 save xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n xadc.r4p xadc.r4n xadc.r5p xadc.r5n t1 t2 t3 c2h
 + c2l c3h c3l c4h c4l c5h c5l f0 f1 f2 f3 f4 f5 f6 n xadc.phi2e xadc.clkc1 xadc.clkc2 vcm xadc.t06 xadc.t07 xadc.t09
 tran 1n {STOP} 0 5n
 set wr_singlescale
 wrdata converter.data v(vinp) v(vinn) v(xadc.phi1e) v(vdd_source) i(vdd) v(vrefp_source) i(vrefp)
-+ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(clk) v(vcm) {threshold}
++ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(clk) v(vcm) {threshold} {later_thresholds}
 wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(t1) v(t2)
 + v(t3) v(c2h) v(c2l) v(c3h) v(c3l) v(c4h) v(c4l) v(c5h) v(c5l) v(f0) v(f1) v(f2) v(f3) v(f4)
 + v(f5) v(f6) v(n) v(xadc.phi2e) v(xadc.clkc1) v(xadc.clkc2) v(vcm) v(xadc.t06) v(xadc.t07) v(xadc.t09)
@@ -128,7 +137,7 @@ finish("transfer", transfer_run)
 gain = s1_post.transfer(folder / "s1.data", SHORT_RAMP)["gain"]
 estimate = 8 * gain
 
-data = read_table(folder / "converter.data", 15)
+data = read_table(folder / "converter.data", reading.CONVERTER_COLUMNS)
 time = data[:, 0]
 vin = data[:, 1] - data[:, 2]
 # the sample is taken where phi1e falls through vcm plus the switch's own threshold
@@ -150,10 +159,15 @@ stop = start + 40 * PERIOD
 sources = [(data[:, 4], -data[:, 5]), (data[:, 6], -data[:, 7]), (data[:, 8], -data[:, 9]), (data[:, 10], -data[:, 11])]
 power = sum(abs(average_power(time, [volts], [amps], start, stop)) for volts, amps in sources)
 
+# stage-by-stage reading of the same run, each residue where the next stage samples it
+stages = reading.figures(folder / "converter.data", folder / "inner.data", start, SAMPLES)
+
 np.savetxt(folder / "codes.txt", np.column_stack([sampled * 1e9, value_at(time, vin, sampled), dout]), fmt="%.4f %.6f %d")
 print(f"gain = {gain:.6f}")
 print(f"estimate = {estimate:.6f}")
 print(f"code_error_lsb = {error:.3f}")
 print(f"aperture_ns = {aperture * 1e9:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")
+for name, value in stages.items():
+    print(f"{name} = {value:.6g}")
 print(f"cpu_minutes = {os.times().children_user / 60:.2f}")

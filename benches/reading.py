@@ -4,16 +4,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, line_fit, read_table, value_at, wrong_words  # noqa: E402
+from measure import (MeasureError, crossings, line_fit, opening_instants, read_table, value_at,  # noqa: E402
+                     wrong_words)
 
 VREF = 0.8
+PERIOD = 100e-9
 STAGE1_THRESHOLDS = (-0.4, 0.0, 0.4)
 BACKEND_THRESHOLDS = (-0.2, 0.2)
 FLASH_THRESHOLDS = (-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6)
 # a flash word is wrong only for a residue more than a quarter step from a threshold
 FLASH_MARGIN = 0.05
 
-CONVERTER_COLUMNS = 15
+# converter.data ends with the thresholds of the top-plate switches of stage 1, stage 2, stage 3
+# and one flash pair
+CONVERTER_COLUMNS = 18
 INNER_COLUMNS = 37
 
 
@@ -27,19 +31,20 @@ def following(events, after):
     return found
 
 
-def sampling_chain(phi1e_falls, phi2e_falls, start, count):
+def sampling_chain(first, even, odd, flash, reads, start, count):
     """Sampling instants of one conversion through the pipeline, a row a sample.
 
-    Stage 1 samples at a fall of phi1e, and each later stage at the next fall of its own early
-    phase: stages 2 and 4 and the flash on phi2e, stages 3 and 5 on phi1e. The last column is
-    the fall of phi2e after the flash's, at which the flash word is read.
+    Stage 1 samples at first, and each later stage at the next opening of its own top-plate
+    switch: stages 2 and 4 at even, stages 3 and 5 at odd, the flash at flash. The last column
+    is the first of reads half a period after the flash's sample, at which the flash word is read.
     """
-    first = np.asarray(phi1e_falls, float)
+    first = np.asarray(first, float)
     first = first[first > start]
-    phases = [phi2e_falls, phi1e_falls, phi2e_falls, phi1e_falls, phi2e_falls, phi2e_falls]
     columns = [first]
-    for phase in phases:
-        columns.append(following(phase, columns[-1]))
+    for instants in (even, odd, even, odd, flash):
+        columns.append(following(instants, columns[-1]))
+    # the flash's own edge of phi2e is still falling at its sample
+    columns.append(following(reads, columns[-1] + PERIOD / 2))
     chain = np.column_stack(columns)
     chain = chain[np.all(np.isfinite(chain), axis=1)]
     if np.any(np.diff(chain[:, :6], axis=1) > 60e-9) or np.any(chain[:, 6] - chain[:, 5] > 110e-9):
@@ -90,7 +95,8 @@ def figures(converter_path, inner_path, start, count):
         raise MeasureError("the converter and inner tables are not on one time grid")
     time = converter[:, 0]
     vin = converter[:, 1] - converter[:, 2]
-    phi1e = converter[:, 3]
+    phi1e, vcm = converter[:, 3], converter[:, 13]
+    thresholds = converter[:, 14:18]
     residues = [inner[:, 2 * k + 1] - inner[:, 2 * k + 2] for k in range(5)]
     common = [(inner[:, 2 * k + 1] + inner[:, 2 * k + 2]) / 2 - inner[:, 33] for k in range(5)]
     thermometer = inner[:, 11:14]
@@ -99,11 +105,13 @@ def figures(converter_path, inner_path, start, count):
     n, phi2e = inner[:, 29], inner[:, 30]
     half = np.max(phi2e) / 2
 
-    chain = sampling_chain(crossings(time, phi1e, half, rising=False),
-                           crossings(time, phi2e, half, rising=False), start, count)
+    # a stage samples where its early phase falls through vcm plus its top-plate switch's threshold
+    first, odd = (opening_instants(time, phi1e, vcm, thresholds[:, k]) for k in (0, 2))
+    even, flash_sampled = (opening_instants(time, phi2e, vcm, thresholds[:, k]) for k in (1, 3))
+    chain = sampling_chain(first, even, odd, flash_sampled, crossings(time, phi2e, half, rising=False), start, count)
 
     # n is latched in phi1, so its value at the sampling instant is the sample's injection bit
-    result = {"samples": len(chain)}
+    result = {"conversions_read": len(chain)}
     injection = np.where(decided(time, n, chain[:, 0], half), 1, -1)
     therm = np.column_stack([decided(time, column, chain[:, 1], half) for column in thermometer.T])
     for name, value in stage1(value_at(time, vin, chain[:, 0]), therm, injection,

@@ -15,10 +15,10 @@ SAMPLES = 72
 
 
 def pulse(time, falls, width):
-    """High for width ns before each fall, with 1 ns edges."""
+    """High for width ns before each fall through half supply, with a 2 ns falling edge."""
     wave = np.zeros_like(time)
     for fall in falls:
-        wave = np.maximum(wave, np.clip((time - (fall - width - 0.5)) + 0.5, 0, 1) * np.clip(fall + 0.5 - time, 0, 1))
+        wave = np.maximum(wave, np.clip(time - (fall - width - 1), 0, 1) * np.clip((fall + 1 - time) / 2, 0, 1))
     return HIGH * wave
 
 
@@ -31,13 +31,15 @@ def held(time, starts, values, length):
 
 
 def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edge_kick=0.0,
-                  backend_thresholds=None, flash_slip=0.0):
+                  backend_thresholds=None, flash_slip=0.0, switch_threshold=0.45, stage2_kick=0.0):
     """Converter and inner tables of an ideal pipeline on a 0.5 ns grid.
 
-    Stage 1 samples at the fall of phi1e 49 ns into each period and holds its residue through
-    phi2 (50 to 100 ns); each later stage samples at the next fall of its early phase and holds
-    its residue through its own amplifying phase. edge_kick moves the stage-1 residue in the
-    last half nanosecond before phi2 falls.
+    Stage 1 samples as phi1e falls through vcm plus switch_threshold, 0.5 ns before its half
+    supply crossing at 49 ns into each period, and holds its residue through phi2 (50 to
+    100 ns). Each later stage samples at the same point of the next fall of its early phase
+    and holds its residue through its own amplifying phase. edge_kick moves the stage-1 residue
+    in the last half nanosecond before phi2 falls, and stage2_kick the stage-2 residue from the
+    half supply crossing of phi1e at 149 ns.
     """
     backend_thresholds = backend_thresholds or [(-0.2, 0.2)] * 4
     time = np.arange(0, (SAMPLES + 5) * PERIOD, 0.5)
@@ -70,6 +72,8 @@ def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edg
         wave = held(time, begin, residue, 50)
         if stage == 0:
             wave += held(time, start + 99.5, np.full(SAMPLES, edge_kick), 0.5)
+        if stage == 1:
+            wave += held(time, start + 149, np.full(SAMPLES, stage2_kick), 1)
         nodes += [0.9 + wave / 2, 0.9 - wave / 2]
     inner = [np.column_stack(nodes)]
     inner.append(np.column_stack([held(time, start + 50, column * HIGH, 100) for column in thermometer.T]))
@@ -85,8 +89,8 @@ def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edg
     vinp = 0.9 + held(time, start, vin, 100) / 2
     vinn = 0.9 - held(time, start, vin, 100) / 2
     constant = np.ones_like(time)
-    converter = np.column_stack([time * 1e-9, vinp, vinn, phi1e] + [constant] * 8 + [constant * HIGH, constant * 0.9,
-                                                                                     constant * 0.5])
+    converter = np.column_stack([time * 1e-9, vinp, vinn, phi1e] + [constant] * 8
+                                + [constant * HIGH, constant * 0.9] + [constant * switch_threshold] * 4)
     np.savetxt(folder / "converter.data", converter)
     np.savetxt(folder / "inner.data", inner)
     return residues, vin
@@ -99,7 +103,7 @@ def figures(folder):
 def test_ideal_pipeline_reads_no_error(tmp_path):
     synthetic_run(tmp_path)
     found = figures(tmp_path)
-    assert found["samples"] == 64
+    assert found["conversions_read"] == 64
     assert found["stage1_gain"] == pytest.approx(1.99, abs=1e-9)
     for stage in range(1, 6):
         assert found[f"stage{stage}_residue_error_mv"] < 1e-6
@@ -130,6 +134,14 @@ def test_residue_is_read_at_the_fall_of_phi2e_not_on_the_phi2_edge(tmp_path):
     # the kick lands 0.5 ns before phi2 falls, after phi2e has fallen at 99 ns
     synthetic_run(tmp_path, edge_kick=0.006)
     assert figures(tmp_path)["stage1_residue_error_mv"] < 1e-6
+
+
+def test_residue_is_read_where_the_next_top_plate_switch_opens(tmp_path):
+    # the switch opens 0.5 ns before phi1e crosses half supply, where the kick begins
+    synthetic_run(tmp_path, stage2_kick=0.005)
+    assert figures(tmp_path)["stage2_residue_error_mv"] < 1e-6
+    synthetic_run(tmp_path, stage2_kick=0.005, switch_threshold=0.0)
+    assert figures(tmp_path)["stage2_residue_error_mv"] == pytest.approx(5.0, rel=1e-6)
 
 
 def test_comparator_past_its_threshold_in_both_orders(tmp_path):
