@@ -8,7 +8,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import read_table  # noqa: E402
+from measure import read_table, value_at  # noqa: E402
+import s1_post  # noqa: E402
 
 runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "adc" / "spec"
 
@@ -24,13 +25,17 @@ def save(axis, xlabel, ylabel, title, legend, name):
 
 
 def stage1_transfer(folder):
-    data = read_table(folder / "s1.data", 23)
+    data = read_table(folder / "s1.data", 21)
     time = data[:, 0]
-    ramp = time > 1.6e-6
+    sampled, taken, half = s1_post.ramp_instants(time, data[:, 8], data[:, 9], s1_post.RAMP_SAMPLES)
+    vin = value_at(time, data[:, 1] - data[:, 2], sampled)
+    residue = value_at(time, data[:, 3] - data[:, 4], taken)
+    injection = value_at(time, data[:, 10], (sampled + taken) / 2) > half
     _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(1e6 * time[ramp], data[ramp, 1] - data[ramp, 2], label="input")
-    axis.plot(1e6 * time[ramp], data[ramp, 3] - data[ramp, 4], label="residue", linewidth=0.7)
-    save(axis, "time (us)", "differential (V)", "Stage-1 transfer at tt, extracted core", "upper left", "stage1_transfer.png")
+    axis.plot(vin[injection], residue[injection], "o", markersize=3, label="N = +1")
+    axis.plot(vin[~injection], residue[~injection], "x", markersize=4, label="N = -1")
+    save(axis, "input (V)", "residue at the fall of phi2e (V)", "Stage-1 residue at tt, extracted core", "upper left",
+         "stage1_transfer.png")
 
 
 def converter_codes(folder):
