@@ -14,7 +14,7 @@ START = 0.6e-6
 MARGIN = 0.05
 
 
-def figures(path, minimum=90):
+def figures(path, minimum=80):
     data = read_table(path, 16)
     time = data[:, 0]
     vin, residue = data[:, 1] - data[:, 2], data[:, 3] - data[:, 4]

@@ -24,5 +24,5 @@ xstage5 r4p r4n r5p r5n c5h c5l phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vc
 + vbn vbp vbcn vbcp vdd vss stage15
 
 * the flash samples stage 5 at the end of phi2 and decides at the end of phi1
-xflash r5p r5n phi2 phi2b phi2e clkc1 f0 f1 f2 f3 f4 f5 f6 t06 t07 t08 t09 t10 t11 t12 vcm vdd vss flash3
+xflash r5p r5n phi2 phi2b phi2e phi2eb clkc1 f0 f1 f2 f3 f4 f5 f6 t06 t07 t08 t09 t10 t11 t12 vcm vdd vss flash3
 .ends adc

@@ -9,10 +9,10 @@ import flash_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 100e-9
-PERIODS = 97
+PERIODS = 88
 VDD = 1.8
 TARGETS = [0.7, 0.6, 0.2, 0.1, 0.0, -0.1, -0.2, -0.6, -0.7]
-OFFSETS = np.arange(-22.5, 23, 5) * 1e-3
+OFFSETS = np.arange(-20, 21, 5) * 1e-3
 
 
 def levels():
@@ -24,7 +24,7 @@ def levels():
         else:
             lap, turn = divmod(k - 6, 9)
             target = TARGETS[turn] if lap % 2 == 0 else TARGETS[8 - turn]
-            values.append(target + OFFSETS[min(lap, 9)])
+            values.append(target + OFFSETS[min(lap, 8)])
     return np.array(values)
 
 
@@ -68,7 +68,7 @@ def write_run(path, flash_shift=None, stage_shift=(0.0, 0.0), drop_clock=False):
         waves[f"f{bit}"] = steps(fired + 0.3e-9, words[:, bit] * VDD)
     if drop_clock:
         waves["clkc1"] = (np.array([0.0]), np.array([0.0]))
-    stop = 9.72e-6
+    stop = 8.82e-6
     time = np.unique(np.concatenate([wave[0] for wave in waves.values()] + [np.linspace(0, stop, 2000)]))
     time = time[time <= stop]
 
@@ -83,21 +83,43 @@ def write_run(path, flash_shift=None, stage_shift=(0.0, 0.0), drop_clock=False):
 
 def test_ideal_comparators_are_resolved_to_the_steps(tmp_path):
     result = flash_post.figures(write_run(tmp_path / "flash.data"))
-    assert result["decisions"] == 91
-    assert result["threshold_error_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert result["decisions"] == 82
+    assert result["threshold_error_mv"] == pytest.approx(10.0, abs=1e-3)
     assert result["threshold_band_mv"] == pytest.approx(10.0, abs=1e-3)
-    assert result["stage5_threshold_error_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert result["stage5_threshold_error_mv"] == pytest.approx(5.0, abs=1e-3)
     assert result["wrong_words"] == 0
 
 
 def test_moved_thresholds_known(tmp_path):
     shift = [0, 0, 0, 0, 0, 0.022, 0]
     result = flash_post.figures(write_run(tmp_path / "flash.data", shift, (-0.008, 0.0)))
-    assert result["threshold_error_mv"] == pytest.approx(25.0, abs=1e-3)
-    assert result["stage5_threshold_error_mv"] == pytest.approx(12.5, abs=1e-3)
+    assert result["threshold_error_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert result["stage5_threshold_error_mv"] == pytest.approx(10.0, abs=1e-3)
     result = flash_post.figures(write_run(tmp_path / "flash.data", [-0.032, 0, 0, 0.012, 0, 0, 0], (0.0, 0.013)))
-    assert result["threshold_error_mv"] == pytest.approx(35.0, abs=1e-3)
-    assert result["stage5_threshold_error_mv"] == pytest.approx(17.5, abs=1e-3)
+    assert result["threshold_error_mv"] == pytest.approx(40.0, abs=1e-3)
+    assert result["stage5_threshold_error_mv"] == pytest.approx(15.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift, error", [(0.016, 20.0), (0.024, 30.0), (0.026, 30.0), (-0.024, 30.0), (-0.026, 30.0)])
+def test_a_threshold_25_mv_off_lies_between_levels(tmp_path, shift, error):
+    result = flash_post.figures(write_run(tmp_path / "flash.data", [0, 0, shift, 0, 0, 0, 0]))
+    assert result["threshold_error_mv"] == pytest.approx(error, abs=1e-3)
+
+
+def test_the_deck_places_the_levels_of_these_cases():
+    deck = open(os.path.join(os.path.dirname(__file__), "..", "benches", "flash.sp")).read()
+    lines = deck.splitlines()
+    start = next(n for n, line in enumerate(lines) if line.startswith("voffset"))
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    words = text[text.index("pwl(") + 4:text.index(")")].split()
+    values = [float(word.rstrip("m")) * 1e-3 for word in words[1::2]]
+    assert sorted(set(values)) == pytest.approx(list(OFFSETS))
+    stop = next(line.split()[2] for line in lines if line.startswith("tran "))
+    assert float(stop.rstrip("u")) * 1e-6 == pytest.approx(PERIODS * PERIOD + 20e-9, abs=1e-9)
 
 
 def test_a_flash_far_off_gives_wrong_words(tmp_path):

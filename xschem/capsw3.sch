@@ -95,6 +95,23 @@ C {lab_pin.sym} 420 570 0 0 {name=l41 lab=xn}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=phie}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=vcm}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=Mresetpp L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l53 lab=xp}
+C {lab_pin.sym} 780 600 0 0 {name=l54 lab=phieb}
+C {lab_pin.sym} 820 630 0 0 {name=l55 lab=vcm}
+C {lab_pin.sym} 820 600 0 0 {name=l56 lab=vdd}
+T {the nfet alone is in subthreshold with a plate near 1.2 V at ss and -40 C} 860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mresetnp L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=xn}
+C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=phieb}
+C {lab_pin.sym} 1220 630 0 0 {name=l59 lab=vcm}
+C {lab_pin.sym} 1220 600 0 0 {name=l60 lab=vdd}
 C {capa.sym} 0 800 0 0 {name=Cwxp m=1 value=5f}
 C {lab_pin.sym} 0 770 0 0 {name=l45 lab=xp}
 C {lab_pin.sym} 0 830 0 0 {name=l46 lab=vss}
@@ -118,6 +135,7 @@ C {opin.sym} -300 1200 0 0 {name=p6 lab=xn}
 C {ipin.sym} -300 1240 0 0 {name=p7 lab=phis}
 C {ipin.sym} -300 1280 0 0 {name=p8 lab=phisb}
 C {ipin.sym} -300 1320 0 0 {name=p9 lab=phie}
+C {ipin.sym} -300 1340 0 0 {name=p13 lab=phieb}
 C {iopin.sym} -300 1360 0 0 {name=p10 lab=vcm}
 C {iopin.sym} -300 1400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 1440 0 0 {name=p12 lab=vss}
