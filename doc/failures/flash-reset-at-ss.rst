@@ -62,4 +62,4 @@ After the fix, stage 5 moves by at most 0.3 mV at ss and 1.4 mV at tt in the las
 
 In the converter run at ss (`signoff sim signoff/adc.toml adc --corner ss --samples 0`), read at each fall of phi2e, stage 5's output common mode lies 4.9 mV below to 19.6 mV above vcm, where the design review had found 43 to 67 mV above, and its residue lies within 3.1 mV of 2v - D·Vref computed from its own sampled input and decisions. Four of the 68 flash words differ from the word computed from the held stage-5 residue, all with that residue within 11 mV of a threshold. The worst code error there is 1.75 LSB.
 
-The thresholds at -0.4, -0.2, +0.2 and +0.4 V still lie 10 to 20 mV outward at ss, with the held inputs right, so the rest lies in the comparator's decision.
+The thresholds at -0.4, -0.2, +0.2 and +0.4 V still lie 10 to 20 mV outward at ss, with the held inputs right. In a short deck at ss with the flash driven from ideal residues, the comparator at +0.2 V held +8.2 mV and -8.0 mV, and when it fired its own kick moved both inputs by about -16 mV before it resolved, so it decided low on both. The bottom plates then sit on taps of 1.0 and 0.8 V, where the tap switches (a 1 um lvt nfet beside an 8 um lvt pfet) are no longer equal at that corner. With those switches at 4 um and 16 um in a scratch copy of the same deck, the kick was 2 to 4 mV and both decisions were right. That change adds gate load on phi2 and phi2b and junction load on stage 5, and it has not been run in the benches.
