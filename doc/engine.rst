@@ -8,7 +8,7 @@ Front end
 
 The clock ``clk`` is the 10 MHz conversion clock. While it is high (phi1) stage 1 samples, and while it is low (phi2) stage 1 amplifies. Sample j is taken at the falling edge of cycle j, a cycle beginning at its rising edge. Stages 1 to 5 decide half a period apart, stages 1, 3 and 5 at falling edges and stages 2 and 4 at rising edges. The flash samples the stage-5 residue on capacitors at the end of phi2 and decides at the following falling edge, one period after stage 5.
 
-Every decision is captured at the end of the phase after the one in which its comparators fired. A comparator therefore has about 45 ns to resolve before it is read, and the capture never coincides with the latch's own edge. After capture the decisions pass through delay registers on the rising edge until the flash decision of the same sample is present. The word register then loads the decoded word of sample j on the rising edge of cycle j + 5, 4.5 periods after the sample.
+Every decision is captured at the end of the phase after the one in which its comparators fired. A comparator of stages 1 to 5 therefore has about 45 ns to resolve before it is read, and the capture never coincides with the latch's own edge. The flash comparators are reset by the rise of phi2, about 1.1 ns after they fire, so that their reset has settled before the flash samples again. A flash comparator that has not resolved by then keeps its previous decision in its SR latch. That happens only for a held residue within a few millivolts of its threshold, where either decision is right to within those millivolts. After capture the decisions pass through delay registers on the rising edge until the flash decision of the same sample is present. The word register then loads the decoded word of sample j on the rising edge of cycle j + 5, 4.5 periods after the sample.
 
 .. list-table:: Capture and alignment of sample j
    :header-rows: 1
