@@ -85,8 +85,14 @@ Benches
    * - noise
      - converter
      - Stage-1 input-referred noise, an estimate from .noise plus kT/C
+   * - s1
+     - converter
+     - Stage-1 gain and nonlinearity, residue read at the fall of phi2e, at ss_hot and ff_low only
+   * - adc
+     - converter
+     - Whole converter with the estimate frozen at its own transfer run's gain, at ss_hot and ff_low only
 
-The whole-converter bench and the stage-1 transfer bench are not run at the crossings, because they take from 8 minutes to a quarter of an hour each.
+The stage-1 transfer bench and the whole-converter bench run only at the two crossings of the low supply and 85 C, because they take from 3 minutes to a quarter of an hour each. At ss, 1.71 V and 85 C a residue read on the edge of phi2 once froze the converter's estimate 1.2% low (failure note on the residue read on the phi2 edge), so these two crossings are where that reading is checked.
 
 Back-end settling bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -112,13 +118,13 @@ If the decisions are not +1 and then -1, the bench prints no error_mv, and the r
 Running
 -------
 
-``make crossings`` rebuilds the netlists and the drawn core's layout. It then runs each bench at the four corners one after the other, three benches at a time with one ngspice thread each, by
+``make crossings`` rebuilds the netlists and the drawn core's layout. It then runs each bench at its corners one after the other, four benches at a time with one ngspice thread each, by
 
 .. code-block:: sh
 
    signoff sim CONFIG BENCH --corner NAME --at temp=TEMP --samples 0
 
-where TEMP is the corner's own temperature. The temperature is given again because the settle and core benches carry rows with a list of temperatures, which would otherwise replace the corner's and start a run at each. Each run leaves its output in build/crossings/NAME/BENCH.log, the line of figures in BENCH.figures, and its deck, cells and ngspice log in BENCH.runs. build/crossings/figures.txt collects the lines of figures. The target fails when any run fails or prints no figures. ``make crossing-BENCH`` runs one bench at the four corners.
+where TEMP is the corner's own temperature. The temperature is given again because the settle and core benches carry rows with a list of temperatures, which would otherwise replace the corner's and start a run at each. Each run leaves its output in build/crossings/NAME/BENCH.log, the line of figures in BENCH.figures, and its deck, cells and ngspice log in BENCH.runs. build/crossings/figures.txt collects the lines of figures. The target fails when any run fails or prints no figures. ``make crossing-BENCH`` runs one bench at its corners.
 
 After the runs the target writes the crossing figures (doc/crossings_figures.rst) with ``crossings/record.py``. The run recorded here took 17.5 minutes on three cores.
 

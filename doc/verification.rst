@@ -99,7 +99,7 @@ At ss the stage-1 residues follow the input 0.35 ns behind the opening of the to
 Stage-1 transfer run
 --------------------
 
-The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and gives the gain and nonlinearity rows. It ramps the input over 32 samples after 1.6 us of start-up with the injection bit alternating, and reads each residue at the fall of phi2e through half supply, where stage 2 samples it (failure note on the residue read on the phi2 edge). The comparator figures come from the thresholds bench (``benches/thresholds.sp``), which runs the same circuit over a ramp of 64 samples, 25 mV of input apart, so that each threshold is bounded to 25 mV of input for stage 1 and 100 mV of residue for stage 2. The thresholds bench is not yet listed in the converter's configuration.
+The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and gives the gain and nonlinearity rows. It ramps the input over 32 samples after 1.6 us of start-up with the injection bit alternating, and reads each residue at the fall of phi2e through half supply, where stage 2 samples it (failure note on the residue read on the phi2 edge). The comparator figures come from the thresholds bench (``benches/thresholds.sp``), which runs the same circuit over a ramp of 64 samples, 25 mV of input apart, so that each threshold is bounded to 25 mV of input for stage 1 and 100 mV of residue for stage 2. The thresholds bench has no row, and prints its bounds at tt, ss and ff.
 
 .. list-table:: Settings of the transfer bench
    :header-rows: 1
@@ -263,6 +263,85 @@ The converter bench's own transfer run is the transfer deck with the ramp shorte
 
 The two runs wrote the same engine words, and one of the 64 corrected codes differs by a quarter of an LSB.
 
+Bias bench
+----------
+
+The bias bench (``benches/bias.sp``) feeds the bias cell from the 10 uA bench current and builds each folded cascode at its operating point with the outputs held at vcm, once as the amplifier of stages 2 to 5 and once as the drawn core's merged extraction, so that every copy of vbp and vbn has its own devices, cascodes and drain voltages. It prints the folding source and tail currents of both, and the replica branch's currents. Four rows hold the spread of the source and tail currents, sigma over mean over 30 fixed-seed samples at tt, to 2%.
+
+.. list-table:: Copied currents, schematic bias cell of commit 4f4c49a, ``signoff sim signoff/adc.toml bias`` at each corner
+   :header-rows: 1
+
+   * - Current
+     - tt
+     - ss
+     - ff
+     - Spread over 30 samples at tt
+   * - Folding source, stages 2 to 5
+     - 133.84 uA
+     - 126.03 uA
+     - 138.97 uA
+     - 1.39%
+   * - Tail, stages 2 to 5
+     - 149.80 uA
+     - 142.51 uA
+     - 154.74 uA
+     - 1.76%
+   * - Folding source, drawn core
+     - 134.47 uA
+     - 125.16 uA
+     - 140.92 uA
+     - 1.44%
+   * - Tail, drawn core
+     - 152.47 uA
+     - 140.39 uA
+     - 161.83 uA
+     - 1.70%
+
+With the first bias cell the same bench gave 133.53, 125.81 and 137.94 uA for the source of stages 2 to 5 at tt, ss and ff and spreads of 10.6% to 11.3%, so the nominal currents moved by at most 0.8%. The failure note on the bias mirror gives the sizes. The replica branch of each amplifier copies vbp and vbn with 3 and 2 units of its own, whose own mismatch spreads those currents by about 2% and 3.4%, and it stands in the pending list.
+
+Flash bench
+-----------
+
+The flash bench drives the flash from a real stage 5 and places the stage-5 residue on each flash threshold and at 10, 20, 30 and 40 mV on both sides of it, by nine targets and nine offsets of the input that change in the middle of phi2. A threshold lies between the highest level decided low and the lowest decided high, and the bench reports the farther of the two from nominal, so its figure is a multiple of 10 mV plus the stage's own error and a perfect flash reports 10 mV. The row's 25 mV lies midway between two levels. The failure note on the flash sampling edge gives the fault that the first flash had at ss and its fix.
+
+.. list-table:: Flash threshold error, schematic, stage 5 driving the flash, ``signoff sim CONFIG flash --corner C --samples 0``
+   :header-rows: 1
+
+   * - Corner
+     - Flash threshold error
+     - Stage-5 threshold error
+     - Wrong words
+   * - tt
+     - 10.82 mV
+     - 12.29 mV
+     - 0
+   * - ss, 1.71 V, -40 C
+     - 20.09 mV
+     - 12.63 mV
+     - 0
+   * - ff, 1.89 V, 85 C
+     - 10.57 mV
+     - 13.09 mV
+     - 0
+   * - ss_hot, 1.71 V, 85 C
+     - 19.44 mV
+     - 11.92 mV
+     - 0
+   * - ff_low, 1.71 V, 85 C
+     - 11.28 mV
+     - 11.58 mV
+     - 0
+   * - ss_passives_low, 1.71 V, -40 C
+     - 20.12 mV
+     - 12.67 mV
+     - 0
+   * - ff_passives_high, 1.89 V, 85 C
+     - 10.45 mV
+     - 13.08 mV
+     - 0
+
+These runs were made on commit 3bee69c with the resized bias cell, each in a scratch configuration that includes the converter's configuration (tt, ss, ff) or the crossings configuration. At ss the thresholds at ±0.2 and ±0.4 V lie 10 to 20 mV outward while the held inputs are right to 0.5 mV, because the comparator's own firing kick moves its inputs through the unequal tap switches at that corner (failure note on the flash sampling edge).
+
 Start-up bench
 --------------
 
@@ -272,6 +351,8 @@ Drawn core
 ----------
 
 ``signoff run signoff/mdac1_core.toml`` judges the drawn stage-1 core alone. It runs DRC in the kit's KLayout deck and in Magic, matches the extracted core against its schematic with netgen, extracts its capacitance, and runs the core bench, the settle bench on the extracted core loaded by a schematic stage 2 and driven by the schematic clock generator, bias and bootstraps, at ss, 1.71 V, -40 C and 85 C. Its planted fault draws the gate of one half of the stage-1 input device onto the xn track, and LVS catches it.
+
+The configuration lists the core alone, because signoff judges a row as a schematic one when any listed cell that its bench instantiates has no layout. The settle deck therefore includes the schematic netlists of the blocks round the core from build/xschem. In the converter's configuration, which lists those cells, signoff drops the deck's copies of them, and the converter's settle runs gave the same figures as before the includes (0.056 and 0.1035 mV at ss, -40 C and 85 C, ``signoff sim signoff/adc.toml settle --corner ss --samples 0``). signoff notes that the core's deck holds kit devices that are in no layout.
 
 Both configurations simulate the core as ``make extracted`` writes it: Magic's extraction from ``signoff extract`` with each set of parallel fingers merged into one instance (the layout manual gives the rule). Drawn finger by finger the core has 273 transistors where the schematic has 121, and in single runs on copies of the converter's configuration the stage-1 transfer bench at tt took 7.6 minutes on Magic's extraction, 5.1 on the merged one and 4.4 on the schematic, while two converter runs shared the machine. The merged and the finger-by-finger netlists gave the same nonlinearity within 1 uV. Sign-off matches the merged netlist against the schematic, and its capacitance is Magic's.
 
