@@ -33,14 +33,6 @@ SWITCH_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
 switch = switch_instance(Path(netlist).read_text(), "mdac1_core", SWITCH_MODEL, "phi1e", ("xp", "vcm"))
 threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.m{SWITCH_MODEL}[vth]"
 
-# the later stages' and the flash's top-plate switches, where the reading takes each residue
-BACKEND_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
-backend_switch = switch_instance(Path(netlist).read_text(), "capsw15", BACKEND_MODEL, "phise", ("xp", "vcm"))
-flash_switch = switch_instance(Path(netlist).read_text(), "capsw3", BACKEND_MODEL, "phie", ("xp", "vcm"))
-later_thresholds = " ".join(f"@m.xadc.{path}.{name.lower()}.m{BACKEND_MODEL}[vth]" for path, name in
-                            (("xstage2.xarray", backend_switch), ("xstage3.xarray", backend_switch),
-                             ("xflash.xsample3", flash_switch)))
-
 
 def start(name, body):
     deck = folder / f"{name}.sp"
@@ -118,14 +110,14 @@ option klu
 * defaults; the verification manual compares the words of both settings
 option reltol=3e-3 bypass=1
 save vinp vinn xadc.phi1e vdd_source vrefp_source vrefn_source vcm_source
-+ vdd#branch vrefp#branch vrefn#branch vcm#branch clk {threshold} {later_thresholds}
++ vdd#branch vrefp#branch vrefn#branch vcm#branch clk {threshold}
 * residues, decisions and phases for a stage-by-stage reading of a failed run
 save xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n xadc.r4p xadc.r4n xadc.r5p xadc.r5n t1 t2 t3 c2h
 + c2l c3h c3l c4h c4l c5h c5l f0 f1 f2 f3 f4 f5 f6 n xadc.phi2e xadc.clkc1 xadc.clkc2 vcm xadc.t06 xadc.t07 xadc.t09
 tran 1n {STOP} 0 5n
 set wr_singlescale
 wrdata converter.data v(vinp) v(vinn) v(xadc.phi1e) v(vdd_source) i(vdd) v(vrefp_source) i(vrefp)
-+ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(clk) v(vcm) {threshold} {later_thresholds}
++ v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(clk) v(vcm) {threshold}
 wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(t1) v(t2)
 + v(t3) v(c2h) v(c2l) v(c3h) v(c3l) v(c4h) v(c4l) v(c5h) v(c5l) v(f0) v(f1) v(f2) v(f3) v(f4)
 + v(f5) v(f6) v(n) v(xadc.phi2e) v(xadc.clkc1) v(xadc.clkc2) v(vcm) v(xadc.t06) v(xadc.t07) v(xadc.t09)

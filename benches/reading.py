@@ -15,9 +15,11 @@ FLASH_THRESHOLDS = (-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6)
 # a flash word is wrong only for a residue more than a quarter step from a threshold
 FLASH_MARGIN = 0.05
 
-# converter.data ends with the thresholds of the top-plate switches of stage 1, stage 2, stage 3
-# and one flash pair
-CONVERTER_COLUMNS = 18
+CONVERTER_COLUMNS = 15
+# The later stages' top-plate switches are lvt devices with their sources at vcm, which at ss and
+# -40 C have less than 0.1 V of gate drive when on, so they open as soon as their phase begins
+# to fall. A residue is therefore read where that phase has fallen to 90% of the supply.
+EDGE = 0.9
 INNER_COLUMNS = 37
 
 
@@ -34,8 +36,8 @@ def following(events, after):
 def sampling_chain(first, even, odd, flash, reads, start, count):
     """Sampling instants of one conversion through the pipeline, a row a sample.
 
-    Stage 1 samples at first, and each later stage at the next opening of its own top-plate
-    switch: stages 2 and 4 at even, stages 3 and 5 at odd, the flash at flash. The last column
+    Stage 1 samples at first, and each later stage where its own top-plate switch next opens:
+    stages 2 and 4 at even, stages 3 and 5 at odd, the flash at flash. The last column
     is the first of reads half a period after the flash's sample, at which the flash word is read.
     """
     first = np.asarray(first, float)
@@ -95,8 +97,7 @@ def figures(converter_path, inner_path, start, count):
         raise MeasureError("the converter and inner tables are not on one time grid")
     time = converter[:, 0]
     vin = converter[:, 1] - converter[:, 2]
-    phi1e, vcm = converter[:, 3], converter[:, 13]
-    thresholds = converter[:, 14:18]
+    phi1e, supply, vcm, threshold = converter[:, 3], converter[-1, 4], converter[:, 13], converter[:, 14]
     residues = [inner[:, 2 * k + 1] - inner[:, 2 * k + 2] for k in range(5)]
     common = [(inner[:, 2 * k + 1] + inner[:, 2 * k + 2]) / 2 - inner[:, 33] for k in range(5)]
     thermometer = inner[:, 11:14]
@@ -105,10 +106,10 @@ def figures(converter_path, inner_path, start, count):
     n, phi2e = inner[:, 29], inner[:, 30]
     half = np.max(phi2e) / 2
 
-    # a stage samples where its early phase falls through vcm plus its top-plate switch's threshold
-    first, odd = (opening_instants(time, phi1e, vcm, thresholds[:, k]) for k in (0, 2))
-    even, flash_sampled = (opening_instants(time, phi2e, vcm, thresholds[:, k]) for k in (1, 3))
-    chain = sampling_chain(first, even, odd, flash_sampled, crossings(time, phi2e, half, rising=False), start, count)
+    # stage 1 samples where phi1e falls through vcm plus its native switch's threshold
+    first = opening_instants(time, phi1e, vcm, threshold)
+    odd, even = (crossings(time, phase, EDGE * supply, rising=False) for phase in (phi1e, phi2e))
+    chain = sampling_chain(first, even, odd, even, crossings(time, phi2e, half, rising=False), start, count)
 
     # n is latched in phi1, so its value at the sampling instant is the sample's injection bit
     result = {"conversions_read": len(chain)}

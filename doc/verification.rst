@@ -99,7 +99,7 @@ At ss the stage-1 residues follow the input 0.35 ns behind the opening of the to
 Stage-1 transfer run
 --------------------
 
-The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and gives the gain and nonlinearity rows. It ramps the input over 32 samples after 1.6 us of start-up with the injection bit alternating, and reads each residue at the fall of phi2e through half supply, where stage 2 samples it (failure note on the residue read on the phi2 edge). The comparator figures come from the thresholds bench (``benches/thresholds.sp``), which runs the same circuit over a ramp of 64 samples, 25 mV of input apart, so that each threshold is bounded to 25 mV of input for stage 1 and 100 mV of residue for stage 2. The thresholds bench has no row, and prints its bounds at tt, ss and ff.
+The stage-1 transfer bench runs 13 times in CI, at three corners and in ten mismatch samples, and gives the gain and nonlinearity rows. It ramps the input over 32 samples after 1.6 us of start-up with the injection bit alternating, and reads each residue at the fall of phi2e through half supply, where stage 2 samples it (failure note on the residue read on the phi2 edge). The comparator figures come from the thresholds bench (``benches/thresholds.sp``), which runs the same circuit over a ramp of 64 samples, 25 mV of input apart, so that each threshold is bounded to 25 mV of input for stage 1 and 100 mV of residue for stage 2. Two stretch rows print the thresholds bench's bounds at tt, ss and ff in every CI run and gate nothing, because the bounds are no finer than the ramp's steps.
 
 .. list-table:: Settings of the transfer bench
    :header-rows: 1

@@ -31,15 +31,17 @@ def held(time, starts, values, length):
 
 
 def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edge_kick=0.0,
-                  backend_thresholds=None, flash_slip=0.0, switch_threshold=0.45, stage2_kick=0.0):
+                  backend_thresholds=None, flash_slip=0.0, switch_threshold=0.45, stage2_kick=0.0,
+                  stage2_kick_lead=0.0):
     """Converter and inner tables of an ideal pipeline on a 0.5 ns grid.
 
     Stage 1 samples as phi1e falls through vcm plus switch_threshold, 0.5 ns before its half
     supply crossing at 49 ns into each period, and holds its residue through phi2 (50 to
-    100 ns). Each later stage samples at the same point of the next fall of its early phase
-    and holds its residue through its own amplifying phase. edge_kick moves the stage-1 residue
-    in the last half nanosecond before phi2 falls, and stage2_kick the stage-2 residue from the
-    half supply crossing of phi1e at 149 ns.
+    100 ns). Each later stage samples where the next fall of its early phase passes 90% of the
+    supply, 0.8 ns before the half supply crossing, and holds its residue through its own
+    amplifying phase. edge_kick moves the stage-1 residue
+    in the last half nanosecond before phi2 falls, and stage2_kick the stage-2 residue from
+    stage2_kick_lead ns before the half supply crossing of phi1e at 149 ns.
     """
     backend_thresholds = backend_thresholds or [(-0.2, 0.2)] * 4
     time = np.arange(0, (SAMPLES + 5) * PERIOD, 0.5)
@@ -73,7 +75,7 @@ def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edg
         if stage == 0:
             wave += held(time, start + 99.5, np.full(SAMPLES, edge_kick), 0.5)
         if stage == 1:
-            wave += held(time, start + 149, np.full(SAMPLES, stage2_kick), 1)
+            wave += held(time, start + 149 - stage2_kick_lead, np.full(SAMPLES, stage2_kick), 1 + stage2_kick_lead)
         nodes += [0.9 + wave / 2, 0.9 - wave / 2]
     inner = [np.column_stack(nodes)]
     inner.append(np.column_stack([held(time, start + 50, column * HIGH, 100) for column in thermometer.T]))
@@ -89,8 +91,8 @@ def synthetic_run(folder, stage_gain=(2.0, 2.0, 2.0, 2.0), stage1_gain=1.99, edg
     vinp = 0.9 + held(time, start, vin, 100) / 2
     vinn = 0.9 - held(time, start, vin, 100) / 2
     constant = np.ones_like(time)
-    converter = np.column_stack([time * 1e-9, vinp, vinn, phi1e] + [constant] * 8
-                                + [constant * HIGH, constant * 0.9] + [constant * switch_threshold] * 4)
+    converter = np.column_stack([time * 1e-9, vinp, vinn, phi1e, constant * HIGH] + [constant] * 7
+                                + [constant * HIGH, constant * 0.9, constant * switch_threshold])
     np.savetxt(folder / "converter.data", converter)
     np.savetxt(folder / "inner.data", inner)
     return residues, vin
@@ -136,11 +138,11 @@ def test_residue_is_read_at_the_fall_of_phi2e_not_on_the_phi2_edge(tmp_path):
     assert figures(tmp_path)["stage1_residue_error_mv"] < 1e-6
 
 
-def test_residue_is_read_where_the_next_top_plate_switch_opens(tmp_path):
-    # the switch opens 0.5 ns before phi1e crosses half supply, where the kick begins
+def test_residue_is_read_where_the_next_phase_begins_to_fall(tmp_path):
+    # phi1e falls through 90% of the supply 0.8 ns before it crosses half supply
     synthetic_run(tmp_path, stage2_kick=0.005)
     assert figures(tmp_path)["stage2_residue_error_mv"] < 1e-6
-    synthetic_run(tmp_path, stage2_kick=0.005, switch_threshold=0.0)
+    synthetic_run(tmp_path, stage2_kick=0.005, stage2_kick_lead=1.5)
     assert figures(tmp_path)["stage2_residue_error_mv"] == pytest.approx(5.0, rel=1e-6)
 
 
