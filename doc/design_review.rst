@@ -87,9 +87,9 @@ Cases from the second review
    * - B3
      - The stage-1 rows that the specification judges on extracted transistors sit only in the schematic configuration, so a layout fault or a routing capacitance across C_N would pass.
      - serious
-     - The drawn stage-1 core gets a configuration of kind analog carrying the gain, nonlinearity and settling rows, with DRC and LVS.
-     - Configuration of the drawn core.
-     - open, waits for the layout
+     - The drawn stage-1 core gets a configuration of kind analog with DRC, LVS and its settling row, and every bench of the converter's configuration simulates the core as extracted, so the gain and nonlinearity rows are taken on the layout.
+     - Configuration of the drawn core, with the settling row judged on the layout, and the extracted core in the converter's configuration.
+     - closed, see case D1
    * - B4
      - The engine changes n on the clock edge that also ends phi2, so a routed delay lets C_N switch while stage 2 is still sampling.
      - serious
@@ -120,7 +120,7 @@ Cases from the review of the first cut
      - In the typical converter run the flash comparators kick the unloaded stage-5 output by about 140 mV, their thresholds move beyond a whole step, and the flash returns only codes 3 and 4.
      - serious
      - Each flash comparator decides on its own pair of held capacitors whose bottom plates are switched from the residue to its ladder taps (cell capsw3). The reference pairs sit at vcm, so a threshold is set by the ladder alone.
-     - Bench flash (stage 5 driving the flash) with the row flash_threshold, the comparator figures of the s1 bench, and the codes rows of the converter bench.
+     - Bench flash (stage 5 driving the flash) with the row flash_threshold, the comparator figures of the thresholds bench, and the codes rows of the converter bench.
      - closed, figures in the datasheet
    * - C2
      - The switched-capacitor common-mode feedback leaves the output common mode about 40 mV low at ss, 1.71 V and -40 C, and stage 1 misses its nonlinearity and settling rows there.
@@ -170,3 +170,47 @@ Cases from the review of the first cut
      - A make target runs every block's shortest bench, with a back-end settling deck, at four crossing corners.
      - ``make crossings``, recorded in the crossings record.
      - closed, every row met at the crossings in the recorded run on commit 16abb73
+
+Cases from the review of the drawn core
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - The drawn core's configuration listed the blocks round the core beside it, so signoff judged the settling row as a schematic one and the configuration could never pass.
+     - serious
+     - The configuration lists the drawn core alone. The settle deck includes the schematic netlists of the clock generator, bias, ladder, bootstraps, comparators, amplifier and back-end array, and the converter's configuration, which lists those cells, drops the deck's copies.
+     - Row core_settling of the drawn core's configuration, judged on the layout.
+     - closed: the configuration ends SIGNOFF PASS in the CI run of commit 9c41645, core_settling 0.056 and 0.103 mV on the layout at ss, -40 C and 85 C
+   * - D2
+     - At ss the flash comparators were reset 0.9 ns before the fall of phi2e, their kick reached stage 5 through the held pairs while their top plates were still tied to vcm, and the flash threshold error met its 50 mV row by 0.03 mV.
+     - serious
+     - The flash derives its own comparator clock from clkc1 and phi2b, so that its comparators are reset by the rise of phi2, about 1.1 ns after they fire and about 48 ns before the next fall of phi2e. The held top plates are reset through transmission gates, because the 1 um lvt nfet alone did not bring a plate back from 1.2 V at ss and -40 C. The project's row is tightened from 50 to 25 mV.
+     - Bench flash at tt, ss and ff and at the crossings, with the residue placed at 0 and 10 to 40 mV about each threshold, and the reading of the converter runs.
+     - closed: 20.1 mV at ss and 10.8 and 10.6 mV at tt and ff in the CI run of commit 9c41645, and 10.5 to 20.1 mV at the four crossings; in the ss converter run stage 5's common mode lies 4 mV below to 21 mV above vcm and no flash word is wrong
+   * - D3
+     - One mirror of 1 um² took the bench current and every copied current of the converter followed it, about 8% sigma at tt.
+     - serious
+     - The references are whole numbers of the amplifiers' units, 20 pmos units for vbp and 36 nmos units for vbn, each a separate instance, and the input pair M1 and M2 is 2 um long with 4 um fingers. The cell draws 546 uA in place of 29 uA.
+     - Bench bias with four rows on the spread of the folding source and tail currents of the back-end amplifier and of the drawn core, 30 fixed-seed samples, and the converter's power in its mismatch samples.
+     - closed: the source and tail currents spread by 1.39% to 1.76% in the CI run of commit 9c41645, nominal currents within 0.8% of the first cell's at tt, ss and ff; the power rose to 3.88 mW at tt and misses the 3.0 mW stretch goal, and the replica branch's own spread stands in the pending list
+   * - D4
+     - The stage-1 transfer bench took half of CI's CPU time, 13 runs of 12 to 14 minutes each on a loaded machine.
+     - serious
+     - The ramp is 32 samples in place of 64 and the tolerance 3e-4 in place of 1e-4. The comparator figures, which need the 25 mV steps of the 64-sample ramp, come from a thresholds bench at the default tolerance. The converter bench derives its 16-sample transfer run from the transfer deck through the measurement's own ramp lines, which stop the run when the deck no longer has them.
+     - CPU time of the transfer bench at tt against the landed bench's, and CI's wall and CPU time, in the verification manual.
+     - closed: the transfer bench took 136 and 158 s of CPU time at tt against 350 s for the landed bench, measured side by side
+   * - D5
+     - The transfer measurement read the stage-1 residue 0.3 ns before phi2 fell, where the edge had already moved it by up to 6 mV at ss, 1.71 V and 85 C, and froze the converter's estimate 1.2% low.
+     - serious
+     - Every residue is read where the next stage samples it. The transfer measurement reads the stage-1 residue at the fall of phi2e, and the reading of a converter run reads each stage's residue where the next stage's top-plate switch opens.
+     - Unit tests of the transfer measurement and of the converter reading with a residue moved on the edge, the s1 bench at tt, ss and ff, and the transfer and converter benches at ss, 1.71 V, 85 C and ff, 1.71 V, 85 C in the crossings record.
+     - closed: the converter at ss, 1.71 V, 85 C is in the crossings record

@@ -56,9 +56,11 @@ In the tt run with the chosen settings, every stage-1 decision and every flash w
 Reading of the converter runs
 -----------------------------
 
-The converter runs of the CI run of commit 16abb73 were read stage by stage from their saved inner nodes. For each of the 64 samples, each stage's decisions were read halfway through the phase after its comparators fired, and its residue 0.3 ns before the end of its amplifying phase was compared with the residue computed from its own input and decisions, 2v - D·Vref for stages 2 to 5 and a fitted line through v - (D + 1/2)·Vref/2 + N·Vref/8 for stage 1.
+Every converter run saves its residues, decisions, phases and n, and the converter bench reads them stage by stage with ``benches/reading.py`` and prints the result beside its codes. Each stage's input and residue are read where the next stage samples them. Stage 1 samples where phi1e falls through vcm plus its native top-plate switch's threshold, read from the device. The later stages' top-plate switches are lvt devices with their sources at vcm, which have almost no gate drive at ss and -40 C and open as soon as their phase begins to fall, so their samples are taken where the early phase has fallen to 90% of the supply (failure note on the reading of the back end at ss). Decisions are read at the next stage's sampling instant, and the flash word half a period after the flash has sampled. Stage 1 is compared with a fitted line through v - (D + 1/2)·Vref/2 + N·Vref/8, and stages 2 to 5 with 2v - D·Vref from their own input and decisions.
 
-.. list-table:: Stage by stage, extracted stage-1 core
+Read at the half-supply crossing of the next stage's early phase, the back-end residues of the tt run lay 2.5 to 3.9 mV from 2v - D·Vref, with the errors following the sign of D, because the next stage's switches had already moved them. Read 0.3 ns earlier the same residues lie within 1.3 mV.
+
+.. list-table:: Stage by stage, converter runs of the CI run of commit 9c41645, extracted stage-1 core
    :header-rows: 1
 
    * - Reading
@@ -69,32 +71,34 @@ The converter runs of the CI run of commit 16abb73 were read stage by stage from
      - all right
      - all right
      - all right
-   * - Stage-1 residue against its fitted line, worst
-     - 5.1 mV
-     - 10.7 mV
-     - 5.0 mV
-   * - Stages 2 to 4, residue against 2v - D·Vref, worst
-     - 1.1 mV
-     - 1.3 mV
-     - 1.5 mV
-   * - Stage 5, the same
-     - 2.0 mV
-     - 25.5 mV
-     - 2.2 mV
-   * - Decisions of stages 2 to 5 more than 50 mV beyond their ±0.2 V thresholds
-     - none
-     - 8, all between 0.25 and 0.27 V
-     - none
-   * - Output common mode at the end of the amplifying phase, stages 1 to 4
-     - -33 to +2 mV
-     - -5 to +21 mV
-     - -48 to +5 mV
+   * - Stage-1 gain and residue against its fitted line, worst
+     - 1.9930, 4.9 mV
+     - 1.9953, 11.5 mV
+     - 1.9916, 5.0 mV
+   * - Stages 2 to 5, residue against 2v - D·Vref, worst
+     - 1.3 to 1.7 mV
+     - 1.3 to 1.7 mV
+     - 1.4 to 1.6 mV
+   * - Decisions of stages 2 to 5 beyond their ±0.2 V thresholds, worst
+     - 48 mV
+     - 70 mV
+     - 41 mV
+   * - Output common mode at the next stage's sample, stages 1 to 4
+     - -11 to +1 mV
+     - -9 to +18 mV
+     - -19 to +4 mV
    * - Output common mode of stage 5
-     - +15 to +19 mV
-     - +43 to +67 mV
-     - +17 to +22 mV
+     - -4 to -1 mV
+     - -4 to +21 mV
+     - -1 to +3 mV
+   * - Flash words wrong for a residue more than 50 mV from a threshold
+     - none
+     - none
+     - none
 
-At ss the stage-1 residues follow the input 0.35 ns behind the opening of the top-plate switch, which gives the larger error against the line. The comparators of stages 3 and 5 decide at about ±0.27 V at ss, inside the stages' redundancy of ±0.2 V. The lowest stage-1 common modes at tt and ff belong to the first samples, while the common-mode feedback still converges after the supply ramp, and are within 5 mV from the eighth sample on. At ss the stage-5 amplifier, which drives the seven flash capacitor pairs, holds its output common mode about 50 mV above vcm and its residue up to 25.5 mV from 2v - D·Vref, 0.8 mV at the converter's input. The nine flash words at ss that differ from the word computed from the stage-5 residue all have that residue within 38 mV of a threshold, inside the flash threshold error of that corner. The stage-5 common mode and the flash threshold error at ss are the figures with the least margin, and the first to read when a circuit changes.
+At ss the stage-1 residues follow the input about 0.35 ns behind the opening of the top-plate switch, which gives the larger error against the line. The back-end comparators decide up to 70 mV beyond ±0.2 V at ss, inside the stages' redundancy of ±0.2 V. The lowest stage-1 common modes belong to the first samples, while the common-mode feedback still converges after the supply ramp. Stage 5's output common mode at ss, 43 to 67 mV above vcm before the flash's reset was moved, is now within 21 mV, and its residue within 1.4 mV of 2v - D·Vref against 25.5 mV before. No flash word differs from the word computed from the held stage-5 residue by more than the flash threshold error.
+
+In the three mismatch samples the worst back-end residue lies 11.3 to 12.8 mV from 2v - D·Vref. A fit of each stage's residue to its input and decision leaves at most 0.8 mV and gives output offsets of up to 11.3 mV, so the amplifiers' offsets set it, and the back end's redundancy takes them. The codes of those samples lie within 1.5 LSB.
 
 Stage-1 transfer run
 --------------------
@@ -359,7 +363,65 @@ Both configurations simulate the core as ``make extracted`` writes it: Magic's e
 CI
 --
 
-In the CI run of commit 16abb73, ``.ci/run`` in a clean clone with an empty HOME took 24 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with every failed item on the pending list. The converter's specification check took 22 minutes and its planted fault 1.5, and the drawn core's configuration ran beside it in 3 minutes. The converter runs took 10.7 minutes of one core at tt, 11.6 at ss and 10.3 at ff, and 8.9 to 9.3 in the three mismatch samples, transfer run and Icarus build included, while eight runs shared the machine. ngspice's own rusage of the tt run gives 30454 time points, 8572 of them rejected, 121774 Newton iterations and 645.6 seconds of analysis.
+In the CI run of commit 9c41645, ``.ci/run`` in a clean clone with an empty HOME took 1570 s (26 minutes) on 8 cores, and its children used 178.3 minutes of user time and 1.1 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF OPEN for the converter, with only the model, engine and flow rows failing, all of them on the pending list, and SIGNOFF PASS for the drawn core. The converter's specification check took 23.8 minutes and its planted fault 1.9, and the drawn core's configuration ran beside it in 6.8 minutes.
+
+``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
+
+.. list-table:: Run times of the CI run of commit 9c41645, wall time of each run while up to eight shared the machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest
+     - All runs
+   * - adc
+     - 6
+     - 16.0 minutes
+     - 88.8 minutes
+   * - s1
+     - 13
+     - 6.9 minutes
+     - 48.7 minutes
+   * - core (drawn core's configuration)
+     - 2
+     - 6.4 minutes
+     - 12.3 minutes
+   * - flash
+     - 3
+     - 3.4 minutes
+     - 9.5 minutes
+   * - thresholds
+     - 3
+     - 3.0 minutes
+     - 8.0 minutes
+   * - settle
+     - 2
+     - 3.7 minutes
+     - 6.9 minutes
+   * - startup
+     - 3
+     - 2.3 minutes
+     - 6.4 minutes
+   * - bootstrap
+     - 3
+     - 1.4 minutes
+     - 4.3 minutes
+   * - loop
+     - 3
+     - 0.2 minutes
+     - 0.6 minutes
+   * - bias
+     - 30
+     - under 0.1 minutes
+     - 0.3 minutes
+   * - noise
+     - 3
+     - under 0.1 minutes
+     - 0.1 minutes
+
+The converter runs took 14.10 minutes of one core at tt, 15.35 at ss and 13.17 at ff, and 13.66 to 14.29 in the three mismatch samples, transfer run and Icarus build included (the bench's own cpu_minutes). The ss run is over the 15 minutes budgeted for a converter run and stands in the pending list. The same bench at tt took 11.4 minutes in a single run beside two or three others (section Stage-1 transfer run), so most of the difference is the load of eight runs on this machine. In the CI run of commit 16abb73 on an earlier machine the converter runs took 10.7 minutes at tt.
+
+The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismatch samples (CI run of commit 9c41645), against 2.70, 3.05 and 3.43 mW with the first bias cell, whose single small mirror moved every current.
 
 .. list-table:: CI wall time on 8 cores
    :header-rows: 1
@@ -384,5 +446,9 @@ In the CI run of commit 16abb73, ``.ci/run`` in a clean clone with an empty HOME
      - 24 minutes
      - 10.7 minutes
      - stage-1 input pair of four times the area
+   * - 9c41645
+     - 26 minutes
+     - 14.1 minutes
+     - transfer bench of 32 samples at reltol 3e-4, thresholds bench, bias references of 20 and 36 units, flash reset at the rise of phi2, stage-by-stage reading in the converter bench; on this session's machine
 
-Signoff starts the runs of the stage-1 transfer bench first, eight of its 13 at once. The converter runs at the three corners start when those end, 7 minutes into the check, and the three mismatch samples after the last transfer runs, at 13 minutes. They end the check at 22 minutes. The 3.5 times faster start-up bench also shortened the planted circuit fault, which reruns that bench at every corner, from 7 minutes to 1.5.
+signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In this run the six converter runs started at once with two of the transfer runs, the other transfer runs followed as slots freed, and the converter runs ended 14 to 16 minutes into the check.
