@@ -62,7 +62,8 @@ clean:
 # list of temperatures would otherwise replace the corner's and start one run for each.
 CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
 CROSSING_NAMES := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
-CROSSING_BENCHES := settle backend_settle loop startup comparator clkgen bootstrap flash noise s1 adc
+# longest first, since make starts them in this order
+CROSSING_BENCHES := adc s1 settle backend_settle loop startup comparator clkgen bootstrap flash noise
 
 # The stage-1 transfer and the converter are long, and run only at the low supply and 85 C,
 # where the edge of phi2 moved the stage-1 residue most.
@@ -75,7 +76,7 @@ crossing-%: CROSSING_PAIRS ?= $(CROSSING_CORNERS)
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@status=0; $(MAKE) --no-print-directory -k -j4 crossing-core $(CROSSING_BENCHES:%=crossing-%) || status=1; \
+	@status=0; $(MAKE) --no-print-directory -k -j4 $(CROSSING_BENCHES:%=crossing-%) crossing-core || status=1; \
 		cat build/crossings/*/*.figures > build/crossings/figures.txt; \
 		cat build/crossings/figures.txt; \
 		$(PYTHON) crossings/record.py build/crossings doc/crossings_figures.rst $(CROSSING_NAMES) || status=1; exit $$status
