@@ -131,7 +131,7 @@ After the runs the target writes the crossing figures (doc/crossings_figures.rst
 Results
 -------
 
-The recorded run is ``make crossings`` on commit 16abb73, made in the working tree with only this record's generator, its make rule and the documents changed. Every run ended, and every row that bears on these benches was met at every crossing.
+The recorded run is ``make crossings`` on commit 2befa39, whose circuits and benches are those of the CI run of commit 9c41645. It took 28 minutes on four cores and 102 minutes of CPU time. Every run ended, and every row that bears on these benches was met at every crossing, except the 3.0 mW power stretch goal, which gates nothing.
 
 .. include:: crossings_figures.rst
    :start-line: 5
@@ -139,10 +139,12 @@ The recorded run is ``make crossings`` on commit 16abb73, made in the working tr
 Findings
 --------
 
-No block stopped working and no row was missed, so no run needed its inner nodes saved. The figures nearest their limits are the flash threshold error of 37.4 mV at ss_passives_low against 50 mV, the bootstrap tracking error of 0.69 mV at ss_hot against 1 mV, and the stage-1 noise estimate of 297 uV at ff_low against 350 uV. At the other three crossings the flash threshold error is 6 to 16 mV.
+No block stopped working and no row was missed, so no run needed its inner nodes saved beyond what the converter bench reads of its own run.
 
-At ss_hot, where gm is lowest, the input pair of the stage-1 amplifier has 0.96 mS against the floor of 0.75 mS in the settling budget of the document BogTwinResidue architecture (section Budgets), and the stage-1 differential loop has 91.9 degrees of phase margin against the 70 degrees that the same section asks at ss. The stage-2 amplifier has 0.97 mS and 98.1 degrees. Stage-1 settling at 40 ns on the extracted core is within 0.104 mV of its final value at every crossing, and the decision at a threshold settles 0.42 to 0.85 ns before phi2.
+At ss, 1.71 V and 85 C the stage-1 transfer bench gives a gain of 1.9916 and 0.224 mV of nonlinearity, and the converter bench's own transfer run a gain of 1.9922, against 1.9689 and 1.52 mV when the residue was read on the edge of phi2. With the estimate frozen at that gain the converter's worst code error there is 1.75 LSB, and 0.75 LSB at ff, 1.71 V and 85 C. In the ss_hot converter run the back-end residues lie within 1.7 mV of 2v - D·Vref, the back-end comparators decide up to 50 mV beyond ±0.2 V, and no flash word is wrong.
 
-The back-end stage settles to within 0.023 mV of its final value 40 ns into phi1 at every crossing. Its residue at that instant lies 0.51 to 0.81 mV from 2·Vin − D·Vref, which is 0.13% to 0.20% of the 0.4 V residue and inside the 0.5% gain error that the document BogTwinResidue architecture allows stage 2 (section Budgets). The largest is at ff_low.
+The flash threshold error is 19.4 mV at ss_hot and 20.1 mV at ss_passives_low, where the comparators' own kick moves their held inputs, and 10.5 to 11.3 mV at the two fast crossings, all within the 25 mV row. At ss_hot, where gm is lowest, the input pair of the stage-1 amplifier has 0.96 mS against the floor of 0.75 mS in the settling budget of the document BogTwinResidue architecture (section Budgets), and the stage-1 differential loop has 91.9 degrees of phase margin against the 70 degrees that the same section asks at ss. The stage-2 amplifier has 0.98 mS and 98.2 degrees. Stage-1 settling at 40 ns on the extracted core is within 0.103 mV of its final value at every crossing, and the decision at a threshold settles 0.42 to 0.85 ns before phi2.
+
+The back-end stage settles to within 0.018 mV of its final value 40 ns into phi1 at every crossing. Its residue at that instant lies 0.51 to 0.81 mV from 2·Vin − D·Vref, which is 0.13% to 0.20% of the 0.4 V residue and inside the 0.5% gain error that the document BogTwinResidue architecture allows stage 2 (section Budgets). The largest is at ff_low.
 
 Two figures of the bootstrap bench have no row. The gate of the unit switches stands up to 2.18 V above the bootstrap's discharge node (cascode_vds_max_v) and the largest voltage across any gate oxide is 1.93 V (oxide_max_v), both at ff_passives_high.

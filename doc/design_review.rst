@@ -213,4 +213,4 @@ Cases from the review of the drawn core
      - serious
      - Every residue is read where the next stage samples it. The transfer measurement reads the stage-1 residue at the fall of phi2e, and the reading of a converter run reads each stage's residue where the next stage's top-plate switch opens.
      - Unit tests of the transfer measurement and of the converter reading with a residue moved on the edge, the s1 bench at tt, ss and ff, and the transfer and converter benches at ss, 1.71 V, 85 C and ff, 1.71 V, 85 C in the crossings record.
-     - closed: the converter at ss, 1.71 V, 85 C is in the crossings record
+     - closed: at ss, 1.71 V, 85 C the transfer bench gives 1.9916 and 0.224 mV and the converter 1.75 LSB with its transfer run's gain of 1.9922, and 0.75 LSB at ff, 1.71 V, 85 C (crossings record, commit 2befa39); the s1 figures at tt, ss and ff are in the datasheet

@@ -49,7 +49,7 @@ Two commands do all the set-up and work from a fresh clone.
 | `make adc` | Netlists the schematics, compiles the engine, runs the whole converter at the typical corner and prints its codes and figures |
 | `make test` | Builds everything from source (netlists, engine, the core's layout and its extracted netlist), runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what these need (make, rsync, patch, numpy, scipy, matplotlib, pytest), calls `make test`, and prints its wall time and its CPU time. `make test` ends with each bench's run times. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about CROSS_MIN minutes on 4 cores, and its figures are recorded in the crossings record among the documents.
+`.ci/run` installs what these need (make, rsync, patch, numpy, scipy, matplotlib, pytest), calls `make test`, and prints its wall time and its CPU time. `make test` ends with each bench's run times. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about 28 minutes on 4 cores, and its figures are recorded in the crossings record among the documents.
 
 ## Layout
 
