@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, crossings, line_fit, opening_instants, read_table, value_at,  # noqa: E402
+from measure import (MeasureError, crossings, opening_instants, read_table, stage_transfer, value_at,  # noqa: E402
                      wrong_words)
 
 VREF = 0.8
@@ -72,10 +72,8 @@ def beyond(level, decision, thresholds):
 
 def stage1(vin, thermometer, injection, residue):
     """Decisions against the input, and the residue against its best-fit line in the stage's own argument."""
-    code = np.sum(thermometer, axis=1) - 2
-    argument = vin - (code + 0.5) * VREF / 2 + injection * VREF / 8
-    gain, offset, error = line_fit(argument, residue)
-    return {"gain": gain, "residue_error_mv": float(np.max(np.abs(error))) * 1e3,
+    gain, _, inl = stage_transfer(vin, residue, np.sum(thermometer, axis=1) - 2, injection, VREF)
+    return {"gain": gain, "residue_error_mv": inl * gain * 1e3,
             "beyond_threshold_mv": beyond(vin, thermometer, STAGE1_THRESHOLDS) * 1e3}
 
 
