@@ -450,5 +450,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 26 minutes
      - 14.1 minutes
      - transfer bench of 32 samples at reltol 3e-4, thresholds bench, bias references of 20 and 36 units, flash reset at the rise of phi2, stage-by-stage reading in the converter bench; on this session's machine
+   * - 5aa036e
+     - 26 minutes
+     - 14.8 minutes
+     - the transfer and thresholds decks share one include; the same figures as 9c41645, with 181.0 minutes of user time and 1.3 of system time in 1541 s, and converter runs of 13.6 to 16.0 minutes of one core
 
 signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In this run the six converter runs started at once with two of the transfer runs, the other transfer runs followed as slots freed, and the converter runs ended 14 to 16 minutes into the check.
