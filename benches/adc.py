@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,11 +8,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 from measure import (MeasureError, average_power, code_error_lsb, crossings, nearest_instants,  # noqa: E402
                      opening_instants, read_table, switch_instance, value_at)
 from model import datapath  # noqa: E402
 import reading  # noqa: E402
-import s1_post  # noqa: E402
 
 VREF = 0.8
 PERIOD = 100e-9
@@ -34,40 +33,11 @@ switch = switch_instance(Path(netlist).read_text(), "mdac1_core", SWITCH_MODEL, 
 threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.m{SWITCH_MODEL}[vth]"
 
 
-def start(name, body):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    with open(folder / f"{name}.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(name, process, beside=()):
-    code = process.wait()
-    text = (folder / f"{name}.log").read_text()
-    if code or re.search(r"(?im)^\s*error|fatal|singular matrix|timestep too small", text):
-        for other in beside:
-            other.kill()
-        sys.exit(f"{name} failed; see {folder / name}.log")
-
-
-def absolute_includes(text, base):
-    return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(base / match[1]).resolve()}", text)
-
-
-# stage-1 gain at this corner, the estimate the model starts from
-transfer = (ROOT / "benches" / "s1.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
-
-# The gain alone is a fit over a short ramp of 16 samples and needs neither the 32 samples
-# nor the tolerance that the nonlinearity figure needs. The ramp lines come from s1_post, so a
-# deck whose lines differ stops the run.
-SHORT_RAMP = 16
-TOLERANCE = "option reltol=3e-4 bypass=1\n"
-if transfer.count(TOLERANCE) != 1:
-    sys.exit(f"the transfer deck no longer has the line {TOLERANCE.strip()}")
-transfer = s1_post.shortened(transfer.replace(TOLERANCE, "option bypass=1\n"), SHORT_RAMP)
-
-# the transfer run only sets the estimate for the words, so it runs beside the converter
-transfer_run = start("transfer", absolute_includes(transfer, ROOT / "benches"))
+# The model's own block runs at this corner give its stage-1 gain, at which the estimate is
+# frozen. They are short and run beside the converter.
+runs = blocks.Runs(folder, header, netlist)
+runs.start("loop", blocks.loop_body())
+runs.start("noise", blocks.bench_body("noise.sp"))
 
 # whole converter from a supply ramp
 subprocess.run(["iverilog", "-g2012", "-o", "engine_cosim", str(ROOT / "tb" / "engine_cosim.sv"),
@@ -124,10 +94,12 @@ wrdata inner.data v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(
 rusage all
 .endc
 """
-finish("converter", start("converter", converter), beside=[transfer_run])
-finish("transfer", transfer_run)
-gain = s1_post.transfer(folder / "s1.data", SHORT_RAMP)["gain"]
+runs.start("converter", converter)
+unit, _ = blocks.noise_figures(runs.finish("noise"))
+loops = blocks.loop_gains(folder, runs.finish("loop"))
+gain = blocks.stage1(Path(netlist).read_text(), unit, loops["stage1"]).gain()
 estimate = 8 * gain
+runs.finish("converter")
 
 data = read_table(folder / "converter.data", reading.CONVERTER_COLUMNS)
 time = data[:, 0]
@@ -155,7 +127,7 @@ power = sum(abs(average_power(time, [volts], [amps], start, stop)) for volts, am
 stages = reading.figures(folder / "converter.data", folder / "inner.data", start, SAMPLES)
 
 np.savetxt(folder / "codes.txt", np.column_stack([sampled * 1e9, value_at(time, vin, sampled), dout]), fmt="%.4f %.6f %d")
-print(f"gain = {gain:.6f}")
+print(f"model_gain = {gain:.6f}")
 print(f"estimate = {estimate:.6f}")
 print(f"code_error_lsb = {error:.3f}")
 print(f"aperture_ns = {aperture * 1e9:.4f}")

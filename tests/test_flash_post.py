@@ -141,3 +141,15 @@ def test_missing_or_garbled_run_fails(tmp_path):
     half.write_text("\n".join((tmp_path / "flash.data").read_text().splitlines()[:1500]))
     with pytest.raises(MeasureError):
         flash_post.figures(half)
+
+
+def test_each_threshold_lies_between_its_levels(tmp_path):
+    shift = np.array([0, 0, 0, 0, 0, 0.022, -0.013])
+    stage_shift = (-0.008, 0.004)
+    flash, stage = flash_post.thresholds(write_run(tmp_path / "flash.data", shift, stage_shift))
+    assert flash == pytest.approx(np.array(flash_post.FLASH) + shift, abs=0.0051)
+    assert flash[5] > 0.41 and flash[6] < 0.595
+    # the stage-5 pair rising, lo then hi
+    assert stage == pytest.approx([-0.2 + stage_shift[1], 0.2 + stage_shift[0]], abs=0.0026)
+    with pytest.raises(MeasureError):
+        flash_post.thresholds(tmp_path / "missing.data")

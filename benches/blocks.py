@@ -1,0 +1,149 @@
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import loop_post  # noqa: E402
+import noise_post  # noqa: E402
+import s1_post  # noqa: E402
+from model import netlist as netlists  # noqa: E402
+from model.converter import BackendStage, Stage1, ktc_noise  # noqa: E402
+from model.loop import LoopGain, plateau_gain, printed_levels  # noqa: E402
+
+# differential outputs at which the loop gain is taken, across the residue's range
+OUTPUT_LEVELS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+# The return resistors at 100 times the loop bench's put their corners near 160 Hz, below a
+# plateau from about 0.6 to 3 kHz where the network is the capacitors alone.
+RETURN_SCALE = 100
+NOISE_UNIT_UM2 = 6.92 * 6.92
+SHORT_RAMP = 16
+
+
+class Runs:
+    """ngspice decks of one corner, started side by side in the run folder"""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.running = {}
+
+    def start(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        log = open(self.folder / f"{name}.log", "w")
+        self.running[name] = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                              stderr=subprocess.STDOUT)
+        log.close()
+
+    def finish(self, name):
+        """Waits for a run and stops every other one if it failed"""
+        code = self.running.pop(name).wait()
+        text = (self.folder / f"{name}.log").read_text()
+        if code or re.search(r"(?im)^\s*error|fatal|singular matrix|timestep too small", text):
+            for other in self.running.values():
+                other.kill()
+            sys.exit(f"{name} failed; see {self.folder / name}.log")
+        return text
+
+
+def bench_body(name):
+    """A deck of benches/ without its title and .end, its includes made absolute"""
+    text = (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+    text = re.sub(r"(?m)^\.end\s*$", "", text)
+    return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", text)
+
+
+def transfer_body(samples=SHORT_RAMP):
+    """The transfer deck over a shorter ramp, at its own tolerance"""
+    return s1_post.shortened(bench_body("s1.sp"), samples)
+
+
+def loop_body(levels=OUTPUT_LEVELS):
+    """Loop gain of the stage-1 and stage-2 amplifiers with their outputs held at each level
+
+    A DC voltage in the loop's break holds the amplifier's output at minus that voltage while
+    the array stays at rest.
+    """
+    lines = [f".include {ROOT / 'spice' / 'stage15.spice'}", f".param return_scale={RETURN_SCALE}",
+             f".include {ROOT / 'benches' / 'loop_network.inc'}", ".control", "set num_threads=1", "option klu",
+             "set wr_singlescale", "set wr_vecnames"]
+    for index, level in enumerate(levels):
+        for source, sign in (("vx1p", -1), ("vx1n", 1), ("vx2p", -1), ("vx2n", 1)):
+            lines.append(f"alter {source} dc = {sign * level / 2:g}")
+        lines += ["op", f"let out1 = v(out1p) - v(out1n)", f"let out2 = v(out2p) - v(out2n)",
+                  f'echo "stage1_output_{index} = $&out1"', f'echo "backend_output_{index} = $&out2"']
+        for network, (plus, minus, current_plus, current_minus, output, plate) in {
+                "stage1": ("vx1p", "vx1n", "ix1p", "ix1n", "out1", "plate1"),
+                "backend": ("vx2p", "vx2n", "ix2p", "ix2n", "out2", "plate2")}.items():
+            lines += [f"alter {plus} acmag = 0.5", f"alter {minus} acmag = 0.5", f"alter {minus} acphase = 180",
+                      "ac dec 10 200 10k", f"let return = v({output}p) - v({output}n)",
+                      f"let forward = v({plate}p) - v({plate}n)",
+                      f"wrdata {network}_voltage_{index}.txt return forward",
+                      f"alter {plus} acmag = 0", f"alter {minus} acmag = 0",
+                      f"alter {current_plus} acmag = 0.5", f"alter {current_minus} acmag = 0.5",
+                      f"alter {current_minus} acphase = 180", "ac dec 10 200 10k",
+                      f"let forward = i({minus}) - i({plus})", "let injected = 1 + 0*forward",
+                      f"wrdata {network}_current_{index}.txt forward injected",
+                      f"alter {current_plus} acmag = 0", f"alter {current_minus} acmag = 0"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def loop_gains(folder, log, levels=OUTPUT_LEVELS):
+    """Stage-1 and stage-2 loop gain tables against the output each level held"""
+    gains = {}
+    for network in ("stage1", "backend"):
+        outputs = printed_levels(log, f"{network}_output", len(levels))
+        plateaus = []
+        for index in range(len(levels)):
+            voltage = loop_post.read_table(Path(folder) / f"{network}_voltage_{index}.txt")
+            current = loop_post.read_table(Path(folder) / f"{network}_current_{index}.txt")
+            gain = loop_post.middlebrook(voltage["return"], voltage["forward"], current["forward"], current["injected"])
+            plateaus.append(plateau_gain(voltage["frequency"], gain))
+        order = sorted(range(len(levels)), key=lambda index: outputs[index])
+        gains[network] = LoopGain([outputs[index] for index in order], [plateaus[index] for index in order])
+    return gains
+
+
+def noise_figures(log):
+    """Unit capacitance and stage-1 input-referred noise of the noise deck's log"""
+    figures = noise_post.figures(log, float(os.environ["SIGNOFF_TEMP"]))
+    unit = float(re.findall(r"(?m)^unit_ff = ([-+0-9.eE]+)\s*$", log)[0]) * 1e-15
+    return unit, figures["total_uv"] * 1e-6
+
+
+def stage1(text, unit, loop, offset=0.0, noise=0.0):
+    """Stage 1 from the capacitors of mdac1_core in the netlist, each side averaged"""
+    pairs = netlists.capacitances(netlists.subcircuit(text, "mdac1_core"), unit / NOISE_UNIT_UM2)
+    positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
+
+    def both(plus, minus):
+        if plus not in positive or minus not in negative:
+            raise netlists.NetlistError(f"mdac1_core has no capacitor from its summing node to {plus} or {minus}")
+        return (positive[plus] + negative[minus]) / 2
+
+    groups = tuple(both(f"bp{group}", f"bn{group}") for group in (1, 2, 3))
+    return Stage1(groups=groups, injection=both("bpi", "bni"), balance=both("bpb", "bnb"),
+                  feedback=both("resp", "resn"), loop=loop, offset=offset, noise=noise)
+
+
+def backend_stage(text, unit, loop, kelvin):
+    """A back-end stage from the capacitors of capsw15, with its sampling kT/C"""
+    pairs = netlists.capacitances(netlists.subcircuit(text, "capsw15"), unit / NOISE_UNIT_UM2)
+    positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
+    sampling = (positive["sp"] + negative["sn"]) / 2
+    feedback = (positive["fp"] + negative["fn"]) / 2
+    return BackendStage(sampling=sampling, feedback=feedback, loop=loop,
+                        noise=ktc_noise(sampling + feedback, kelvin))
+
+
+def scaled_gain(stage, target, passes=3):
+    """A copy of stage 1 whose feedback capacitance gives that effective gain"""
+    scaled = replace(stage)
+    for _ in range(passes):
+        scaled = replace(scaled, feedback=scaled.feedback * scaled.gain() / target)
+    return scaled

@@ -1,0 +1,102 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import flash_post  # noqa: E402
+import s1_post  # noqa: E402
+from model import datapath  # noqa: E402
+from model.converter import VREF, Converter, parameters  # noqa: E402
+from model.spectrum import coherent_bin, sndr_sfdr  # noqa: E402
+
+SAMPLES = 1 << 24
+RECORD = 1 << 16
+TONE = coherent_bin(RECORD, 0.3)
+AMPLITUDE = VREF * 10 ** (-1 / 20)
+SEED = 20261221
+HELD_GAINS = (1.92, 2.00, 2.08)
+HELD_SAMPLES = 1 << 16
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+# block runs of this corner, side by side
+runs = blocks.Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+runs.start("transfer", blocks.transfer_body())
+runs.start("flash", blocks.bench_body("flash.sp"))
+runs.start("loop", blocks.loop_body())
+runs.start("noise", blocks.bench_body("noise.sp"))
+
+unit, stage1_noise = blocks.noise_figures(runs.finish("noise"))
+loops = blocks.loop_gains(folder, runs.finish("loop"))
+runs.finish("flash")
+flash, stage5 = flash_post.thresholds(folder / "flash.data")
+runs.finish("transfer")
+transfer = s1_post.transfer(folder / "s1.data", blocks.SHORT_RAMP)
+
+# the model of this corner
+stage1 = blocks.stage1(netlist, unit, loops["stage1"], offset=transfer["offset_mv"] * 1e-3, noise=stage1_noise)
+backend = []
+for _ in range(4):
+    stage = blocks.backend_stage(netlist, unit, loops["backend"], kelvin)
+    # stages 2 to 5 are one cell driving the same load, so each takes stage 5's comparators
+    stage.thresholds = tuple(stage5)
+    backend.append(stage)
+converter = Converter(stage1, backend, flash=tuple(flash), seed=SEED)
+gain = stage1.gain()
+# kept beside the run for the datasheet's plots
+(folder / "model_parameters.json").write_text(json.dumps(parameters(converter), indent=1))
+
+
+def sine(count):
+    phase = 2 * np.pi * TONE / RECORD * np.arange(count) + 0.1
+    return AMPLITUDE * np.sin(phase)
+
+
+# calibrated from the nominal estimate over 2^24 samples, judged on the last record
+injection = datapath.injection_sign(datapath.injection_bits(SAMPLES))
+words = converter.convert(sine(SAMPLES), injection)
+calibrated = datapath.calibrate(words, start=datapath.GAIN_NOMINAL)
+sndr, sfdr = sndr_sfdr(calibrated.dout[-RECORD:], TONE)
+last = datapath.Words(*(field[-RECORD:] for field in words))
+uncalibrated, _ = sndr_sfdr(datapath.correct(last, datapath.GAIN_NOMINAL), TONE)
+estimate = calibrated.estimate[-1] / (1 << datapath.GAIN_FRACTION)
+del words, calibrated
+
+
+def held(target):
+    """SNDR of dout[9:0] and dout[9:2] with stage 1 at that gain and the estimate at its converged value"""
+    scaled = blocks.scaled_gain(stage1, target)
+    model = Converter(scaled, backend, flash=tuple(flash), seed=SEED)
+    vin = sine(HELD_SAMPLES)
+    bits = datapath.injection_sign(datapath.injection_bits(HELD_SAMPLES))
+    plus = model.convert(vin, np.ones(HELD_SAMPLES, np.int64))
+    minus = model.convert(vin, -np.ones(HELD_SAMPLES, np.int64))
+    converged = np.mean(plus.backend - minus.backend) / 4
+    dout = datapath.correct(model.convert(vin, bits), datapath.gain_word(converged))
+    return sndr_sfdr(dout, TONE)[0], sndr_sfdr(dout >> 2, TONE)[0]
+
+
+print(f"gain = {gain:.6f}")
+print(f"transfer_gain = {transfer['gain']:.6f}")
+print(f"gain_error_pct = {100 * abs(gain / transfer['gain'] - 1):.4f}")
+print(f"loop_gain = {loops['stage1'](0.0):.1f}")
+print(f"backend_loop_gain = {loops['backend'](0.0):.1f}")
+print(f"noise_uv = {stage1_noise * 1e6:.1f}")
+print(f"estimate = {estimate:.5f}")
+print(f"sndr_db = {sndr:.3f}")
+print(f"sfdr_db = {sfdr:.3f}")
+print(f"uncalibrated_sndr_db = {uncalibrated:.3f}")
+for target in HELD_GAINS:
+    full, truncated = held(target)
+    name = f"{target:.2f}".replace(".", "_")
+    print(f"sndr_at_{name}_db = {full:.3f}")
+    print(f"sndr8_at_{name}_db = {truncated:.3f}")
+print(f"cpu_minutes = {(os.times().children_user + os.times().user) / 60:.2f}")
