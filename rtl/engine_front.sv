@@ -9,6 +9,9 @@ module engine_front (
     input  logic [1:0]        code4,
     input  logic [1:0]        code5,
     input  logic [6:0]        flash,
+    input  logic              force_enable,
+    input  logic              force_value,
+    output logic              reset_sync_n,
     output logic              n,
     output logic              word_valid,
     output logic signed [1:0] word_stage1,
@@ -24,10 +27,14 @@ module engine_front (
         .rst_sync_n(rst_sync_n)
     );
 
+    assign reset_sync_n = rst_sync_n;
+
     engine_lfsr lfsr (
-        .clk  (clk),
-        .rst_n(rst_sync_n),
-        .n    (n)
+        .clk         (clk),
+        .rst_n       (rst_sync_n),
+        .force_enable(force_enable),
+        .force_value (force_value),
+        .n           (n)
     );
 
     // capture at the end of the phase after the comparators fire
