@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 from model import datapath  # noqa: E402
 
 SAMPLES = 600
+# cycles that engine_tb holds
+CAPACITY = 65536
 SEED = 2718
 DELAY_MIN = 2
 DELAY_MAX = 450

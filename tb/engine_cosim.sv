@@ -24,26 +24,37 @@ module engine_cosim (
     output logic n
 );
 
-    logic              word_valid;
-    logic signed [1:0] word_stage1;
-    logic              word_injection;
-    logic signed [7:0] word_backend;
+    logic signed [9:0] dout;
+    logic              dout_valid;
+    logic              gain_fault;
+    logic              scan_out;
 
-    engine_front front (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .therm1        ({t3, t2, t1}),
-        .code2         ({c2h, c2l}),
-        .code3         ({c3h, c3l}),
-        .code4         ({c4h, c4l}),
-        .code5         ({c5h, c5l}),
-        .flash         ({f6, f5, f4, f3, f2, f1, f0}),
-        .n             (n),
-        .word_valid    (word_valid),
-        .word_stage1   (word_stage1),
-        .word_injection(word_injection),
-        .word_backend  (word_backend)
+    // tester inputs held inactive
+    engine core (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .therm1     ({t3, t2, t1}),
+        .code2      ({c2h, c2l}),
+        .code3      ({c3h, c3l}),
+        .code4      ({c4h, c4l}),
+        .code5      ({c5h, c5l}),
+        .flash      ({f6, f5, f4, f3, f2, f1, f0}),
+        .n          (n),
+        .dout       (dout),
+        .dout_valid (dout_valid),
+        .gain_fault (gain_fault),
+        .test_freeze(1'b0),
+        .test_force (2'b00),
+        .scan_en    (1'b0),
+        .scan_in    (1'b0),
+        .scan_out   (scan_out)
     );
+
+    // the words of the front end, which the converter bench corrects itself
+    wire              word_valid = core.front.word_valid;
+    wire signed [1:0] word_stage1 = core.front.word_stage1;
+    wire              word_injection = core.front.word_injection;
+    wire signed [7:0] word_backend = core.front.word_backend;
 
     // a word is complete 4.5 periods after its sample, so five falling edges are kept
     integer file;
