@@ -38,8 +38,8 @@ Findings on the plan
      - An input beyond full scale clips the residue for one value of N only and drags the estimate low. At +0.8 V the corrected word wraps to -512.
      - serious
      - The output word saturates at 511 and -512. The estimator skips samples that can clip (see case B2 below for the rule that replaces the first plan).
-     - Saturation is tested in the datapath tests. The overload case waits for the estimator.
-     - open, waits for the estimator
+     - Saturation is tested in the datapath tests and in the saturation case of the engine bench, the overload in its overload case and in the model tests.
+     - closed
    * - R5
      - Decisions registered on the edge that fires the comparators are read from the previous sample when the input lies within about 1 mV of a threshold.
      - serious
@@ -56,8 +56,8 @@ Findings on the plan
      - A forced N without a frozen estimate, a scan through the live register, or a reset edge in phi2 corrupts the estimate or flips C_N during amplification.
      - minor
      - Updates only while test_freeze is low, test_force is 00 and scan_en is low. Scan goes through a shadow register. n changes only at the start of phi1 and rst_n is synchronised.
-     - Reset synchroniser in the front end. Force and scan cases wait for the estimator.
-     - open, waits for the estimator
+     - Reset synchroniser in the front end. The tester case of the engine bench forces without a freeze and scans while converting, and the random reset bench asserts and releases rst_n at random instants.
+     - closed
 
 Cases from the second review
 ----------------------------
@@ -77,13 +77,13 @@ Cases from the second review
      - serious
      - The estimator will hold its update unless the output has recently spanned at least 16 back-end steps, judged from earlier samples only.
      - Model and engine test with a long idle input followed by a -1 dBFS sine.
-     - open, waits for the estimator
+     - closed, idle case of the engine bench and the model tests
    * - B2
      - With a wrong estimate, the overload rule on the signal part depends on N and pulls the estimate further away under a sustained input just over full scale.
      - serious
      - The estimator will update only on samples with D = -1 or D = 0. D is decided before N acts, and those residues cannot clip.
      - Overload case in the engine bench and the model.
-     - open, waits for the estimator
+     - closed
    * - B3
      - The stage-1 rows that the specification judges on extracted transistors sit only in the schematic configuration, so a layout fault or a routing capacitance across C_N would pass.
      - serious
@@ -101,7 +101,7 @@ Cases from the second review
      - minor
      - The scan word will carry a write-enable bit, and the shadow register is copied into the estimate only when that bit is 1.
      - Engine bench case of a read with scan_in held low.
-     - open, waits for the estimator
+     - closed, tester case of the engine bench
 
 Cases from the review of the first cut
 --------------------------------------
