@@ -422,6 +422,8 @@ Verification
      - 1500 each
      - Seeded random sequences of freeze, force and scan on a sine
 
+The runs in the table below were made on commit 47e9058.
+
 .. list-table:: Results
    :header-rows: 1
 
