@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import textwrap
@@ -191,7 +192,7 @@ def test_long_run_time_and_memory():
               run.estimate[-1] / 2 ** 25)
     """)
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
-                            env={"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "PATH": "/usr/bin:/bin"})
+                            env={**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"})
     seconds, megabytes, estimate = map(float, result.stdout.split())
     assert seconds < 60
     assert megabytes < 3000
