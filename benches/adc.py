@@ -8,7 +8,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
 import blocks  # noqa: E402
+import engine_replay  # noqa: E402
 from measure import (MeasureError, average_power, code_error_lsb, crossings, nearest_instants,  # noqa: E402
                      opening_instants, read_table, switch_instance, value_at)
 from model import datapath  # noqa: E402
@@ -115,6 +117,13 @@ if len(chosen) < SAMPLES:
 sampled = nearest_instants(times[chosen] * 1e-9, instants, 5e-9)
 chosen_words = datapath.Words(*(field[chosen] for field in words))
 dout = datapath.correct(chosen_words, datapath.gain_word(estimate))
+
+# the engine itself, estimate shifted in, must give the datapath's words
+(folder / "replay").mkdir(exist_ok=True)
+replayed = engine_replay.replay(chosen_words, datapath.gain_word(estimate), folder / "replay")
+mismatches = int(np.count_nonzero(replayed != dout))
+if mismatches:
+    sys.exit(f"the engine's words differ from the datapath's in {mismatches} of {len(dout)} samples")
 error = code_error_lsb(dout, value_at(time, vin, sampled), VREF)
 aperture = float(np.mean(sampled - nearest_instants(sampled, clock_falls, 5e-9)))
 
@@ -130,6 +139,7 @@ np.savetxt(folder / "codes.txt", np.column_stack([sampled * 1e9, value_at(time, 
 print(f"model_gain = {gain:.6f}")
 print(f"estimate = {estimate:.6f}")
 print(f"code_error_lsb = {error:.3f}")
+print(f"engine_mismatches = {mismatches}")
 print(f"aperture_ns = {aperture * 1e9:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")
 for name, value in stages.items():

@@ -72,7 +72,8 @@ del words, calibrated
 
 
 def held(target):
-    """SNDR of dout[9:0] and dout[9:2] with stage 1 at that gain and the estimate at its converged value"""
+    """SNDR of dout[9:0] and dout[9:2] with stage 1 at that gain and the estimate at its converged value,
+    and of dout[9:0] with the estimate held at its nominal 16"""
     scaled = blocks.scaled_gain(stage1, target)
     model = Converter(scaled, backend, flash=tuple(flash), seed=SEED)
     vin = sine(HELD_SAMPLES)
@@ -80,8 +81,10 @@ def held(target):
     plus = model.convert(vin, np.ones(HELD_SAMPLES, np.int64))
     minus = model.convert(vin, -np.ones(HELD_SAMPLES, np.int64))
     converged = np.mean(plus.backend - minus.backend) / 4
-    dout = datapath.correct(model.convert(vin, bits), datapath.gain_word(converged))
-    return sndr_sfdr(dout, TONE)[0], sndr_sfdr(dout >> 2, TONE)[0]
+    words = model.convert(vin, bits)
+    dout = datapath.correct(words, datapath.gain_word(converged))
+    nominal = datapath.correct(words, datapath.GAIN_NOMINAL)
+    return sndr_sfdr(dout, TONE)[0], sndr_sfdr(dout >> 2, TONE)[0], sndr_sfdr(nominal, TONE)[0]
 
 
 print(f"gain = {gain:.6f}")
@@ -95,8 +98,9 @@ print(f"sndr_db = {sndr:.3f}")
 print(f"sfdr_db = {sfdr:.3f}")
 print(f"uncalibrated_sndr_db = {uncalibrated:.3f}")
 for target in HELD_GAINS:
-    full, truncated = held(target)
+    full, truncated, nominal = held(target)
     name = f"{target:.2f}".replace(".", "_")
     print(f"sndr_at_{name}_db = {full:.3f}")
     print(f"sndr8_at_{name}_db = {truncated:.3f}")
+    print(f"uncalibrated_sndr_at_{name}_db = {nominal:.3f}")
 print(f"cpu_minutes = {(os.times().children_user + os.times().user) / 60:.2f}")

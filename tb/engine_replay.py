@@ -62,7 +62,7 @@ def replay_case(words, gain):
 def replay(words, gain, folder, rtl=engine_bench.RTL):
     """dout of the whole engine under Icarus for each word, with the estimate word gain scanned in"""
     case = replay_case(words, gain)
-    _, trace, _ = engine_bench.run_engine(folder, case, rtl=rtl, check=False)
+    _, trace, _ = engine_bench.run_engine(Path(folder).resolve(), case, rtl=rtl, check=False)
     cycles = FIRST_WORD + np.arange(len(words.stage1)) + 6
     if not np.all(trace.valid[cycles] == 1):
         raise RuntimeError("dout_valid is low for a replayed word")

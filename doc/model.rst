@@ -1,0 +1,158 @@
+Model of errors and noise
+=========================
+
+The model in ``model/`` converts each sample through the equations of every stage of the converter, with parameters taken from block simulations of the corner that it models. It carries the records that are too long for transistors: the calibrated SNDR after 2^24 samples, the truncated 8-bit word and the input-level sweep. Its stage-1 gain is compared with a transistor transfer run of the same corner, and the whole-converter bench freezes the gain estimate at the model's value.
+
+Equations
+---------
+
+Stage 1 is a two-residue MDAC. With every capacitance taken per side of the differential half circuit, its residue is
+
+   r1 = T / (1 + T) (Cs vin - Vref sum_g C_g (2 t_g - 1) + Vref C_N N) / Cf + offset
+
+where C_g are the three DAC groups, C_N the injection unit, Cs the sum of all eight sampling units including the balance unit, Cf the four feedback units and t_g the decisions of the comparators at -0.4, 0 and +0.4 V. Each capacitance is the unit's MIM area at the corner's density plus the wiring that couples its bottom-plate net to the summing node, so the extracted core's fringe between plates and routing enters the ratio. The loop gain T is a table against the amplifier's differential output, and the equation is solved for the output that it drives, which gives the gain compression at the ends of the range. Capacitance from the summing node to nets that hold still (vcm, supply, bias, clocks) only lowers the feedback factor and is part of T.
+
+The model's effective stage-1 gain is the slope of r1 against vin - (D + 1/2) Vref/2 + N Vref/8 over a full-scale ramp of 16 inputs with both values of N. This is the fit that the transfer bench makes on the transistors.
+
+Stages 2 to 5 are flip-around stages and are not calibrated:
+
+   r_k = T / (1 + T) ((Cs + Cf) v - Cs d Vref) / Cf
+
+with capsw15's capacitors, stage 2's loop-gain table and comparators at stage 5's thresholds. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
+
+Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its Cs + Cf at its input.
+
+Parameters
+----------
+
+The model bench makes four block runs side by side at its corner, each through the corner's header and netlist, so the stage-1 core is the extracted one in the converter's configuration.
+
+.. list-table:: Parameters and their sources
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - MIM area density
+     - Noise deck, one 6.92 um unit at 1 MHz
+   * - Capacitances of stage 1 and of the back-end stages
+     - MIM units and wiring capacitors of mdac1_core and capsw15 in the corner's netlist, read by ``model/netlist.py``
+   * - Loop gain T against output, stage 1 and stage 2
+     - Loop network of the loop bench with its return resistors 100 times larger (corners near 160 Hz), a DC voltage in each loop's break that holds the output at -0.6, -0.3, 0, 0.3 and 0.6 V, and T taken by Middlebrook's method where its phase is least, between 0.6 and 3 kHz
+   * - Stage-1 input-referred noise
+     - Noise deck (.noise plus kT/C), an estimate
+   * - Stage-1 offset
+     - Fit of the transfer run
+   * - Flash thresholds, stage 5 comparator thresholds
+     - Flash deck, each threshold midway between the two 10 mV levels that bracket it
+   * - Stage-1 comparator thresholds
+     - Nominal; their errors lie within the redundancy and move no word
+
+The converter bench makes only the loop and noise runs, beside its own transient, computes the model's stage-1 gain G from the same equations and freezes the estimate at a = 8 G.
+
+Not modelled: the noise of the back-end amplifiers, incomplete settling (the static gain T / (1 + T) stands for the settled residue), the delay of the array behind the input (an aperture delay), mismatch (the model runs at the corners only), a difference between the two sides (averaged), comparator metastability, and noise on the references and the clock.
+
+Model bench
+-----------
+
+``benches/model_bench.py`` is a command bench of the converter's configuration at tt, ss and ff. After its block runs it converts 2^24 samples of a -1 dBFS sine at 19661/65536 of the sample rate (coherent over 2^16 samples) from the nominal estimate a = 16, and judges SNDR and SFDR of dout[9:0] on the last 2^16 samples. It also holds stage 1 at gains of 1.92, 2.00 and 2.08, by scaling its feedback capacitance, and gives the SNDR of dout[9:0] and of dout[9:2] with the estimate at its converged value, and of dout[9:0] with the estimate held at 16. The converged value is the mean of half the difference of 2 d_b between N = +1 and N = -1 for the same inputs. The model's parameters are written to ``model_parameters.json`` in the run folder, from which ``make plots`` draws the datasheet's model curves.
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - sndr_db, sfdr_db
+     - Calibrated, last 2^16 of 2^24 samples from a = 16
+   * - gain_error_pct
+     - |G_model / G_transfer - 1| in percent, G_transfer from the transfer deck over 16 samples at its own tolerance
+   * - gain, transfer_gain
+     - The two gains
+   * - estimate
+     - a after 2^24 samples
+   * - uncalibrated_sndr_db
+     - The same last record corrected with a = 16
+   * - sndr_at_G_db, sndr8_at_G_db, uncalibrated_sndr_at_G_db
+     - dout[9:0] and dout[9:2] with stage 1 held at gain G and the estimate converged, and dout[9:0] with a = 16
+   * - loop_gain, backend_loop_gain, noise_uv
+     - T at rest of stage 1 and stage 2, stage-1 noise
+
+Results
+-------
+
+The figures below come from single runs of the model bench (``signoff sim signoff/adc.toml model --corner C --samples 0``) on commit 9de3b84 with the stage-1 core extracted and every other block a schematic. Every figure is from the model except transfer_gain, which is the transistors'.
+
+.. list-table:: Model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Calibrated SNDR (limit 46 dB)
+     - 48.23 dB
+     - 48.21 dB
+     - 48.07 dB
+   * - Calibrated SFDR (stretch 60 dB)
+     - 66.9 dB
+     - 67.2 dB
+     - 64.2 dB
+   * - Model gain
+     - 1.9928
+     - 1.9938
+     - 1.9912
+   * - Transfer gain, transistors
+     - 1.9915
+     - 1.9928
+     - 1.9895
+   * - Agreement (limit 0.2%)
+     - 0.064%
+     - 0.048%
+     - 0.090%
+   * - Estimate after 2^24 samples
+     - 15.967
+     - 15.975
+     - 15.957
+   * - Stage-1 loop gain at rest
+     - 583
+     - 707
+     - 447
+   * - Stage-1 noise, estimate
+     - 258 uV
+     - 218 uV
+     - 298 uV
+
+Stage 1's gain lies within 0.5% of 2 at every corner, so at the corners themselves the calibration moves only the largest residues by one code and the SNDR with a held at 16 is within 0.05 dB of the calibrated one. The held gains show what the estimator is for.
+
+.. list-table:: SNDR with stage 1 held at a gain, tt
+   :header-rows: 1
+
+   * - Gain
+     - dout[9:0], calibrated
+     - dout[9:2], calibrated
+     - dout[9:0], a held at 16
+   * - 1.92
+     - 48.13 dB
+     - 45.64 dB
+     - 38.4 dB
+   * - 2.00
+     - 48.61 dB
+     - 48.61 dB
+     - 48.61 dB
+   * - 2.08
+     - 48.84 dB
+     - 46.11 dB
+     - 38.6 dB
+
+The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2 and the division puts codes between 8-bit steps. dout[9:0] is therefore the output word.
+
+A block run and the 2^24 samples took 3.0 to 3.3 minutes of wall time and 4.8 to 5.5 minutes of CPU time per corner, with the transfer and flash runs the longest.
+
+Planted fault
+-------------
+
+``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails.
+
+Tests
+-----
+
+``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words and the truncated word at gains of 1.92 and 2.00. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
