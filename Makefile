@@ -53,6 +53,13 @@ test: all
 	$(PYTHON) benches/run_times.py build/signoff/adc $(OTHER_CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
 	exit $$status
 
+# The datasheet's curves, from the run folders that make test leaves. The model's curves convert
+# 2^24 samples twice and take about a minute.
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/adc/spec
+	$(PYTHON) doc/model_plots.py build/signoff/adc/spec/model/tt
+
 clean:
 	rm -rf build
 

@@ -20,8 +20,8 @@ Findings on the plan
      - At -1 dBFS with the gain estimate converged at 8a/Vref = 1.92, the 8-bit word dout[9:2] quantizes a second time and loses about 2 dB against dout[9:0].
      - serious
      - The output word is dout[9:0] and the SNDR row is taken on it. The datasheet gives the truncated 8-bit figure beside it.
-     - Model bench, SNDR of dout[9:0] and dout[9:2] with the gain forced to 1.92, 2.00 and 2.08.
-     - open, waits for the model bench
+     - Model bench, SNDR of dout[9:0] and dout[9:2] with stage 1 held at gains of 1.92, 2.00 and 2.08 and the estimate converged, and a model test of the same at 1.92 and 2.00.
+     - closed: at tt the model gives 48.1 and 45.6 dB at 1.92, 48.6 dB for both at 2.00, and 48.8 and 46.1 dB at 2.08 (model manual)
    * - R2
      - At ss with the MIM at its high corner and at 85 C, the stage-1 OTA loses gm and the loop rings, so the residue is still 1.2 to 5 mV off at 40 ns.
      - serious
@@ -161,9 +161,9 @@ Cases from the review of the first cut
    * - C8
      - The codes rows take the estimate from the converter bench's own stage-1 transfer run, not from the model.
      - serious
-     - Until the model exists, the codes figures say that they use the gain of that transfer run, and the pending list keeps a row for it.
-     - Codes rows once the model exists.
-     - open, pending row codes_estimate
+     - The converter bench makes the model's loop and noise runs beside its transient, computes the model's stage-1 gain G from the model's equations and freezes the estimate at 8 G. Its own transfer run is gone.
+     - Codes rows, and the model bench's comparison of the model's gain with a transfer run.
+     - closed: the codes rows are met with the estimate at the model's value (0.75 LSB at tt in a single run on commit 9de3b84)
    * - C9
      - The corners of CI never reach ss at 85 C, ff at 1.71 V, or passives against transistors, where the back-end amplifiers, comparators and bootstraps are not judged.
      - serious
