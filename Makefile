@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test adc clean layout extracted
+.PHONY: all netlists rtl test adc clean layout extracted flow
 
 all: netlists rtl layout extracted
 
@@ -34,6 +34,10 @@ extracted: netlists layout
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/engine rtl/*.sv
+
+# the engine's OpenROAD flow, with its results in build/flow
+flow:
+	bash flow/run.sh
 
 adc: all
 	signoff sim signoff/adc.toml adc --corner tt --samples 0

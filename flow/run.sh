@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
+# Two threads, because CI runs the converter benches beside the flow. The flow's results differ
+# with the thread count, so a change here needs a new run in the flow manual.
+threads=2
+
+# the flow writes its results, and some files of its own, beside where it is started
+work=$out/work
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+start=$SECONDS
+if ! make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        NUM_CORES=$threads finish > "$out/flow.log" 2>&1; then
+    tail -n 30 "$out/flow.log" >&2
+    echo "run.sh: the flow failed, see $out/flow.log" >&2
+    exit 1
+fi
+echo "flow wall time $((SECONDS - start)) s, log $out/flow.log" >&2
+
+design=sky130hd/engine/base
+python3 "$root/flow/figures.py" "$work/reports/$design" "$work/logs/$design" "$work/results/$design"
