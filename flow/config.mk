@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # the flow repairs on estimated parasitics, and the final report reads extracted ones
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.55
+# A denser die routes faster, because pin access and detailed routing take most of the run.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.65
 
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corners.tcl
