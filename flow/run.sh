@@ -2,8 +2,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
-# Two threads, because CI runs the converter benches beside the flow. The flow's results differ
-# with the thread count, so a change here needs a new run in the flow manual.
+# two threads, since CI runs the converter benches beside the flow
 threads=2
 
 # the flow writes its results, and some files of its own, beside where it is started
