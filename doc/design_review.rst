@@ -44,8 +44,8 @@ Findings on the plan
      - Decisions registered on the edge that fires the comparators are read from the previous sample when the input lies within about 1 mV of a threshold.
      - serious
      - Each stage's decisions are captured at the end of the phase after the one in which its comparators fired, and the flow constrains those inputs from their comparator edge.
-     - Engine front-end bench with decisions arriving 0.2 to 45 ns after their edge. Flow slack waits for the flow.
-     - partly closed, flow open
+     - Engine front-end bench with decisions arriving 0.2 to 45 ns after their edge. The flow constrains the decision ports from their comparator edges with 0.2 to 45 ns and meets setup and hold at the slow and fast corners with a 5% derate.
+     - closed: 5.15 ns of setup and 0.19 ns of hold slack (flow run on commit fe5a4f1)
    * - R6
      - The locked rows need about 200 core-minutes, and a whole-converter run may take 30 minutes.
      - serious

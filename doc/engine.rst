@@ -452,4 +452,4 @@ The runs in the table below were made on commit 47e9058.
 
 The model tests also hold the hand-computed rounding of the update, the span rule on a hand-made case in both orders, a constant input that never moves the estimate, an overload that updates only on D = -1 and 0 and leaves the estimate within 1% of its in-range value, the ``gain_fault`` limits on both sides, the timing of a force and a scan, and the rejection of garbled words and settings.
 
-The OpenROAD flow, the input delays of the decision ports and any timing analysis have not been run. The whole-converter bench still corrects its words with the Python datapath only and does not call the replay.
+The flow manual gives the engine's placement and routing on sky130hd, with the input delays of the decision ports and the slack at the slow and fast corners. The whole-converter bench corrects its 64 words with the Python datapath and replays them through the engine with the estimate shifted in, and stops if any word differs (0 of 64 in a single run at ss on commit cf703bb).

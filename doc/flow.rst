@@ -1,7 +1,7 @@
 Engine flow
 ===========
 
-The calibration engine is placed and routed by the kit's stock OpenROAD flow, OpenROAD-flow-scripts for the platform sky130hd, installed in ``$FLOW_HOME``. ``flow/run.sh`` runs that flow from the SystemVerilog in ``rtl/`` to a routed and extracted design, and prints three figures that the rows flow_violations, flow_setup and flow_hold judge. Until the whole engine exists, the flow builds its front end, the top ``engine_front``.
+The calibration engine is placed and routed by the kit's stock OpenROAD flow, OpenROAD-flow-scripts for the platform sky130hd, installed in ``$FLOW_HOME``. ``flow/run.sh`` runs that flow from the SystemVerilog in ``rtl/`` to a routed and extracted design, and prints three figures that the rows flow_violations, flow_setup and flow_hold judge. The top is ``engine``.
 
 Running the flow
 ----------------
@@ -100,9 +100,9 @@ Figures
 Results
 -------
 
-The run of ``make flow`` on commit cc679a3 built ``engine_front`` clean, with positive slack at both corners, and ``signoff sim signoff/adc.toml flow`` on the same commit printed the same figures. The routed block has 87 flip-flops and 602 cells, fill and taps included, on a die of 76.8 by 76.8 um.
+``signoff sim signoff/adc.toml flow`` on commit fe5a4f1 built the whole engine clean, with positive slack at both corners. The routed block has 325 flip-flops and 2998 cells besides fill, 51% of a core of 49153 um², on a die of 50965 um² (about 226 by 226 um).
 
-.. list-table:: Figures of the run of ``make flow`` on commit cc679a3
+.. list-table:: Figures of the flow run on commit fe5a4f1
    :header-rows: 1
 
    * - Figure
@@ -114,21 +114,21 @@ The run of ``make flow`` on commit cc679a3 built ``engine_front`` clean, with po
      -
      - 0
    * - Worst setup slack
-     - 4.8141 ns
-     - 4.9947 ns
-     - 4.8141 ns
+     - 5.2388 ns
+     - 5.1495 ns
+     - 5.1495 ns
    * - Worst hold slack
-     - 0.1216 ns
-     - 0.0936 ns
-     - 0.0936 ns
+     - 0.3720 ns
+     - 0.1900 ns
+     - 0.1900 ns
 
-The worst setup path is a decision port, code4[0] into its capture register, whose 45 ns input delay leaves 5 ns of the half period. The worst hold path is the removal check of the synchronised reset at an LFSR register at the fast corner. The run took 137 s of wall time and 194 s of CPU time (180 s user, 15 s system), of which global and detailed routing took 76 s, while other work kept the 8-core machine's load near 7. The run of ``make flow`` on commit e88eaf8, at 30% core utilization, had built the same front end in 96 s.
+The worst setup paths are the decision ports, whose 45 ns input delay leaves about 5 ns of the half period. The run took 406 s of wall time and 11.2 minutes of CPU time on two threads while the converter's benches shared the machine. Pin access takes about a minute each time the router starts, once in global and once in detailed routing, and a third time whenever an antenna repair makes the detailed router run again.
 
-A scratch design of the whole engine's size, with the ports of the top ``engine``, 250 flip-flops, an 8 by 22 bit product and a serial division, ran through the same flow in 321 s of wall time and 508 s of CPU time on two threads, clean and with positive slack at both corners. It was not kept in the project. Pin access takes about a minute each time the router starts, once in global and once in detailed routing, and a third time whenever an antenna repair makes the detailed router run again, which at 30% core utilization took that design to 398 s.
+The front end alone, top ``engine_front``, had been built on commit cc679a3 with 87 flip-flops, 4.81 ns of setup slack and 0.094 ns of hold slack, in 137 s.
 
 Limits
 ------
 
-The flow builds ``engine_front``. For the top ``engine``, ``DESIGN_NAME`` in ``flow/config.mk`` becomes ``engine``. The constraints already name the test and scan ports, and ``check_setup`` fails the run if the new top has a port that they miss.
+The constraints name every port of ``engine``, and ``check_setup`` fails the run if a port is missed.
 
 Both corners use the one extraction that the platform's OpenRCX rules give, not a maximum RC for the slow corner and a minimum RC for the fast one. The flow's own DRC and LVS of the GDS were not run (its ``make lvs`` fails as installed), and signoff does not judge the engine's layout, because the converter's configuration is of kind models. The flow was run on two threads only.
