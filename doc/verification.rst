@@ -1,14 +1,14 @@
 Verification
 ============
 
-The converter is judged by ``signoff run signoff/adc.toml``, which runs every bench of the configuration at tt, ss and ff and in the fixed-seed mismatch samples that a row asks for, and holds each figure to its row. The benches are plain ngspice decks except the converter bench, which is a command (``benches/adc.py``) because it runs a stage-1 transfer run, the whole converter with the engine's front end in Icarus through d_cosim, and the bit-true datapath on the captured words. This manual records how long these runs take and the settings that make them fit in CI.
+The converter is judged by ``signoff run signoff/adc.toml``, which runs every bench of the configuration at tt, ss and ff and in the fixed-seed mismatch samples that a row asks for, and holds each figure to its row. The benches are plain ngspice decks except four commands. The converter bench (``benches/adc.py``) runs the model's loop and noise decks for its estimate, the whole converter with the engine in Icarus through d_cosim, the bit-true datapath on the captured words and the engine's replay of them. The model bench (``benches/model_bench.py``) runs the model's block decks and the model, the engine bench (``tb/engine_bench.py``) the engine's Icarus benches, and the flow bench (``flow/run.sh``) the engine's OpenROAD flow. This manual records how long these runs take and the settings that make them fit in CI.
 
 Converter run
 -------------
 
 The converter run simulates 0.3 us of supply ramp, start-up until the first sample at 0.85 us, and 70 conversions of a 64-sample coherent sine. It is the longest run of CI. Its cost is the number of time points times the Newton iterations per point times the device evaluations per iteration, and about three quarters of it is device evaluation.
 
-Three settings of the transient take about half the time of ngspice's defaults. The relative tolerance is 3e-3 in place of 1e-3, device bypass is on, and the largest step is 5 ns in place of the 1 ns print step. The stage-1 transfer run that gives the frozen estimate covers 16 samples of a ramp in place of 64, because a gain fit needs neither the length nor the tighter tolerance that the nonlinearity row needs. The transfer run is a separate ngspice process that runs beside the converter run, because only the words' correction needs its gain. The reset of the engine is released at 0.6 us and the first sample taken is at 0.85 us. In the last two runs below, with the reset at 0.6 us, the words of every sample from 0.75 us on were within 0.5 LSB of the input.
+Three settings of the transient take about half the time of ngspice's defaults. The relative tolerance is 3e-3 in place of 1e-3, device bypass is on, and the largest step is 5 ns in place of the 1 ns print step. The frozen estimate is 8 G, with G the model's stage-1 gain from the model's loop and noise decks of the same corner, which run as separate ngspice processes beside the converter run and take about 20 seconds. Until commit 7341f75 a stage-1 transfer run of 16 samples beside the converter run gave the estimate instead, at 2 to 2.5 minutes of one core. The reset of the engine is released at 0.6 us and the first sample taken is at 0.85 us. In the last two runs below, with the reset at 0.6 us, the words of every sample from 0.75 us on were within 0.5 LSB of the input.
 
 .. list-table:: Converter runs at tt, schematic, each by ``signoff sim signoff/adc.toml adc --corner tt --samples 0`` in a scratch copy that also saved the stage residues and decisions
    :header-rows: 1
