@@ -2,6 +2,8 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
+# where the machine installs OpenROAD-flow-scripts when the environment does not say
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
 # two threads, since CI runs the converter benches beside the flow
 threads=2
 
@@ -11,7 +13,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 start=$SECONDS
-if ! make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+if ! make --file="$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES=$threads finish > "$out/flow.log" 2>&1; then
     tail -n 30 "$out/flow.log" >&2
     echo "run.sh: the flow failed, see $out/flow.log" >&2
