@@ -76,8 +76,8 @@ def compile_bench(folder, bench, rtl=RTL, parameters=None, image=None):
     image = Path(folder) / (image or bench)
     sources = [ROOT / "tb" / f"{bench}.sv", *sorted(Path(rtl).glob("*.sv"))]
     overrides = [f"-P{bench}.{name}={value}" for name, value in (parameters or {}).items()]
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", bench, *overrides, "-o", str(image),
-                             *map(str, sources)], capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"), "-s", bench, *overrides,
+                             "-o", str(image), *map(str, sources)], capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise RuntimeError(f"{bench} does not compile:\n{result.stdout}{result.stderr}")
     return image
