@@ -22,6 +22,15 @@ OUTPUT_LEVELS = (-0.6, -0.3, 0.0, 0.3, 0.6)
 RETURN_SCALE = 100
 NOISE_UNIT_UM2 = 6.92 * 6.92
 SHORT_RAMP = 16
+TRANSFER_TOLERANCE = "option reltol=3e-4 bypass=1\n"
+FLASH_OFFSETS = ("voffset offset 0 pwl(0 -20m 1475n -20m 1476n -15m 2375n -15m 2376n -10m 3275n -10m 3276n -5m 4175n\n"
+                 "+ -5m 4176n 0m 5075n 0m 5076n 5m 5975n 5m 5976n 10m 6875n 10m 6876n 15m 7775n 15m 7776n 20m)\n")
+MODEL_FLASH_OFFSETS = ("voffset offset 0 pwl(0 -15m 1475n -15m 1476n -10m 2375n -10m 2376n -5m 3275n -5m 3276n 0m 4175n\n"
+                       "+ 0m 4176n 5m 5075n 5m 5076n 10m 5975n 10m 5976n 15m)\n")
+FLASH_STOP = "tran 10n 8.82u\n"
+MODEL_FLASH_STOP = "tran 10n 7.02u\n"
+# seven rounds of nine levels give 63 decisions after the bench's start at 0.6 us
+MODEL_FLASH_DECISIONS = 60
 
 
 class Runs:
@@ -57,9 +66,31 @@ def bench_body(name):
     return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", text)
 
 
+def replaced(deck, old, new, name):
+    """A deck with one exact line changed; a deck without that line stops the run"""
+    if deck.count(old) != 1:
+        raise netlists.NetlistError(f"the {name} deck no longer has the line {old.splitlines()[0]}")
+    return deck.replace(old, new)
+
+
 def transfer_body(samples=SHORT_RAMP):
-    """The transfer deck over a shorter ramp, at its own tolerance"""
-    return s1_post.shortened(bench_body("s1.sp"), samples)
+    """The transfer deck over a shorter ramp at the default tolerance
+
+    The gain alone needs neither the 32 samples nor the tolerance that the nonlinearity
+    row needs. The default tolerance moves the gain by 4e-4 to 7e-4 at most.
+    """
+    deck = s1_post.shortened(bench_body("s1.sp"), samples)
+    return replaced(deck, TRANSFER_TOLERANCE, "option bypass=1\n", "transfer")
+
+
+def flash_body():
+    """The flash deck over seven rounds of offsets, -15 to +15 mV, in place of nine
+
+    The residue then brackets each threshold from 30 mV below to 30 mV above, beyond the
+    25 mV that the flash row allows.
+    """
+    deck = replaced(bench_body("flash.sp"), FLASH_OFFSETS, MODEL_FLASH_OFFSETS, "flash")
+    return replaced(deck, FLASH_STOP, MODEL_FLASH_STOP, "flash")
 
 
 def loop_body(levels=OUTPUT_LEVELS):

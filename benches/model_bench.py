@@ -30,14 +30,14 @@ kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 # block runs of this corner, side by side
 runs = blocks.Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 runs.start("transfer", blocks.transfer_body())
-runs.start("flash", blocks.bench_body("flash.sp"))
+runs.start("flash", blocks.flash_body())
 runs.start("loop", blocks.loop_body())
 runs.start("noise", blocks.bench_body("noise.sp"))
 
 unit, stage1_noise = blocks.noise_figures(runs.finish("noise"))
 loops = blocks.loop_gains(folder, runs.finish("loop"))
 runs.finish("flash")
-flash, stage5 = flash_post.thresholds(folder / "flash.data")
+flash, stage5 = flash_post.thresholds(folder / "flash.data", blocks.MODEL_FLASH_DECISIONS)
 runs.finish("transfer")
 transfer = s1_post.transfer(folder / "s1.data", blocks.SHORT_RAMP)
 

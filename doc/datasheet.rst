@@ -145,7 +145,7 @@ Stage 1 samples on the opening of its top-plate switch, which follows the fallin
 Results
 -------
 
-The figures come from the CI run of commit CICOMMIT in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+The figures come from the CI run of commit 67ff3f1 in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +160,23 @@ The figures come from the CI run of commit CICOMMIT in a clean clone (``signoff 
    * - Calibrated SNDR, 0.3 fs, -1 dBFS, last 2^16 of 2^24 samples from a = 16
      - 46 dB
      - model
-     - MODEL_SNDR
+     - 48.23 dB
+     - 48.21 dB
+     - 48.07 dB
      - met
    * - Calibrated SFDR, same record
      - 60 dB, stretch
      - model
-     - MODEL_SFDR
+     - 66.9 dB
+     - 67.2 dB
+     - 64.2 dB
      - met
    * - Stage-1 gain, model against transistor transfer run
      - 0.2%
      - model and extracted
-     - MODEL_AGREEMENT
+     - 0.064% (1.9928 against 1.9915)
+     - 0.048% (1.9938 against 1.9928)
+     - 0.090% (1.9912 against 1.9895)
      - met
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
@@ -203,12 +209,16 @@ The figures come from the CI run of commit CICOMMIT in a clean clone (``signoff 
    * - Worst code error, 64-sample sine, estimate frozen at the model's value
      - 2 LSB
      - extracted
-     - CODES
-     - met, CODES_MISMATCH in each of 3 mismatch samples
+     - 0.75 LSB
+     - 1.5 LSB
+     - 0.75 LSB
+     - met, 1.5 LSB in each of 3 mismatch samples
    * - Aperture delay from the falling edge of clk
      - none
      - extracted
-     - APERTURE
+     - 1.05 ns
+     - 1.30 ns
+     - 0.88 ns
      - figure of the converter bench
    * - Power from supply, references and bias
      - 5.4 mW
@@ -262,30 +272,30 @@ The figures come from the CI run of commit CICOMMIT in a clean clone (``signoff 
    * - Engine against the bit-true model, words and cycles that differ
      - 0
      - RTL in Icarus
-     - ENGINE_FAILURES
-     - 
-     - 
+     - 0 (600 front-end words, 16742 engine cycles)
+     - no corner
+     - no corner
      - met
    * - Unknown engine outputs after reset
      - 0
      - RTL in Icarus
-     - ENGINE_UNKNOWN
-     - 
-     - 
+     - 0 (41 random resets)
+     - no corner
+     - no corner
      - met
    * - Engine routed on sky130hd, DRC and antenna violations
      - 0
      - flow
-     - FLOW_VIOLATIONS
-     - 
-     - 
+     - 0
+     - no corner
+     - no corner
      - met
    * - Engine setup and hold slack, slow and fast corners, 5% derate
      - 0 ns
      - flow
-     - FLOW_SLACK
-     - 
-     - 
+     - setup 5.15 ns, hold 0.19 ns
+     - no corner
+     - no corner
      - met
 
 The model's SNDR is close to ideal 8-bit quantization at every corner, because stage 1's gain lies within 0.5% of 2 and the back-end stages have loop gains of 590 to 970. The table below holds stage 1 at other gains in the model at tt, with the estimate at its converged value, and gives the 8-bit word dout[9:2] beside dout[9:0].
@@ -298,15 +308,21 @@ The model's SNDR is close to ideal 8-bit quantization at every corner, because s
      - dout[9:2], calibrated
      - dout[9:0], a held at 16
    * - 1.92
-     - SNDR_192
+     - 48.13 dB
+     - 45.64 dB
+     - 38.44 dB
    * - 2.00
-     - SNDR_200
+     - 48.61 dB
+     - 48.61 dB
+     - 48.61 dB
    * - 2.08
-     - SNDR_208
+     - 48.84 dB
+     - 46.11 dB
+     - 38.61 dB
 
 The 8-bit word loses about 2.5 dB away from a gain of 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2, so dout[9:0] is the output word. Without calibration a gain 4% from 2 costs about 10 dB.
 
-Stage 1's input pair has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -6.4 and +6.4 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.6 mV of residue for stage 2, no finer than the steps of its ramp. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. TIMES
+Stage 1's input pair has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -6.4 and +6.4 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.6 mV of residue for stage 2, no finer than the steps of its ramp. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. In that CI run a converter run took 13.6 minutes of one core at tt, 13.9 at ss and 12.3 at ff, and 13.2 to 13.4 in the mismatch samples, the model's runs and the Icarus build included, and the model bench 6.7, 7.7 and 6.0 minutes of CPU time, while eight runs shared the machine. The whole CI run took 33 minutes on 8 cores and 215 minutes of CPU time (user and system).
 
 The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors, and the stage-1 transfer and the whole converter at ss and ff at 1.71 V and 85 C. The model has not been run at the crossings.
 

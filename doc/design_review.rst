@@ -163,7 +163,7 @@ Cases from the review of the first cut
      - serious
      - The converter bench makes the model's loop and noise runs beside its transient, computes the model's stage-1 gain G from the model's equations and freezes the estimate at 8 G. Its own transfer run is gone.
      - Codes rows, and the model bench's comparison of the model's gain with a transfer run.
-     - closed: the codes rows are met with the estimate at the model's value (0.75 LSB at tt in a single run on commit 9de3b84)
+     - closed: the codes rows are met with the estimate at the model's value, 0.75, 1.5 and 0.75 LSB at tt, ss and ff and 1.5 LSB in each mismatch sample (CI run of commit 67ff3f1)
    * - C9
      - The corners of CI never reach ss at 85 C, ff at 1.71 V, or passives against transistors, where the back-end amplifiers, comparators and bootstraps are not judged.
      - serious

@@ -43,7 +43,7 @@ The model bench makes four block runs side by side at its corner, each through t
    * - Stage-1 offset
      - Fit of the transfer run
    * - Flash thresholds, stage 5 comparator thresholds
-     - Flash deck, each threshold midway between the two 10 mV levels that bracket it
+     - Flash deck over seven rounds of offsets in place of nine, which place the residue from 30 mV below to 30 mV above each threshold in 10 mV steps, each threshold midway between the two levels that bracket it
    * - Stage-1 comparator thresholds
      - Nominal; their errors lie within the redundancy and move no word
 
@@ -64,7 +64,7 @@ Model bench
    * - sndr_db, sfdr_db
      - Calibrated, last 2^16 of 2^24 samples from a = 16
    * - gain_error_pct
-     - |G_model / G_transfer - 1| in percent, G_transfer from the transfer deck over 16 samples at its own tolerance
+     - The magnitude of G_model / G_transfer - 1 in percent, G_transfer from the transfer deck over 16 samples at the default tolerance, which moves the gain by at most 7e-4
    * - gain, transfer_gain
      - The two gains
    * - estimate
@@ -79,7 +79,7 @@ Model bench
 Results
 -------
 
-The figures below come from single runs of the model bench (``signoff sim signoff/adc.toml model --corner C --samples 0``) on commit 9de3b84 with the stage-1 core extracted and every other block a schematic. Every figure is from the model except transfer_gain, which is the transistors'.
+The figures below come from the CI run of commit 67ff3f1 (``signoff run signoff/adc.toml``), with the stage-1 core extracted and every other block a schematic. Single runs of ``signoff sim signoff/adc.toml model --corner C --samples 0`` on commit 9de3b84 gave the same gains, SNDR and SFDR. Every figure is from the model except the transfer gain, which is the transistors'.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -133,7 +133,7 @@ Stage 1's gain lies within 0.5% of 2 at every corner, so at the corners themselv
    * - 1.92
      - 48.13 dB
      - 45.64 dB
-     - 38.4 dB
+     - 38.44 dB
    * - 2.00
      - 48.61 dB
      - 48.61 dB
@@ -141,11 +141,11 @@ Stage 1's gain lies within 0.5% of 2 at every corner, so at the corners themselv
    * - 2.08
      - 48.84 dB
      - 46.11 dB
-     - 38.6 dB
+     - 38.61 dB
 
 The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2 and the division puts codes between 8-bit steps. dout[9:0] is therefore the output word.
 
-A block run and the 2^24 samples took 3.0 to 3.3 minutes of wall time and 4.8 to 5.5 minutes of CPU time per corner, with the transfer and flash runs the longest.
+In single runs beside two or three other simulations, the model bench took 3.0 to 3.3 minutes of wall time and 4.8 to 5.5 minutes of CPU time per corner. In the CI run it took 6.0, 6.7 and 7.7 minutes of CPU time at ff, tt and ss and up to 6.9 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner, and the pending list keeps the excess.
 
 Planted fault
 -------------

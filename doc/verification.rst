@@ -360,14 +360,24 @@ The configuration lists the core alone, because signoff judges a row as a schema
 
 Both configurations simulate the core as ``make extracted`` writes it: Magic's extraction from ``signoff extract`` with each set of parallel fingers merged into one instance (the layout manual gives the rule). Drawn finger by finger the core has 273 transistors where the schematic has 121, and in single runs on copies of the converter's configuration the stage-1 transfer bench at tt took 7.6 minutes on Magic's extraction, 5.1 on the merged one and 4.4 on the schematic, while two converter runs shared the machine. The merged and the finger-by-finger netlists gave the same nonlinearity within 1 uV. Sign-off matches the merged netlist against the schematic, and its capacitance is Magic's.
 
+Model bench
+-----------
+
+The model bench runs the transfer deck over 16 samples at its own tolerance, the flash deck, the model's loop deck and the noise deck side by side at each corner, builds the model from them and converts 2^24 samples. The model manual gives its equations, parameters and figures. Its gain agreement compares the model's stage-1 gain, fitted to the model's residues over the same kind of ramp, with the gain fitted to the transfer run of the same corner inside the same bench. The planted fault backend_feedback_unit_narrow draws one feedback unit of capsw15 at half width. In a single run at tt on commit 638cc94 with the patch applied, the model gave 41.3 dB of SNDR and 52.5 dB of SFDR, so the SNDR row fails, while the transfer run and the gain agreement were unchanged.
+
+Engine bench, replay and flow
+-----------------------------
+
+The engine bench runs the front end's word bench, the whole engine's self-checking bench with its directed and seeded random cases, and the two reset benches, all in Icarus against the bit-true model, and prints failures and unknown outputs. The engine manual lists its cases and results. The converter bench replays its 64 captured words through the whole engine under Icarus with the frozen estimate shifted in through scan and N forced while frozen, and stops if any corrected word differs from the Python datapath's. The flow bench runs the kit's stock OpenROAD flow on the engine at the slow and fast corners on two threads, and the flow manual gives its constraints and figures.
+
 CI
 --
 
-In the CI run of commit 9c41645, ``.ci/run`` in a clean clone with an empty HOME took 1570 s (26 minutes) on 8 cores, and its children used 178.3 minutes of user time and 1.1 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF OPEN for the converter, with only the model, engine and flow rows failing, all of them on the pending list, and SIGNOFF PASS for the drawn core. The converter's specification check took 23.8 minutes and its planted fault 1.9, and the drawn core's configuration ran beside it in 6.8 minutes.
+In the CI run of commit 67ff3f1, ``.ci/run`` in a clean clone with an empty HOME took 1973 s (33 minutes) on 8 cores, and its children used 212.1 minutes of user time and 2.6 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 25.4 minutes and its three planted faults 6.5, and the drawn core's configuration ran beside it. The run is over the 30 minutes that CI aims at and under its 45-minute limit.
 
 ``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
 
-.. list-table:: Run times of the CI run of commit 9c41645, wall time of each run while up to eight shared the machine
+.. list-table:: Run times of the CI run of commit 67ff3f1, wall time of each run while up to eight shared the machine
    :header-rows: 1
 
    * - Bench
@@ -376,32 +386,40 @@ In the CI run of commit 9c41645, ``.ci/run`` in a clean clone with an empty HOME
      - All runs
    * - adc
      - 6
-     - 16.0 minutes
-     - 88.8 minutes
+     - 16.6 minutes
+     - 95.8 minutes
    * - s1
      - 13
+     - 3.6 minutes
+     - 37.7 minutes
+   * - model
+     - 3
      - 6.9 minutes
-     - 48.7 minutes
+     - 16.6 minutes
    * - core (drawn core's configuration)
      - 2
-     - 6.4 minutes
-     - 12.3 minutes
+     - 6.0 minutes
+     - 11.3 minutes
+   * - flow
+     - 1
+     - 8.0 minutes
+     - 8.0 minutes
    * - flash
      - 3
-     - 3.4 minutes
-     - 9.5 minutes
+     - 3.0 minutes
+     - 8.5 minutes
    * - thresholds
      - 3
-     - 3.0 minutes
+     - 2.9 minutes
      - 8.0 minutes
-   * - settle
-     - 2
-     - 3.7 minutes
-     - 6.9 minutes
    * - startup
      - 3
-     - 2.3 minutes
-     - 6.4 minutes
+     - 1.9 minutes
+     - 5.6 minutes
+   * - settle
+     - 2
+     - 2.8 minutes
+     - 5.5 minutes
    * - bootstrap
      - 3
      - 1.4 minutes
@@ -409,17 +427,21 @@ In the CI run of commit 9c41645, ``.ci/run`` in a clean clone with an empty HOME
    * - loop
      - 3
      - 0.2 minutes
-     - 0.6 minutes
+     - 0.5 minutes
    * - bias
      - 30
      - under 0.1 minutes
-     - 0.3 minutes
+     - 0.4 minutes
+   * - engine
+     - 1
+     - 0.1 minutes
+     - 0.1 minutes
    * - noise
      - 3
      - under 0.1 minutes
      - 0.1 minutes
 
-The converter runs took 14.10 minutes of one core at tt, 15.35 at ss and 13.17 at ff, and 13.66 to 14.29 in the three mismatch samples, transfer run and Icarus build included (the bench's own cpu_minutes). The ss run is over the 15 minutes budgeted for a converter run and stands in the pending list. The same bench at tt took 11.4 minutes in a single run beside two or three others (section Stage-1 transfer run), so most of the difference is the load of eight runs on this machine. In the CI run of commit 16abb73 on an earlier machine the converter runs took 10.7 minutes at tt.
+The converter runs took 13.63 minutes of one core at tt, 13.88 at ss and 12.32 at ff, and 13.17 to 13.37 in the three mismatch samples, the model's loop and noise runs and the Icarus build included (the bench's own cpu_minutes), within the 15 minutes budgeted for a converter run. In the CI run of commit 9c41645, with a 16-sample transfer run in place of the model's runs, they had taken 14.10, 15.35 and 13.17 minutes. The model bench took 6.67, 7.70 and 5.95 minutes of CPU time at tt, ss and ff, over the 4 minutes of the architecture's budget, which the pending list keeps.
 
 The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismatch samples (CI run of commit 9c41645), against 2.70, 3.05 and 3.43 mW with the first bias cell, whose single small mirror moved every current.
 
@@ -454,5 +476,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 26 minutes
      - 14.8 minutes
      - the transfer and thresholds decks share one include; the same figures as 9c41645, with 181.0 minutes of user time and 1.3 of system time in 1541 s, and converter runs of 13.6 to 16.0 minutes of one core
+   * - 67ff3f1
+     - 33 minutes
+     - 13.6 minutes
+     - the model bench, the whole engine's bench, the flow and two more planted faults; the converter's estimate from the model's loop and noise runs in place of its transfer run; 212.1 minutes of user time and 2.6 of system time in 1973 s
 
-signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In this run the six converter runs started at once with two of the transfer runs, the other transfer runs followed as slots freed, and the converter runs ended 14 to 16 minutes into the check.
+signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the run of commit 67ff3f1 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended about 16 minutes into the check.
