@@ -138,14 +138,14 @@ Tester mode uses the sequences below. The tester inputs pass through two flip-fl
      - test_force 00, then test_freeze low
      - N follows the LFSR again, and updates resume 8 cycles after the last hold input falls
 
-A part is rejected when its estimate, read through scan after convergence (at least 2^23 samples of an input that spans more than a quarter of full scale), lies outside 2(1 ± 4%), that is 15.36 to 16.64, which gain_fault also flags. The engine manual gives every register, the number formats and the timing to the cycle.
+A part is rejected when its estimate, read through scan after convergence (at least 2^23 samples of an input that spans more than 0.1 V from peak to peak and spends time in the middle half of the range, where D is -1 or 0), lies outside 2(1 ± 4%), that is 15.36 to 16.64, which gain_fault also flags. The engine manual gives every register, the number formats and the timing to the cycle.
 
 Stage 1 samples on the opening of its top-plate switch, which follows the falling edge of clk by the aperture delay in the results below. The array follows the input through that switch with a further delay of the switch's resistance times the 1.2 pF array, about 0.35 ns at ss.
 
 Results
 -------
 
-The figures come from the CI run of commit 67ff3f1 in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+The figures come from the CI run of commit b0e1000 in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +160,23 @@ The figures come from the CI run of commit 67ff3f1 in a clean clone (``signoff r
    * - Calibrated SNDR, 0.3 fs, -1 dBFS, last 2^16 of 2^24 samples from a = 16
      - 46 dB
      - model
-     - 48.23 dB
-     - 48.21 dB
+     - 48.22 dB
+     - 48.22 dB
      - 48.07 dB
      - met
    * - Calibrated SFDR, same record
      - 60 dB, stretch
      - model
-     - 66.9 dB
-     - 67.2 dB
+     - 67.0 dB
+     - 67.3 dB
      - 64.2 dB
      - met
    * - Stage-1 gain, model against transistor transfer run
      - 0.2%
      - model and extracted
-     - 0.064% (1.9928 against 1.9915)
-     - 0.048% (1.9938 against 1.9928)
-     - 0.090% (1.9912 against 1.9895)
+     - 0.062% (1.9928 against 1.9916)
+     - 0.019% (1.9938 against 1.9934)
+     - 0.075% (1.9912 against 1.9898)
      - met
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
@@ -309,12 +309,12 @@ The model's SNDR is close to ideal 8-bit quantization at every corner, because s
      - dout[9:0], a held at 16
    * - 1.92
      - 48.13 dB
-     - 45.64 dB
+     - 45.62 dB
      - 38.44 dB
    * - 2.00
-     - 48.61 dB
-     - 48.61 dB
-     - 48.61 dB
+     - 48.60 dB
+     - 48.60 dB
+     - 48.60 dB
    * - 2.08
      - 48.84 dB
      - 46.11 dB
@@ -322,7 +322,7 @@ The model's SNDR is close to ideal 8-bit quantization at every corner, because s
 
 The 8-bit word loses about 2.5 dB away from a gain of 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2, so dout[9:0] is the output word. Without calibration a gain 4% from 2 costs about 10 dB.
 
-Stage 1's input pair has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -6.4 and +6.4 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.6 mV of residue for stage 2, no finer than the steps of its ramp. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. In that CI run a converter run took 13.6 minutes of one core at tt, 13.9 at ss and 12.3 at ff, and 13.2 to 13.4 in the mismatch samples, the model's runs and the Icarus build included, and the model bench 6.7, 7.7 and 6.0 minutes of CPU time, while eight runs shared the machine. The whole CI run took 33 minutes on 8 cores and 215 minutes of CPU time (user and system).
+Stage 1's input pair has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -6.4 and +6.4 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.6 mV of residue for stage 2, no finer than the steps of its ramp. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. In that CI run a converter run took 11.7 minutes of one core at tt, 13.0 at ss and 10.7 at ff, and 11.4 to 12.1 in the mismatch samples, the model's runs and the Icarus build included, and the model bench 5.2, 5.4 and 3.5 minutes of CPU time, while eight runs shared the machine. The whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system).
 
 The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors, and the stage-1 transfer and the whole converter at ss and ff at 1.71 V and 85 C. The model has not been run at the crossings.
 

@@ -163,7 +163,7 @@ Cases from the review of the first cut
      - serious
      - The converter bench makes the model's loop and noise runs beside its transient, computes the model's stage-1 gain G from the model's equations and freezes the estimate at 8 G. Its own transfer run is gone.
      - Codes rows, and the model bench's comparison of the model's gain with a transfer run.
-     - closed: the codes rows are met with the estimate at the model's value, 0.75, 1.5 and 0.75 LSB at tt, ss and ff and 1.5 LSB in each mismatch sample (CI run of commit 67ff3f1)
+     - closed: the codes rows are met with the estimate at the model's value, 0.75, 1.5 and 0.75 LSB at tt, ss and ff and 1.5 LSB in each mismatch sample (CI run of commit b0e1000)
    * - C9
      - The corners of CI never reach ss at 85 C, ff at 1.71 V, or passives against transistors, where the back-end amplifiers, comparators and bootstraps are not judged.
      - serious
@@ -201,7 +201,7 @@ Cases from the review of the drawn core
      - serious
      - The references are whole numbers of the amplifiers' units, 20 pmos units for vbp and 36 nmos units for vbn, each a separate instance, and the input pair M1 and M2 is 2 um long with 4 um fingers. The cell draws 546 uA in place of 29 uA.
      - Bench bias with four rows on the spread of the folding source and tail currents of the back-end amplifier and of the drawn core, 30 fixed-seed samples, and the converter's power in its mismatch samples.
-     - closed: the source and tail currents spread by 1.39% to 1.76% in the CI run of commit 9c41645, nominal currents within 0.8% of the first cell's at tt, ss and ff; the power rose to 3.88 mW at tt and misses the 3.0 mW stretch goal, and the replica branch's own spread stands in the pending list
+     - closed: the source and tail currents spread by 1.39% to 1.76% in the CI run of commit 9c41645, nominal currents within 0.8% of the first cell's at tt, ss and ff; the power rose to 3.88 mW at tt and misses the 3.0 mW stretch goal, and the replica branches' tails, 3.49% and 4.07%, stand in the pending list with three sizings in the failure note on the replica spread, since the bias cell's own spread of vbn is a floor of about 1.5% and the core's copy reaches 2% only beyond the power row
    * - D4
      - The stage-1 transfer bench took half of CI's CPU time, 13 runs of 12 to 14 minutes each on a loaded machine.
      - serious

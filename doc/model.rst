@@ -79,7 +79,7 @@ Model bench
 Results
 -------
 
-The figures below come from the CI run of commit 67ff3f1 (``signoff run signoff/adc.toml``), with the stage-1 core extracted and every other block a schematic. Single runs of ``signoff sim signoff/adc.toml model --corner C --samples 0`` on commit 9de3b84 gave the same gains, SNDR and SFDR. Every figure is from the model except the transfer gain, which is the transistors'.
+The figures below come from the CI run of commit b0e1000 (``signoff run signoff/adc.toml``), with the stage-1 core extracted and every other block a schematic. Every figure is from the model except the transfer gain, which is the transistors'. The CI run of commit 67ff3f1, whose transfer deck still ran at reltol 3e-4 and whose flash deck ran nine rounds, gave transfer gains of 1.99154, 1.99284 and 1.98945 (agreement 0.064%, 0.048% and 0.090%) and SNDR within 0.003 dB of these.
 
 .. list-table:: Model bench
    :header-rows: 1
@@ -89,28 +89,28 @@ The figures below come from the CI run of commit 67ff3f1 (``signoff run signoff/
      - ss
      - ff
    * - Calibrated SNDR (limit 46 dB)
-     - 48.23 dB
-     - 48.21 dB
+     - 48.22 dB
+     - 48.22 dB
      - 48.07 dB
    * - Calibrated SFDR (stretch 60 dB)
-     - 66.9 dB
-     - 67.2 dB
+     - 67.0 dB
+     - 67.3 dB
      - 64.2 dB
    * - Model gain
      - 1.9928
      - 1.9938
      - 1.9912
    * - Transfer gain, transistors
-     - 1.9915
-     - 1.9928
-     - 1.9895
+     - 1.9916
+     - 1.9934
+     - 1.9898
    * - Agreement (limit 0.2%)
-     - 0.064%
-     - 0.048%
-     - 0.090%
+     - 0.062%
+     - 0.019%
+     - 0.075%
    * - Estimate after 2^24 samples
      - 15.967
-     - 15.975
+     - 15.974
      - 15.957
    * - Stage-1 loop gain at rest
      - 583
@@ -132,27 +132,27 @@ Stage 1's gain lies within 0.5% of 2 at every corner, so at the corners themselv
      - dout[9:0], a held at 16
    * - 1.92
      - 48.13 dB
-     - 45.64 dB
+     - 45.62 dB
      - 38.44 dB
    * - 2.00
-     - 48.61 dB
-     - 48.61 dB
-     - 48.61 dB
+     - 48.60 dB
+     - 48.60 dB
+     - 48.60 dB
    * - 2.08
      - 48.84 dB
      - 46.11 dB
-     - 38.61 dB
+     - 38.62 dB
 
 The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2 and the division puts codes between 8-bit steps. dout[9:0] is therefore the output word.
 
-In single runs beside two or three other simulations, the model bench took 3.0 to 3.3 minutes of wall time and 4.8 to 5.5 minutes of CPU time per corner. In the CI run it took 6.0, 6.7 and 7.7 minutes of CPU time at ff, tt and ss and up to 6.9 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner, and the pending list keeps the excess.
+In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff and up to 5.8 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner. The failure note on the model bench's time records three attempts, and the pending list keeps the excess.
 
 Planted fault
 -------------
 
-``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails.
+``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB.
 
 Tests
 -----
 
-``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words and the truncated word at gains of 1.92 and 2.00. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
+``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.

@@ -363,7 +363,7 @@ Both configurations simulate the core as ``make extracted`` writes it: Magic's e
 Model bench
 -----------
 
-The model bench runs the transfer deck over 16 samples at its own tolerance, the flash deck, the model's loop deck and the noise deck side by side at each corner, builds the model from them and converts 2^24 samples. The model manual gives its equations, parameters and figures. Its gain agreement compares the model's stage-1 gain, fitted to the model's residues over the same kind of ramp, with the gain fitted to the transfer run of the same corner inside the same bench. The planted fault backend_feedback_unit_narrow draws one feedback unit of capsw15 at half width. In a single run at tt on commit 638cc94 with the patch applied, the model gave 41.3 dB of SNDR and 52.5 dB of SFDR, so the SNDR row fails, while the transfer run and the gain agreement were unchanged.
+The model bench runs the transfer deck over 16 samples at the default tolerance, the flash deck over seven rounds of offsets, the model's loop deck and the noise deck side by side at each corner, builds the model from them and converts 2^24 samples. The model manual gives its equations, parameters and figures. Its gain agreement compares the model's stage-1 gain, fitted to the model's residues over the same kind of ramp, with the gain fitted to the transfer run of the same corner inside the same bench. The planted fault backend_feedback_unit_narrow draws one feedback unit of capsw15 at half width. In a single run at tt on commit 638cc94 with the patch applied, the model gave 41.3 dB of SNDR and 52.5 dB of SFDR, so the SNDR row fails, while the transfer run and the gain agreement were unchanged. In the CI run of commit b0e1000 the row failed under the patch at every corner, with 41.33 to 41.35 dB.
 
 Engine bench, replay and flow
 -----------------------------
@@ -373,11 +373,11 @@ The engine bench runs the front end's word bench, the whole engine's self-checki
 CI
 --
 
-In the CI run of commit 67ff3f1, ``.ci/run`` in a clean clone with an empty HOME took 1973 s (33 minutes) on 8 cores, and its children used 212.1 minutes of user time and 2.6 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 25.4 minutes and its three planted faults 6.5, and the drawn core's configuration ran beside it. The run is over the 30 minutes that CI aims at and under its 45-minute limit.
+In the CI run of commit b0e1000, ``.ci/run`` in a clean clone with an empty HOME took 1656 s (28 minutes) on 8 cores, and its children used 184.7 minutes of user time and 2.4 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 22.6 minutes and its three planted faults 4.0, and the drawn core's configuration ran beside it. The CI run of commit 67ff3f1 before it, with the model bench's transfer deck at reltol 3e-4 and its flash deck over nine rounds, took 33 minutes and 214.7 minutes of CPU time, with the same verdicts.
 
 ``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
 
-.. list-table:: Run times of the CI run of commit 67ff3f1, wall time of each run while up to eight shared the machine
+.. list-table:: Run times of the CI run of commit b0e1000, wall time of each run while up to eight shared the machine
    :header-rows: 1
 
    * - Bench
@@ -386,52 +386,52 @@ In the CI run of commit 67ff3f1, ``.ci/run`` in a clean clone with an empty HOME
      - All runs
    * - adc
      - 6
-     - 16.6 minutes
-     - 95.8 minutes
+     - 15.2 minutes
+     - 82.8 minutes
    * - s1
      - 13
-     - 3.6 minutes
-     - 37.7 minutes
+     - 3.4 minutes
+     - 40.6 minutes
    * - model
      - 3
-     - 6.9 minutes
-     - 16.6 minutes
+     - 5.8 minutes
+     - 13.7 minutes
    * - core (drawn core's configuration)
      - 2
-     - 6.0 minutes
+     - 5.9 minutes
      - 11.3 minutes
    * - flow
      - 1
-     - 8.0 minutes
-     - 8.0 minutes
-   * - flash
-     - 3
-     - 3.0 minutes
-     - 8.5 minutes
-   * - thresholds
-     - 3
-     - 2.9 minutes
-     - 8.0 minutes
-   * - startup
-     - 3
-     - 1.9 minutes
-     - 5.6 minutes
+     - 6.9 minutes
+     - 6.9 minutes
    * - settle
      - 2
-     - 2.8 minutes
-     - 5.5 minutes
+     - 3.3 minutes
+     - 6.2 minutes
+   * - thresholds
+     - 3
+     - 2.1 minutes
+     - 6.0 minutes
+   * - flash
+     - 3
+     - 2.1 minutes
+     - 5.9 minutes
+   * - startup
+     - 3
+     - 2.2 minutes
+     - 5.9 minutes
    * - bootstrap
      - 3
-     - 1.4 minutes
-     - 4.3 minutes
+     - 1.3 minutes
+     - 3.7 minutes
    * - loop
      - 3
-     - 0.2 minutes
-     - 0.5 minutes
+     - 0.3 minutes
+     - 0.7 minutes
    * - bias
      - 30
      - under 0.1 minutes
-     - 0.4 minutes
+     - 0.3 minutes
    * - engine
      - 1
      - 0.1 minutes
@@ -441,7 +441,7 @@ In the CI run of commit 67ff3f1, ``.ci/run`` in a clean clone with an empty HOME
      - under 0.1 minutes
      - 0.1 minutes
 
-The converter runs took 13.63 minutes of one core at tt, 13.88 at ss and 12.32 at ff, and 13.17 to 13.37 in the three mismatch samples, the model's loop and noise runs and the Icarus build included (the bench's own cpu_minutes), within the 15 minutes budgeted for a converter run. In the CI run of commit 9c41645, with a 16-sample transfer run in place of the model's runs, they had taken 14.10, 15.35 and 13.17 minutes. The model bench took 6.67, 7.70 and 5.95 minutes of CPU time at tt, ss and ff, over the 4 minutes of the architecture's budget, which the pending list keeps.
+The converter runs took 11.68 minutes of one core at tt, 13.03 at ss and 10.73 at ff, and 11.39 to 12.14 in the three mismatch samples, the model's loop and noise runs and the Icarus build included (the bench's own cpu_minutes), within the 15 minutes budgeted for a converter run. In the CI run of commit 9c41645, with a 16-sample transfer run in place of the model's runs, they had taken 14.10, 15.35 and 13.17 minutes. The model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff, over the 4 minutes of the architecture's budget, which the pending list keeps (failure note on the model bench's time).
 
 The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismatch samples (CI run of commit 9c41645), against 2.70, 3.05 and 3.43 mW with the first bias cell, whose single small mirror moved every current.
 
@@ -480,5 +480,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 33 minutes
      - 13.6 minutes
      - the model bench, the whole engine's bench, the flow and two more planted faults; the converter's estimate from the model's loop and noise runs in place of its transfer run; 212.1 minutes of user time and 2.6 of system time in 1973 s
+   * - b0e1000
+     - 28 minutes
+     - 11.7 minutes
+     - the model bench's transfer deck at the default tolerance and its flash deck over seven rounds; 184.7 minutes of user time and 2.4 of system time in 1656 s
 
-signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the run of commit 67ff3f1 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended about 16 minutes into the check.
+signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the runs of commits 67ff3f1 and b0e1000 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended 15 to 17 minutes into the check.

@@ -8,24 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
 
+from engine_bench import ideal_decisions  # noqa: E402
 from model import datapath  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-def ideal_decisions(vin, n, gain=2.0):
-    """raw decisions of ideal comparators for vin in units of Vref"""
-    therm1 = sum(1 << bit for bit, threshold in enumerate((-0.5, 0.0, 0.5)) if vin > threshold)
-    code = sum(1 for threshold in (-0.5, 0.0, 0.5) if vin > threshold) - 2
-    residue = gain * (vin - (code + 0.5) / 2 + (2 * n - 1) / 8)
-    codes = []
-    for _ in range(4):
-        high, low = int(residue > 0.25), int(residue > -0.25)
-        codes.append(2 * high + low)
-        residue = 2 * residue - (high + low - 1)
-    flash = sum(1 << bit for bit, threshold in enumerate(np.arange(-0.75, 0.8, 0.25)) if residue > threshold)
-    return therm1, *codes, flash
 
 
 def convert(vin, n, gain=2.0, estimate=16.0):

@@ -19,8 +19,8 @@ The architecture's CI budget gives the model bench 4 minutes at one corner, bloc
      - 3.59 minutes in a single run beside one other
      - SNDR 48.224 against 48.226 dB, SFDR 66.97 against 66.90 dB
    * - 3
-     - Both, in CI on commit CI2COMMIT
-     - CI2TIMES
-     - CI2EFFECT
+     - Both, in the CI run of commit b0e1000
+     - 5.18 minutes at tt, 5.39 at ss and 3.53 at ff, up to 5.8 minutes of wall time
+     - agreement 0.062%, 0.019% and 0.075% at tt, ss and ff, SNDR within 0.003 dB
 
-The bench keeps both changes.
+The bench keeps both changes, which also brought the whole CI run from 33 to 28 minutes. Under CI's load it still needs more than 4 minutes of CPU time at tt and ss, and the pending list keeps the row. A flash deck of five rounds would no longer bracket a threshold 25 mV off. A tolerance coarser than the default was not tried on the transfer deck, since the default already moves the gain that the model is compared with by up to 7e-4.

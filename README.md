@@ -18,13 +18,13 @@ Every analog block exists as transistors, and the stage-1 core (array, switches,
 
 ## Results
 
-All figures below come from the CI run of commit 67ff3f1 in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). The source column says whether a figure comes from the model, from the extracted stage-1 core with the schematics of the other blocks, from schematics alone, or from the logic. Mismatch figures are fixed-seed samples at tt. The datasheet gives every row with its state.
+All figures below come from the CI run of commit b0e1000 in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). The source column says whether a figure comes from the model, from the extracted stage-1 core with the schematics of the other blocks, from schematics alone, or from the logic. Mismatch figures are fixed-seed samples at tt. The datasheet gives every row with its state.
 
 | Figure | Limit | Source | tt | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | State |
 |---|---|---|---|---|---|---|
-| Calibrated SNDR, 0.3 fs, -1 dBFS, 2^24 samples from a = 16 | 46 dB | model | 48.23 dB | 48.21 dB | 48.07 dB | met |
-| Calibrated SFDR | 60 dB, stretch | model | 66.9 dB | 67.2 dB | 64.2 dB | met |
-| Stage-1 gain, model against transistors | 0.2% | model, extracted | 0.064% | 0.048% | 0.090% | met |
+| Calibrated SNDR, 0.3 fs, -1 dBFS, 2^24 samples from a = 16 | 46 dB | model | 48.22 dB | 48.22 dB | 48.07 dB | met |
+| Calibrated SFDR | 60 dB, stretch | model | 67.0 dB | 67.3 dB | 64.2 dB | met |
+| Stage-1 gain, model against transistors | 0.2% | model, extracted | 0.062% | 0.019% | 0.075% | met |
 | Stage-1 gain before calibration | 1.92 to 2.08 | extracted | 1.9915 | 1.9929 | 1.9897 | met, 1.9904 to 1.9928 over 10 samples |
 | Stage-1 residue nonlinearity, input-referred | 1.2 mV | extracted | 0.33 mV | 0.20 mV | 0.39 mV | met, 0.22 to 0.46 mV over 10 samples |
 | Stage-1 residue error at 40 ns, drawn core loaded by stage 2 | 1 mV | extracted | | 0.056 mV at -40 C, 0.103 mV at 85 C | | met, signed off on the layout |
@@ -40,7 +40,7 @@ All figures below come from the CI run of commit 67ff3f1 in a clean clone (`sign
 | Engine against its bit-true model, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | met |
 | Engine routed on sky130hd: violations, setup and hold slack at slow and fast corners | 0, 0 ns, 0 ns | flow | 0, 5.15 ns, 0.19 ns | | | met |
 
-Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.1 dB where an estimate held at 16 gives 38.4 dB, and the 8-bit word dout[9:2] gives 45.6 dB against 48.1 dB for dout[9:0], which is therefore the output word. The power rose from 2.94 to 3.88 mW at tt when the references of the bias cell became 20 and 36 units of the amplifiers' own devices, and the 3.0 mW stretch goal is not met. A converter run took 12.3 to 13.9 minutes of one core in CI, and the whole CI run took 33 minutes on 8 cores and 215 minutes of CPU time (user and system). The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
+Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.1 dB where an estimate held at 16 gives 38.4 dB, and the 8-bit word dout[9:2] gives 45.6 dB against 48.1 dB for dout[9:0], which is therefore the output word. The power rose from 2.94 to 3.88 mW at tt when the references of the bias cell became 20 and 36 units of the amplifiers' own devices, and the 3.0 mW stretch goal is not met. A converter run took 10.7 to 13.0 minutes of one core in CI, and the whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system). The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
 
 ## Using it
 
