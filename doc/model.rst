@@ -145,7 +145,7 @@ Stage 1's gain lies within 0.5% of 2 at every corner, so at the corners themselv
 
 The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2 and the division puts codes between 8-bit steps. dout[9:0] is therefore the output word.
 
-In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff and up to 5.8 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner. The failure note on the model bench's time records three attempts, and the pending list keeps the excess.
+In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff and up to 5.8 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner. In the CI run of commit a35d36a, with the same benches, it took 3.26, 3.36 and 2.39 minutes of CPU time, while the converter runs there took about 0.55 of the time that they took on b0e1000, so the machine's speed sets the figure. The failure note on the model bench's time records the attempts.
 
 Planted fault
 -------------

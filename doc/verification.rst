@@ -441,7 +441,9 @@ In the CI run of commit b0e1000, ``.ci/run`` in a clean clone with an empty HOME
      - under 0.1 minutes
      - 0.1 minutes
 
-The converter runs took 11.68 minutes of one core at tt, 13.03 at ss and 10.73 at ff, and 11.39 to 12.14 in the three mismatch samples, the model's loop and noise runs and the Icarus build included (the bench's own cpu_minutes), within the 15 minutes budgeted for a converter run. In the CI run of commit 9c41645, with a 16-sample transfer run in place of the model's runs, they had taken 14.10, 15.35 and 13.17 minutes. The model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff, over the 4 minutes of the architecture's budget, which the pending list keeps (failure note on the model bench's time).
+The converter runs took 11.68 minutes of one core at tt, 13.03 at ss and 10.73 at ff, and 11.39 to 12.14 in the three mismatch samples, the model's loop and noise runs and the Icarus build included (the bench's own cpu_minutes), within the 15 minutes budgeted for a converter run. In the CI run of commit 9c41645, with a 16-sample transfer run in place of the model's runs, they had taken 14.10, 15.35 and 13.17 minutes. The model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff, over the 4 minutes of the architecture's budget (failure note on the model bench's time).
+
+The CI run of commit a35d36a, which changed only documents, plots, the pending list and one unit test, gave the same figures, row by row, in 1084 s (18 minutes) with 116.0 minutes of user time and 1.7 of system time, SIGNOFF PASS for both configurations. Its converter runs took 6.2 to 7.4 minutes of one core and its model runs 2.4 to 3.4, within their budgets, so the machine ran the same work 1.5 to 1.7 times as fast as in the run of b0e1000.
 
 The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismatch samples (CI run of commit 9c41645), against 2.70, 3.05 and 3.43 mW with the first bias cell, whose single small mirror moved every current.
 
@@ -484,5 +486,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 28 minutes
      - 11.7 minutes
      - the model bench's transfer deck at the default tolerance and its flash deck over seven rounds; 184.7 minutes of user time and 2.4 of system time in 1656 s
+   * - a35d36a
+     - 18 minutes
+     - 6.9 minutes
+     - documents only; the same figures on a faster machine, 116.0 minutes of user time and 1.7 of system time in 1084 s
 
 signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the runs of commits 67ff3f1 and b0e1000 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended 15 to 17 minutes into the check.

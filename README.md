@@ -40,7 +40,7 @@ All figures below come from the CI run of commit b0e1000 in a clean clone (`sign
 | Engine against its bit-true model, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | met |
 | Engine routed on sky130hd: violations, setup and hold slack at slow and fast corners | 0, 0 ns, 0 ns | flow | 0, 5.15 ns, 0.19 ns | | | met |
 
-Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.1 dB where an estimate held at 16 gives 38.4 dB, and the 8-bit word dout[9:2] gives 45.6 dB against 48.1 dB for dout[9:0], which is therefore the output word. The power rose from 2.94 to 3.88 mW at tt when the references of the bias cell became 20 and 36 units of the amplifiers' own devices, and the 3.0 mW stretch goal is not met. A converter run took 10.7 to 13.0 minutes of one core in CI, and the whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system). The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
+Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.1 dB where an estimate held at 16 gives 38.4 dB, and the 8-bit word dout[9:2] gives 45.6 dB against 48.1 dB for dout[9:0], which is therefore the output word. The power rose from 2.94 to 3.88 mW at tt when the references of the bias cell became 20 and 36 units of the amplifiers' own devices, and the 3.0 mW stretch goal is not met. A converter run took 10.7 to 13.0 minutes of one core in CI, and the whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system). The CI run of commit a35d36a, which changed only documents, gave the same figures in 18 minutes and 118 minutes of CPU time on a faster machine. The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
 
 ## Using it
 
