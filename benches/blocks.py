@@ -142,34 +142,38 @@ def loop_gains(folder, log, levels=OUTPUT_LEVELS):
 
 def noise_figures(log):
     """Unit capacitance and stage-1 input-referred noise of the noise deck's log"""
-    figures = noise_post.figures(log, float(os.environ["SIGNOFF_TEMP"]))
-    unit = float(re.findall(r"(?m)^unit_ff = ([-+0-9.eE]+)\s*$", log)[0]) * 1e-15
-    return unit, figures["total_uv"] * 1e-6
+    unit, _ = noise_post.printed(log)
+    return unit, noise_post.figures(log, float(os.environ["SIGNOFF_TEMP"]))["total_uv"] * 1e-6
+
+
+def summing_node_capacitors(text, cell, unit):
+    """Capacitance from each summing node of a cell to every other net, MIM units at the corner's density"""
+    pairs = netlists.capacitances(netlists.subcircuit(text, cell), unit / NOISE_UNIT_UM2)
+    positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
+
+    def both(plus, minus):
+        """mean of the two sides' capacitance to the nets plus and minus"""
+        if plus not in positive or minus not in negative:
+            raise netlists.NetlistError(f"{cell} has no capacitor from its summing node to {plus} or {minus}")
+        return (positive[plus] + negative[minus]) / 2
+
+    return both
 
 
 def stage1(text, unit, loop, offset=0.0, noise=0.0):
     """Stage 1 from the capacitors of mdac1_core in the netlist, each side averaged"""
-    pairs = netlists.capacitances(netlists.subcircuit(text, "mdac1_core"), unit / NOISE_UNIT_UM2)
-    positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
-
-    def both(plus, minus):
-        if plus not in positive or minus not in negative:
-            raise netlists.NetlistError(f"mdac1_core has no capacitor from its summing node to {plus} or {minus}")
-        return (positive[plus] + negative[minus]) / 2
-
+    both = summing_node_capacitors(text, "mdac1_core", unit)
     groups = tuple(both(f"bp{group}", f"bn{group}") for group in (1, 2, 3))
     return Stage1(groups=groups, injection=both("bpi", "bni"), balance=both("bpb", "bnb"),
                   feedback=both("resp", "resn"), loop=loop, offset=offset, noise=noise)
 
 
-def backend_stage(text, unit, loop, kelvin):
+def backend_stage(text, unit, loop, kelvin, thresholds):
     """A back-end stage from the capacitors of capsw15, with its sampling kT/C"""
-    pairs = netlists.capacitances(netlists.subcircuit(text, "capsw15"), unit / NOISE_UNIT_UM2)
-    positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
-    sampling = (positive["sp"] + negative["sn"]) / 2
-    feedback = (positive["fp"] + negative["fn"]) / 2
+    both = summing_node_capacitors(text, "capsw15", unit)
+    sampling, feedback = both("sp", "sn"), both("fp", "fn")
     return BackendStage(sampling=sampling, feedback=feedback, loop=loop,
-                        noise=ktc_noise(sampling + feedback, kelvin))
+                        noise=ktc_noise(sampling + feedback, kelvin), thresholds=tuple(thresholds))
 
 
 def scaled_gain(stage, target, passes=3):

@@ -13,7 +13,7 @@ import flash_post  # noqa: E402
 import s1_post  # noqa: E402
 from model import datapath  # noqa: E402
 from model.converter import VREF, Converter, parameters  # noqa: E402
-from model.spectrum import coherent_bin, sndr_sfdr  # noqa: E402
+from model.spectrum import coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 SAMPLES = 1 << 24
 RECORD = 1 << 16
@@ -43,12 +43,8 @@ transfer = s1_post.transfer(folder / "s1.data", blocks.SHORT_RAMP)
 
 # the model of this corner
 stage1 = blocks.stage1(netlist, unit, loops["stage1"], offset=transfer["offset_mv"] * 1e-3, noise=stage1_noise)
-backend = []
-for _ in range(4):
-    stage = blocks.backend_stage(netlist, unit, loops["backend"], kelvin)
-    # stages 2 to 5 are one cell driving the same load, so each takes stage 5's comparators
-    stage.thresholds = tuple(stage5)
-    backend.append(stage)
+# stages 2 to 5 are one cell driving the same load, so each is stage 5 with its comparators
+backend = [blocks.backend_stage(netlist, unit, loops["backend"], kelvin, stage5)] * 4
 converter = Converter(stage1, backend, flash=tuple(flash), seed=SEED)
 gain = stage1.gain()
 # kept beside the run for the datasheet's plots
@@ -56,8 +52,7 @@ gain = stage1.gain()
 
 
 def sine(count):
-    phase = 2 * np.pi * TONE / RECORD * np.arange(count) + 0.1
-    return AMPLITUDE * np.sin(phase)
+    return coherent_sine(AMPLITUDE, count, TONE, RECORD)
 
 
 # calibrated from the nominal estimate over 2^24 samples, judged on the last record
@@ -78,11 +73,8 @@ def held(target):
     model = Converter(scaled, backend, flash=tuple(flash), seed=SEED)
     vin = sine(HELD_SAMPLES)
     bits = datapath.injection_sign(datapath.injection_bits(HELD_SAMPLES))
-    plus = model.convert(vin, np.ones(HELD_SAMPLES, np.int64))
-    minus = model.convert(vin, -np.ones(HELD_SAMPLES, np.int64))
-    converged = np.mean(plus.backend - minus.backend) / 4
     words = model.convert(vin, bits)
-    dout = datapath.correct(words, datapath.gain_word(converged))
+    dout = datapath.correct(words, datapath.gain_word(model.converged_estimate(vin)))
     nominal = datapath.correct(words, datapath.GAIN_NOMINAL)
     return sndr_sfdr(dout, TONE)[0], sndr_sfdr(dout >> 2, TONE)[0], sndr_sfdr(nominal, TONE)[0]
 

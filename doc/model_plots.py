@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 from model import datapath  # noqa: E402
 from model.converter import VREF, from_parameters  # noqa: E402
-from model.spectrum import coherent_bin, sndr_sfdr  # noqa: E402
+from model.spectrum import coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 SAMPLES = 1 << 24
 RECORD = 1 << 16
@@ -27,7 +27,7 @@ forced.stage1 = blocks.scaled_gain(model.stage1, FORCED_GAIN)
 
 
 def sine(amplitude, count):
-    return amplitude * np.sin(2 * np.pi * TONE / RECORD * np.arange(count) + 0.1)
+    return coherent_sine(amplitude, count, TONE, RECORD)
 
 
 def save(axis, xlabel, ylabel, title, name, legend="lower right"):
@@ -74,9 +74,7 @@ save(axis, "frequency (fs)", "power (dBc)", f"dout[9:0], model at tt with stage 
      "model_spectrum.png", "lower left")
 
 # SNDR against input level with the estimate at its converged value
-plus = model.convert(sine(amplitude, RECORD), np.ones(RECORD, np.int64))
-minus = model.convert(sine(amplitude, RECORD), -np.ones(RECORD, np.int64))
-converged = datapath.gain_word(np.mean(plus.backend - minus.backend) / 4)
+converged = datapath.gain_word(model.converged_estimate(sine(amplitude, RECORD)))
 levels = np.arange(-60, 1, 3.0)
 sndr = [sndr_sfdr(datapath.correct(model.convert(sine(VREF * 10 ** (level / 20), RECORD), injection[:RECORD]),
                                    converged), TONE)[0] for level in levels]

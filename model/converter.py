@@ -110,6 +110,15 @@ class Converter:
             stage1[part], backend[part] = self._chunk(vin[part], injection[part])
         return datapath.Words(stage1, injection.astype(np.int64), backend)
 
+    def converged_estimate(self, vin):
+        """The estimate a that the engine settles on for this input, in units of Vref/64
+
+        It is the mean of half the step of 2 d_b between N = +1 and N = -1 for the same inputs,
+        so the signal's own part of d_b cancels sample by sample.
+        """
+        ones = np.ones(len(vin), np.int64)
+        return float(np.mean(self.convert(vin, ones).backend - self.convert(vin, -ones).backend) / 4)
+
     def _chunk(self, vin, injection):
         noise = self.generator.standard_normal
         thermometer = self.stage1.decide(vin)

@@ -1,3 +1,4 @@
+from functools import partial
 from itertools import accumulate
 from pathlib import Path
 from typing import NamedTuple
@@ -168,8 +169,7 @@ def reciprocal(gain):
     gain = int(gain)
     if not -(1 << 31) <= gain < (1 << 31):
         raise ValueError(f"gain word {gain} is wider than 32 bits")
-    gain = min(max(gain, GAIN_MIN), GAIN_MAX)
-    return (1 << (GAIN_FRACTION + RECIPROCAL_FRACTION)) // gain
+    return _reciprocal_of(np.clip(gain, GAIN_MIN, GAIN_MAX)).item()
 
 
 def correct(words, gain):
@@ -223,8 +223,7 @@ def calibrate(words, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=SPAN_WINDO
     eligible = ((stage1 == -1) | (stage1 == 0)) & span_enable(words, window)
     chosen = np.flatnonzero(eligible)
     targets = ((injection[chosen] * backend[chosen]) << 24).tolist()
-    half = 1 << (shift - 1)
-    after = np.fromiter(accumulate(targets, lambda a, x: a + ((x - a + half) >> shift), initial=int(start)),
+    after = np.fromiter(accumulate(targets, partial(estimator_step, shift=shift), initial=int(start)),
                         dtype=np.int64, count=len(targets) + 1)
     del targets, chosen
     updates_before = np.cumsum(eligible) - eligible
@@ -240,7 +239,7 @@ def calibrate(words, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=SPAN_WINDO
     valid = index >= first
     division = np.maximum(index - first, 0) // DIVIDE_CYCLES
     divisor = np.where(valid, latched[division], start)
-    table = (1 << (GAIN_FRACTION + RECIPROCAL_FRACTION)) // np.clip(latched, GAIN_MIN, GAIN_MAX)
+    table = _reciprocal_of(np.clip(latched, GAIN_MIN, GAIN_MAX))
     reciprocals = np.where(valid, table[division], RECIPROCAL_NOMINAL)
 
     dout = _corrected(stage1, injection, backend, reciprocals)
@@ -282,7 +281,6 @@ def simulate(words, controls, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=S
     stage1, injection, backend = stage1.tolist(), injection.tolist(), backend.tolist()
 
     window_mask = (1 << window) - 1
-    half = 1 << (shift - 1)
     hold_count = span_count = span_high = span_low = 0
     span_on = False
     estimate = int(start)
@@ -320,9 +318,7 @@ def simulate(words, controls, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=S
             middle = stage1[sample] in (-1, 0)
             update = middle and span_on and not hold and hold_count == 0
             target = injection[sample] * backend[sample] << 24
-            product = backend[sample] * reciprocal_word
-            corrected = (128 * (2 * stage1[sample] + 1) - 64 * injection[sample]
-                         + ((product + (1 << (PRODUCT_SHIFT - 1))) >> PRODUCT_SHIFT))
+            corrected = int(_corrected(stage1[sample], injection[sample], backend[sample], reciprocal_word))
         else:
             update = False
 
@@ -332,7 +328,7 @@ def simulate(words, controls, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=S
                 span_on = high_next - low_next >= SPAN_MIN
             span_count = (span_count + 1) & window_mask
             span_high, span_low = high_next, low_next
-            dout = min(max(corrected, DOUT_MIN), DOUT_MAX)
+            dout = corrected
         valid = word_valid and not stale
         fault = estimate < FAULT_LOW or estimate > FAULT_HIGH
         if hold:
@@ -344,7 +340,7 @@ def simulate(words, controls, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=S
         if load:
             estimate = _signed32(shadow & 0xFFFFFFFF)
         elif update:
-            estimate = estimate + ((target - estimate + half) >> shift)
+            estimate = estimator_step(estimate, target, shift)
 
         if shifting and not shift_last:
             shadow = previous_estimate & 0xFFFFFFFF
@@ -359,7 +355,7 @@ def simulate(words, controls, start=GAIN_NOMINAL, shift=ESTIMATE_SHIFT, window=S
             divisor = min(max(previous_estimate, GAIN_MIN), GAIN_MAX)
             divide_step = 1
         elif divide_step == DIVIDE_CYCLES - 1:
-            reciprocal_word = (1 << (GAIN_FRACTION + RECIPROCAL_FRACTION)) // divisor
+            reciprocal_word = int(_reciprocal_of(divisor))
             stale = False
             divide_step = 0
         else:
@@ -416,6 +412,10 @@ def _fields(words):
     if not stage1.shape == injection.shape == backend.shape:
         raise ValueError("word fields differ in length")
     return stage1, injection, backend
+
+
+def _reciprocal_of(limited):
+    return (1 << (GAIN_FRACTION + RECIPROCAL_FRACTION)) // limited
 
 
 def _corrected(stage1, injection, backend, reciprocal_word):

@@ -15,6 +15,11 @@ def coherent_bin(count, fraction):
     return found if found % 2 else found + 1
 
 
+def coherent_sine(amplitude, count, tone, record, start=0, phase=0.1):
+    """amplitude sin(2 pi tone k / record + phase) for samples k = start .. start + count - 1"""
+    return amplitude * np.sin(2 * np.pi * tone / record * (start + np.arange(count)) + phase)
+
+
 def sndr_sfdr(codes, tone):
     """SNDR and SFDR in dB of a coherent record, the tone in bin tone and DC left out"""
     codes = np.asarray(codes, float)

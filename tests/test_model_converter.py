@@ -11,7 +11,7 @@ import blocks  # noqa: E402
 from model import datapath  # noqa: E402
 from model.converter import VREF, BackendStage, Converter, Stage1, closed_loop, ktc_noise  # noqa: E402
 from model.loop import LoopGain  # noqa: E402
-from model.spectrum import coherent_bin, sndr_sfdr  # noqa: E402
+from model.spectrum import coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 UNIT = 100e-15
 IDEAL = LoopGain([-1.0, 1.0], [1e12, 1e12])
@@ -81,15 +81,13 @@ def test_ideal_converter_words_correct_to_the_input():
 def test_truncated_word_loses_only_away_from_two():
     count = 1 << 14
     tone = coherent_bin(count, 0.3)
-    vin = VREF * 10 ** (-1 / 20) * np.sin(2 * np.pi * tone * np.arange(count) / count + 0.1)
+    vin = coherent_sine(VREF * 10 ** (-1 / 20), count, tone, count)
     results = {}
     for target in (1.92, 2.00):
         first = blocks.scaled_gain(stage1(), target)
         assert first.gain() == pytest.approx(target, abs=1e-6)
         model = converter(first)
-        plus = model.convert(vin, np.ones(count, np.int64))
-        minus = model.convert(vin, -np.ones(count, np.int64))
-        converged = np.mean(plus.backend - minus.backend) / 4
+        converged = model.converged_estimate(vin)
         assert converged == pytest.approx(8 * target, rel=1e-3)
         bits = datapath.injection_sign(datapath.injection_bits(count))
         dout = datapath.correct(model.convert(vin, bits), datapath.gain_word(converged))

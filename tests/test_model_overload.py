@@ -11,7 +11,7 @@ import blocks  # noqa: E402
 from model import datapath  # noqa: E402
 from model.converter import VREF, BackendStage, Converter, Stage1  # noqa: E402
 from model.loop import LoopGain  # noqa: E402
-from model.spectrum import coherent_bin, sndr_sfdr  # noqa: E402
+from model.spectrum import coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 UNIT = 100e-15
 LOOP = LoopGain([-0.6, 0.0, 0.6], [400.0, 600.0, 400.0])
@@ -26,18 +26,13 @@ def model(gain):
 
 
 def sine(amplitude, count, start=0):
-    return amplitude * np.sin(2 * np.pi * TONE / RECORD * (start + np.arange(count)) + 0.1)
-
-
-def converged(converter, vin):
-    ones = np.ones(len(vin), np.int64)
-    return np.mean(converter.convert(vin, ones).backend - converter.convert(vin, -ones).backend) / 4
+    return coherent_sine(amplitude, count, TONE, RECORD, start)
 
 
 @pytest.mark.parametrize("gain", [1.92, 2.08])
 def test_overload_keeps_the_estimate_and_the_sndr(gain):
     converter = model(gain)
-    in_range = converged(converter, sine(VREF * 10 ** (-1 / 20), RECORD))
+    in_range = converter.converged_estimate(sine(VREF * 10 ** (-1 / 20), RECORD))
     overload = 1 << 21
     bits = datapath.injection_sign(datapath.injection_bits(overload + RECORD))
 
@@ -55,7 +50,7 @@ def test_overload_keeps_the_estimate_and_the_sndr(gain):
 
 def test_an_update_on_every_code_would_drag_it():
     converter = model(1.92)
-    in_range = converged(converter, sine(VREF * 10 ** (-1 / 20), RECORD))
+    in_range = converter.converged_estimate(sine(VREF * 10 ** (-1 / 20), RECORD))
     vin = sine(1.0, 1 << 18)
     words = converter.convert(vin, datapath.injection_sign(datapath.injection_bits(len(vin))))
     # the mean of N d_b that an estimator taking every sample would settle on

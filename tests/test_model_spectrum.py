@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.spectrum import SpectrumError, coherent_bin, sndr_sfdr  # noqa: E402
+from model.spectrum import SpectrumError, coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 COUNT = 1 << 14
 
@@ -54,3 +54,10 @@ def test_bad_records():
         sndr_sfdr(tone(signal), COUNT // 2)
     with pytest.raises(SpectrumError):
         sndr_sfdr(np.zeros(COUNT), signal)
+
+
+def test_coherent_sine_known_values():
+    record = coherent_sine(2.0, 4, 1, 8, phase=0.0)
+    assert record == pytest.approx([0.0, 2 * np.sin(np.pi / 4), 2.0, 2 * np.sin(3 * np.pi / 4)])
+    # a later start continues the same wave
+    assert coherent_sine(2.0, 2, 1, 8, start=2, phase=0.0) == pytest.approx(record[2:])
