@@ -490,5 +490,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 18 minutes
      - 6.9 minutes
      - documents only; the same figures on a faster machine, 116.0 minutes of user time and 1.7 of system time in 1084 s
+   * - 8b839a3
+     - 20 minutes
+     - 8.0 minutes
+     - the model's converged estimate, coherent sine, estimator step, reciprocal and correction each written once; the same figures row by row, model runs of 2.6 to 3.3 minutes of one core, 128.9 minutes of user time and 1.8 of system time in 1190 s
 
 signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the runs of commits 67ff3f1 and b0e1000 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended 15 to 17 minutes into the check.
