@@ -11,11 +11,15 @@ all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit line
+# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit line.
+# xschem 3.4.7 writes no parameters on the top .subckt line, so a cell's parameters and their
+# defaults are taken from the template line of its schematic's K block and appended there.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
-	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@parameters=$$(sed -n 's/^template="\(.*\)"}\{0,1\}$$/\1/p' $<); \
+	if [ -n "$$parameters" ]; then sed -i "s/^\.subckt $* .*/& $$parameters/" $@; fi
 
 # Magic writes build/layout/mdac1_core.gds and the device cells beside it. It exits 0 after a
 # script error, so the target checks that the layout is there.

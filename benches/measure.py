@@ -83,6 +83,19 @@ def switch_instance(netlist, subckt, model, gate, channel):
     raise MeasureError(f"no {model} in {subckt} with gate {gate} between {' and '.join(channel)}")
 
 
+def supply_instances(netlist, subckt, model, gate, rail):
+    """Names of the instances of a model in a subcircuit with that gate and one channel end on the rail.
+
+    An amplifier's current sources are found so, by their bias gate and their supply, because an
+    extracted core renumbers its devices.
+    """
+    found = [words[0] for words in subcircuit_devices(netlist, subckt, model)
+             if words[2] == gate and rail in (words[1], words[3])]
+    if not found:
+        raise MeasureError(f"no {model} in {subckt} with gate {gate} and a channel end on {rail}")
+    return found
+
+
 def opening_instants(time, gate, source, threshold):
     """Times at which an n-channel switch opens, its gate falling through its source plus its threshold."""
     time, gate, source, threshold = (np.asarray(wave, float) for wave in (time, gate, source, threshold))

@@ -293,3 +293,29 @@ def test_switch_instance_fails_when_missing():
         measure.switch_instance(CORE, "absent", lvt, "phi1e", ("xp", "vcm"))
     with pytest.raises(measure.MeasureError):
         measure.switch_instance("", "core", lvt, "phi1e", ("xp", "vcm"))
+
+
+AMPLIFIER = """.subckt amplifier foldp foldn replicafold outp vbp vbcp vdd vss
+XM4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=32 m=14
+XM5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=32 m=14
+XM6 outp vbcp foldp vdd sky130_fd_pr__pfet_01v8 l=0.5 w=48
+XM30 replicafold vbp vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=32 m=3
+.ends amplifier
+"""
+
+
+def test_supply_instances_sources_only():
+    pfet = "sky130_fd_pr__pfet_01v8"
+    assert measure.supply_instances(AMPLIFIER, "amplifier", pfet, "vbp", "vdd") == ["XM4", "XM5", "XM30"]
+    extracted = ".subckt amplifier vbp vdd\nX7 vdd vbp foldn vdd sky130_fd_pr__pfet_01v8 w=32 l=2\n.ends\n"
+    assert measure.supply_instances(extracted, "amplifier", pfet, "vbp", "vdd") == ["X7"]
+
+
+def test_supply_instances_fails_when_missing():
+    pfet = "sky130_fd_pr__pfet_01v8"
+    with pytest.raises(measure.MeasureError):
+        measure.supply_instances(AMPLIFIER, "amplifier", pfet, "vbcp", "vss")
+    with pytest.raises(measure.MeasureError):
+        measure.supply_instances(AMPLIFIER, "absent", pfet, "vbp", "vdd")
+    with pytest.raises(measure.MeasureError):
+        measure.supply_instances("garbled", "amplifier", pfet, "vbp", "vdd")

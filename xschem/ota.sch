@@ -1,6 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {}
+K {type=subcircuit
+template="scale=1"
+}
 V {}
 S {}
 E {}
@@ -17,7 +19,7 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=vbcn}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=vbcp}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.3 W=12 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.3 W=12 nf=4 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -26,7 +28,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {input pair, lvt for tail headroom at 0.9 V, gm near 1 mS at ss and 85 C} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.3 W=12 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.3 W=12 nf=4 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -34,7 +36,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=foldp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=32 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=32 nf=16 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,7 +45,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
 T {tail, 16 bias units} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=0.5 W=112 nf=28 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=0.5 W=112 nf=28 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -52,7 +54,7 @@ C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 620 -330 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 lab=vdd}
 T {sources, 14 bias units at 1.25 uA/um, saturated up to 1.25 V out at 1.71 V} 640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5 L=0.5 W=112 nf=28 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5 L=0.5 W=112 nf=28 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -60,7 +62,7 @@ C {lab_pin.sym} 920 -270 0 0 {name=l17 lab=foldn}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 920 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 -300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6 L=0.5 W=48 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6 L=0.5 W=48 nf=12 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -69,7 +71,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l22 lab=vbcp}
 C {lab_pin.sym} 620 -30 0 0 {name=l23 lab=foldp}
 C {lab_pin.sym} 620 0 0 0 {name=l24 lab=vdd}
 T {pmos cascodes} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M7 L=0.5 W=48 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M7 L=0.5 W=48 nf=12 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -77,7 +79,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 880 0 0 0 {name=l26 lab=vbcp}
 C {lab_pin.sym} 920 -30 0 0 {name=l27 lab=foldn}
 C {lab_pin.sym} 920 0 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M8 L=0.5 W=12 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M8 L=0.5 W=12 nf=6 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -86,7 +88,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l30 lab=vbcn}
 C {lab_pin.sym} 620 330 0 0 {name=l31 lab=sinkp}
 C {lab_pin.sym} 620 300 0 0 {name=l32 lab=vss}
 T {nmos cascodes} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M9 L=0.5 W=12 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M9 L=0.5 W=12 nf=6 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +96,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 920 330 0 0 {name=l35 lab=sinkn}
 C {lab_pin.sym} 920 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=0.5 W=12 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=0.5 W=12 nf=6 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -103,7 +105,7 @@ C {lab_pin.sym} 580 600 0 0 {name=l38 lab=cmfbgate}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l40 lab=vss}
 T {sinks, 6 bias units, common-mode control} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=0.5 W=12 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=0.5 W=12 nf=6 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -299,7 +301,7 @@ C {lab_pin.sym} 2500 1030 0 0 {name=l139 lab=vss}
 C {capa.sym} 2700 1000 0 0 {name=C15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2700 970 0 0 {name=l140 lab=bottomn2}
 C {lab_pin.sym} 2700 1030 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M30 L=0.5 W=24 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M30 L=0.5 W=24 nf=6 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -307,7 +309,7 @@ C {lab_pin.sym} 2420 -270 0 0 {name=l142 lab=replicafold}
 C {lab_pin.sym} 2380 -300 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 2420 -330 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} 2420 -300 0 0 {name=l145 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M31 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M31 L=0.5 W=8 nf=2 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -315,7 +317,7 @@ C {lab_pin.sym} 2420 30 0 0 {name=l146 lab=vsink}
 C {lab_pin.sym} 2380 0 0 0 {name=l147 lab=vbcp}
 C {lab_pin.sym} 2420 -30 0 0 {name=l148 lab=replicafold}
 C {lab_pin.sym} 2420 0 0 0 {name=l149 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M32 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M32 L=0.5 W=2 nf=1 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -323,7 +325,7 @@ C {lab_pin.sym} 2420 270 0 0 {name=l150 lab=vsink}
 C {lab_pin.sym} 2380 300 0 0 {name=l151 lab=vbcn}
 C {lab_pin.sym} 2420 330 0 0 {name=l152 lab=replicasink}
 C {lab_pin.sym} 2420 300 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=2 nf=1 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -331,7 +333,7 @@ C {lab_pin.sym} 2420 570 0 0 {name=l154 lab=replicasink}
 C {lab_pin.sym} 2380 600 0 0 {name=l155 lab=vsink}
 C {lab_pin.sym} 2420 630 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M34 L=0.3 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M34 L=0.3 W=3 nf=1 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -339,7 +341,7 @@ C {lab_pin.sym} 2720 -30 0 0 {name=l158 lab=replicafold}
 C {lab_pin.sym} 2680 0 0 0 {name=l159 lab=vcm}
 C {lab_pin.sym} 2720 30 0 0 {name=l160 lab=replicatail}
 C {lab_pin.sym} 2720 0 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M35 L=0.5 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M35 L=0.5 W=4 nf=2 mult='scale'
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
