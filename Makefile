@@ -78,12 +78,12 @@ clean:
 CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
 CROSSING_NAMES := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
 # longest first, since make starts them in this order
-CROSSING_BENCHES := adc s1 settle backend_settle loop startup comparator clkgen bootstrap flash noise
+CROSSING_BENCHES := adc s1 model settle backend_settle loop startup comparator clkgen bootstrap flash noise
 
-# The stage-1 transfer and the converter are long, and run only at the low supply and 85 C,
-# where the edge of phi2 moved the stage-1 residue most.
+# The stage-1 transfer, the converter and the model are long, and run only at the low supply and
+# 85 C, where the edge of phi2 moved the stage-1 residue most and gm is lowest.
 LOW_SUPPLY_CORNERS := ss_hot:85 ff_low:85
-crossing-s1 crossing-adc: CROSSING_PAIRS = $(LOW_SUPPLY_CORNERS)
+crossing-s1 crossing-adc crossing-model: CROSSING_PAIRS = $(LOW_SUPPLY_CORNERS)
 crossing-%: CROSSING_PAIRS ?= $(CROSSING_CORNERS)
 
 .PHONY: crossings

@@ -151,7 +151,7 @@ sources = [(data[:, 4], -data[:, 5]), (data[:, 6], -data[:, 7]), (data[:, 8], -d
 power = sum(abs(average_power(time, [volts], [amps], start, stop)) for volts, amps in sources)
 
 # supply power of each block and of each amplifier over the same window, and the references'
-powers = read_table(folder / "power.data", 1 + len(BLOCKS) + len(source_vectors))
+powers = read_table(folder / "power.data", 2 + len(BLOCKS) + len(source_vectors))
 supply = powers[:, 1]
 block_power = {block: average_power(powers[:, 0], [supply], [powers[:, 2 + index]], start, stop)
                for index, block in enumerate(BLOCKS)}

@@ -7,9 +7,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import read_table, value_at  # noqa: E402
+from model.spectrum import sndr_sfdr  # noqa: E402
 import s1_post  # noqa: E402
+
+# the converter bench's sine has 19 cycles in its 64 samples
+RECORD_TONE = 19
 
 runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "adc" / "spec"
 
@@ -47,5 +52,22 @@ def converter_codes(folder):
          "converter_codes.png")
 
 
+def record_spectrum(folder):
+    """Spectrum of the converter's 64 words beside an ideal 8-bit quantizer of the same sampled inputs"""
+    codes = np.loadtxt(folder / "codes.txt")
+    ideal = np.clip(np.round(codes[:, 1] * 128 / 0.8), -128, 127) * 4
+    _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for words, marker, name in ((codes[:, 2], "o", "dout"), (ideal, "x", "ideal 8-bit quantizer")):
+        sndr, _ = sndr_sfdr(words, RECORD_TONE)
+        power = np.abs(np.fft.rfft(words - np.mean(words))) ** 2
+        level = 10 * np.log10(np.maximum(power / power[RECORD_TONE], 1e-12))
+        axis.plot(np.arange(len(level))[1:] / len(words), level[1:], marker, markersize=3,
+                  label=f"{name}, SNDR {sndr:.1f} dB")
+    axis.set_ylim(-90, 5)
+    save(axis, "frequency (fs)", "power (dB of the tone)", "Whole converter at tt, extracted stage-1 core, 64 words",
+         "lower right", "converter_spectrum.png")
+
+
 stage1_transfer(runs / "s1" / "tt")
 converter_codes(runs / "adc" / "tt")
+record_spectrum(runs / "adc" / "tt")
