@@ -76,7 +76,9 @@ clean:
 # Each corner is NAME:TEMP. The temperature is given again with --at, because a row's own
 # list of temperatures would otherwise replace the corner's and start one run for each.
 CROSSING_CORNERS := ss_hot:85 ff_low:85 ss_passives_low:-40 ff_passives_high:85
-CROSSING_NAMES := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
+# the back-end settling deck also runs at the locked slow corner, cold, where no bench of CI runs it
+BACKEND_CORNERS := $(CROSSING_CORNERS) ss:-40
+CROSSING_NAMES := $(foreach corner,$(BACKEND_CORNERS),$(firstword $(subst :, ,$(corner))))
 # longest first, since make starts them in this order
 CROSSING_BENCHES := adc s1 model settle backend_settle loop startup comparator clkgen bootstrap flash noise
 
@@ -84,6 +86,7 @@ CROSSING_BENCHES := adc s1 model settle backend_settle loop startup comparator c
 # 85 C, where the edge of phi2 moved the stage-1 residue most and gm is lowest.
 LOW_SUPPLY_CORNERS := ss_hot:85 ff_low:85
 crossing-s1 crossing-adc crossing-model: CROSSING_PAIRS = $(LOW_SUPPLY_CORNERS)
+crossing-backend_settle: CROSSING_PAIRS = $(BACKEND_CORNERS)
 crossing-%: CROSSING_PAIRS ?= $(CROSSING_CORNERS)
 
 .PHONY: crossings
