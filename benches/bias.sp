@@ -25,17 +25,17 @@ xm1 foldn vcm tail vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=12 nf=4 ad='int((nf+1
 xm2 foldp vcm tail vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=12 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* tail, 16 nmos units
-xm3 tail vbn tailsink vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=16 ad='int((nf+1)/2) * W/nf * 0.29'
+* tail, 16 long nmos units
+xm3 tail vbn tailsink vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* folding sources, 14 pmos units each
-xm4 foldp vbp sourcep vdd sky130_fd_pr__pfet_01v8 L=0.5 W=112 nf=28 ad='int((nf+1)/2) * W/nf * 0.29'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=16 m=16
+* folding sources, 14 long pmos units each
+xm4 foldp vbp sourcep vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm5 foldn vbp sourcen vdd sky130_fd_pr__pfet_01v8 L=0.5 W=112 nf=28 ad='int((nf+1)/2) * W/nf * 0.29'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=14 m=14
+xm5 foldn vbp sourcen vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=14 m=14
 * pmos cascodes into the held outputs
 xm6 outn vbcp foldp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=12 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -45,28 +45,28 @@ xm7 outp vbcp foldn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=12 ad='int((nf+1)/
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * replica branch that sets the sink gate level, as in the amplifier
-xm30 replicafold vbp replicasource vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'
+xm30 replicafold vbp replicasource vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=3 m=3
 xm31 vsink vbcp replicafold vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xm32 vsink vbcn replicasink vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm33 replicasink vsink vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+xm33 replicasink vsink vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xm34 replicafold vcm replicatail vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm35 replicatail vbn replicatailsink vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
+xm35 replicatail vbn replicatailsink vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 
 * The drawn stage-1 core's copies as its merged extraction gives them, one instance per set of
-* fingers. The kit scales mismatch and corner shifts by each instance's width, so the 2 um tail
-* fingers spread more and move further over the corners than the schematic's 32 um tail.
+* fingers. The long units of its sources, tail and replica are written from the core's schematic
+* until its layout is drawn with them.
 vsense_core_sourcep vdd core_sourcep 0
 vsense_core_sourcen vdd core_sourcen 0
 vsense_core_tail core_tailsink vss 0
@@ -78,28 +78,28 @@ xcore3 core_foldn vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.4
 + mult=8 m=8
 xcore4 core_foldp vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.435 pd=4.935 ps=3.29 l=0.6 w=3
 + mult=8 m=8
-xcore7 core_tail vbn core_tailsink vss sky130_fd_pr__nfet_01v8 ad=0.3625 as=0.29 pd=2.8625 ps=2.29 l=0.5 w=2
+xcore7 core_tail vbn core_tailsink vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=2 w=8
 + mult=16 m=16
-xcore12 core_foldp vbp core_sourcep vdd sky130_fd_pr__pfet_01v8 ad=0.621429 as=0.58 pd=4.59643 ps=4.29 l=0.5 w=4
-+ mult=28 m=28
-xcore9 core_foldn vbp core_sourcen vdd sky130_fd_pr__pfet_01v8 ad=0.621429 as=0.58 pd=4.59643 ps=4.29 l=0.5 w=4
-+ mult=28 m=28
+xcore12 core_foldp vbp core_sourcep vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=2 w=32
++ mult=14 m=14
+xcore9 core_foldn vbp core_sourcen vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=2 w=32
++ mult=14 m=14
 xcore23 core_foldp vbcp core_outn vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=0.676667 pd=4.29 ps=5.005 l=0.5 w=4
 + mult=12 m=12
 xcore0 core_foldn vbcp core_outp vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=0.676667 pd=4.29 ps=5.005 l=0.5 w=4
 + mult=12 m=12
-xcore121 core_replicafold vbp core_replicasource vdd sky130_fd_pr__pfet_01v8 ad=0.773333 as=0.58 pd=5.72 ps=4.29
-+ l=0.5 w=4 mult=6 m=6
+xcore121 core_replicafold vbp core_replicasource vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58
++ l=2 w=32 mult=3 m=3
 xcore58 core_replicafold vbcp core_vsink vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=1.16 pd=4.29 ps=8.58 l=0.5 w=4
 + mult=2 m=2
 xcore123 core_replicasink vbcn core_vsink vss sky130_fd_pr__nfet_01v8 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5 w=2
 + mult=1 m=1
-xcore236 core_replicasink core_vsink vss vss sky130_fd_pr__nfet_01v8 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5 w=2
-+ mult=1 m=1
+xcore236 core_replicasink core_vsink vss vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ l=2 w=8 mult=1 m=1
 xcore279 core_replicafold vcm core_replicatail vss sky130_fd_pr__nfet_01v8_lvt ad=0.87 as=0.435 pd=6.58 ps=3.29
 + l=0.6 w=3 mult=2 m=2
-xcore22 core_replicatail vbn core_replicatailsink vss sky130_fd_pr__nfet_01v8 ad=0.58 as=0.29 pd=4.58 ps=2.29
-+ l=0.5 w=2 mult=2 m=2
+xcore22 core_replicatail vbn core_replicatailsink vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ l=2 w=8 mult=2 m=2
 
 .control
 op

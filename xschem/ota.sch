@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=foldp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=32 nf=16 mult='scale'
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=2 W=8 nf=1 mult="'max(2, 2*nint(8*scale))'"
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {tail, 16 bias units} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=0.5 W=112 nf=28 mult='scale'
+T {tail, 16 long bias units, an even number at every scale} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4 L=2 W=32 nf=1 mult="'max(1, nint(14*scale))'"
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -53,8 +53,8 @@ C {lab_pin.sym} 620 -270 0 0 {name=l13 lab=foldp}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 620 -330 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 lab=vdd}
-T {sources, 14 bias units at 1.25 uA/um, saturated up to 1.25 V out at 1.71 V} 640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5 L=0.5 W=112 nf=28 mult='scale'
+T {sources, 14 long bias units, whole units at every scale, saturated up to 1.25 V out at 1.71 V} 640 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5 L=2 W=32 nf=1 mult="'max(1, nint(14*scale))'"
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 920 330 0 0 {name=l35 lab=sinkn}
 C {lab_pin.sym} 920 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=0.5 W=12 nf=6 mult='scale'
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2'"
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 620 570 0 0 {name=l37 lab=sinkp}
 C {lab_pin.sym} 580 600 0 0 {name=l38 lab=cmfbgate}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l40 lab=vss}
-T {sinks, 6 bias units, common-mode control} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=0.5 W=12 nf=6 mult='scale'
+T {sinks, 6 long bias units, common-mode control, the sources less half the tail at every scale} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2'"
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,18 +118,18 @@ C {lab_pin.sym} 1200 570 0 0 {name=l45 lab=cmfb}
 C {lab_pin.sym} 1200 630 0 0 {name=l46 lab=cmfbgate}
 C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=vss}
 T {The gate resistor gives the loop bench a place to break the common-mode loop.} 1220 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W='7.07*sqrt(scale)' L='7.07*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l48 lab=cmfb}
 C {lab_pin.sym} 1200 30 0 0 {name=l49 lab=outp}
-T {sensing, twice each bank capacitor for a fast start, large so that clock coupling into the floating node moves the common mode little} 1220 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+T {sensing, twice each bank capacitor for a fast start, large so that clock coupling into the floating node moves the common mode little, area and banks in proportion to scale} 1220 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W='7.07*sqrt(scale)' L='7.07*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l50 lab=cmfb}
 C {lab_pin.sym} 1500 30 0 0 {name=l51 lab=outn}
 T {bank 1, across the sensing capacitors in phi1} 0 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l52 lab=top1}
 C {lab_pin.sym} 0 1030 0 0 {name=l53 lab=bottomp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l54 lab=top1}
 C {lab_pin.sym} 300 1030 0 0 {name=l55 lab=bottomn1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
@@ -198,10 +198,10 @@ C {lab_pin.sym} 1780 1300 0 0 {name=l85 lab=phi2}
 C {lab_pin.sym} 1820 1330 0 0 {name=l86 lab=bottomn1}
 C {lab_pin.sym} 1820 1300 0 0 {name=l87 lab=vss}
 T {bank 2, across the sensing capacitors in phi2} 0 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l88 lab=top2}
 C {lab_pin.sym} 0 1730 0 0 {name=l89 lab=bottomp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l90 lab=top2}
 C {lab_pin.sym} 300 1730 0 0 {name=l91 lab=bottomn2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1700 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1
@@ -301,7 +301,7 @@ C {lab_pin.sym} 2500 1030 0 0 {name=l139 lab=vss}
 C {capa.sym} 2700 1000 0 0 {name=C15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2700 970 0 0 {name=l140 lab=bottomn2}
 C {lab_pin.sym} 2700 1030 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M30 L=0.5 W=24 nf=6 mult='scale'
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M30 L=2 W=32 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 2420 -270 0 0 {name=l142 lab=replicafold}
 C {lab_pin.sym} 2380 -300 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 2420 -330 0 0 {name=l144 lab=vdd}
 C {lab_pin.sym} 2420 -300 0 0 {name=l145 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M31 L=0.5 W=8 nf=2 mult='scale'
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M31 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 2420 30 0 0 {name=l146 lab=vsink}
 C {lab_pin.sym} 2380 0 0 0 {name=l147 lab=vbcp}
 C {lab_pin.sym} 2420 -30 0 0 {name=l148 lab=replicafold}
 C {lab_pin.sym} 2420 0 0 0 {name=l149 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M32 L=0.5 W=2 nf=1 mult='scale'
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M32 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 2420 270 0 0 {name=l150 lab=vsink}
 C {lab_pin.sym} 2380 300 0 0 {name=l151 lab=vbcn}
 C {lab_pin.sym} 2420 330 0 0 {name=l152 lab=replicasink}
 C {lab_pin.sym} 2420 300 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=2 nf=1 mult='scale'
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 2420 570 0 0 {name=l154 lab=replicasink}
 C {lab_pin.sym} 2380 600 0 0 {name=l155 lab=vsink}
 C {lab_pin.sym} 2420 630 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M34 L=0.3 W=3 nf=1 mult='scale'
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M34 L=0.3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 2720 -30 0 0 {name=l158 lab=replicafold}
 C {lab_pin.sym} 2680 0 0 0 {name=l159 lab=vcm}
 C {lab_pin.sym} 2720 30 0 0 {name=l160 lab=replicatail}
 C {lab_pin.sym} 2720 0 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M35 L=0.5 W=4 nf=2 mult='scale'
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M35 L=2 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 2720 270 0 0 {name=l162 lab=replicatail}
 C {lab_pin.sym} 2680 300 0 0 {name=l163 lab=vbn}
 C {lab_pin.sym} 2720 330 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 2720 300 0 0 {name=l165 lab=vss}
-T {replica of one folded half, each device one finger or a few of its original at the same current a finger, whose sink gate is the bank reference} 2380 -420 0 0 0.2 0.2 {}
-T {6 of the 28 fingers of M4} 2440 -340 0 0 0.2 0.2 {}
-T {two fingers of the tail and one of M1} 2740 -40 0 0 0.2 0.2 {}
-T {one finger each of M8 and M10, drain as in M10} 2440 560 0 0 0.2 0.2 {}
+T {replica of one folded half at the same current a unit, whose sink gate is the bank reference, full size at every scale since its sink is one unit} 2380 -420 0 0 0.2 0.2 {}
+T {3 of the 14 units of M4} 2440 -340 0 0 0.2 0.2 {}
+T {two units of the tail and one finger of M1} 2740 -40 0 0 0.2 0.2 {}
+T {one unit of M10 and one finger of M8, drain as in M10} 2440 560 0 0 0.2 0.2 {}
