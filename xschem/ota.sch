@@ -96,7 +96,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 920 330 0 0 {name=l35 lab=sinkn}
 C {lab_pin.sym} 920 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2'"
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M10 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 620 570 0 0 {name=l37 lab=sinkp}
 C {lab_pin.sym} 580 600 0 0 {name=l38 lab=cmfbgate}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l40 lab=vss}
-T {sinks, 6 long bias units, common-mode control, the sources less half the tail at every scale} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2'"
+T {common-mode control, one long unit of the sinks at every scale} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M11 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,18 +118,18 @@ C {lab_pin.sym} 1200 570 0 0 {name=l45 lab=cmfb}
 C {lab_pin.sym} 1200 630 0 0 {name=l46 lab=cmfbgate}
 C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=vss}
 T {The gate resistor gives the loop bench a place to break the common-mode loop.} 1220 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W='7.07*sqrt(scale)' L='7.07*sqrt(scale)' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W='6.12*sqrt(scale)' L='6.12*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l48 lab=cmfb}
 C {lab_pin.sym} 1200 30 0 0 {name=l49 lab=outp}
-T {sensing, twice each bank capacitor for a fast start, large so that clock coupling into the floating node moves the common mode little, area and banks in proportion to scale} 1220 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W='7.07*sqrt(scale)' L='7.07*sqrt(scale)' MF=1 spiceprefix=X}
+T {sensing, twice each bank capacitor for a fast start, 6.12 um square at scale 1, so that the banks charge the floating node from 0 V within a few periods (at 7.07 um the flash row missed at ss), area and banks in proportion to scale} 1220 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2 model=cap_mim_m3_1 W='6.12*sqrt(scale)' L='6.12*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l50 lab=cmfb}
 C {lab_pin.sym} 1500 30 0 0 {name=l51 lab=outn}
 T {bank 1, across the sensing capacitors in phi1} 0 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W='4.33*sqrt(scale)' L='4.33*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l52 lab=top1}
 C {lab_pin.sym} 0 1030 0 0 {name=l53 lab=bottomp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C4 model=cap_mim_m3_1 W='4.33*sqrt(scale)' L='4.33*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l54 lab=top1}
 C {lab_pin.sym} 300 1030 0 0 {name=l55 lab=bottomn1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
@@ -198,10 +198,10 @@ C {lab_pin.sym} 1780 1300 0 0 {name=l85 lab=phi2}
 C {lab_pin.sym} 1820 1330 0 0 {name=l86 lab=bottomn1}
 C {lab_pin.sym} 1820 1300 0 0 {name=l87 lab=vss}
 T {bank 2, across the sensing capacitors in phi2} 0 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C5 model=cap_mim_m3_1 W='4.33*sqrt(scale)' L='4.33*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l88 lab=top2}
 C {lab_pin.sym} 0 1730 0 0 {name=l89 lab=bottomp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W='5*sqrt(scale)' L='5*sqrt(scale)' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C6 model=cap_mim_m3_1 W='4.33*sqrt(scale)' L='4.33*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l90 lab=top2}
 C {lab_pin.sym} 300 1730 0 0 {name=l91 lab=bottomn2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1700 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1
@@ -353,3 +353,22 @@ T {replica of one folded half at the same current a unit, whose sink gate is the
 T {3 of the 14 units of M4} 2440 -340 0 0 0.2 0.2 {}
 T {two units of the tail and one finger of M1} 2740 -40 0 0 0.2 0.2 {}
 T {one unit of M10 and one finger of M8, drain as in M10} 2440 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M36 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2 - 1'"
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l166 lab=sinkp}
+C {lab_pin.sym} 580 900 0 0 {name=l167 lab=vsink}
+C {lab_pin.sym} 620 930 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 620 900 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M37 L=2 W=8 nf=1 mult="'max(1, nint(14*scale)) - max(2, 2*nint(8*scale))/2 - 1'"
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l170 lab=sinkn}
+C {lab_pin.sym} 880 900 0 0 {name=l171 lab=vsink}
+C {lab_pin.sym} 920 930 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 920 900 0 0 {name=l173 lab=vss}
+T {rest of the sinks on the bank reference, the sources less half the tail less one unit,
+so that the floating sensing node carries the gate of one unit and the banks charge it
+within a few periods from a start at 0 V} 640 840 0 0 0.2 0.2 {}
