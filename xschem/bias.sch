@@ -101,3 +101,29 @@ T {4 long units of the tails and sinks, separate instances
 since copies made with m share one mismatch draw} 640 540 0 0 0.2 0.2 {}
 T {Every reference is whole long units at the amplifiers' current density and W/L, pmos W = 32 um and nmos W = 8 um, both L = 2 um,
 so that a copy has the reference's geometry and sixteen times a short unit's area at the same current.} -400 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M9 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 880 -300 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 920 -270 0 0 {name=l103 lab=start}
+C {lab_pin.sym} 920 -300 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=l105 lab=start}
+C {lab_pin.sym} 880 300 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 920 330 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 920 300 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l109 lab=vbp}
+C {lab_pin.sym} 880 0 0 0 {name=l110 lab=start}
+C {lab_pin.sym} 920 30 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l112 lab=vss}
+T {start-up, M9 a weak pull-up of about 0.3 uA. Until vbn rises, M11 pulls vbp down, since the gates of
+the long sources would otherwise take microseconds to charge from the reference branch's 20 uA.} 940 -420 0 0 0.2 0.2 {}

@@ -7,4 +7,4 @@ The short tail was one instance, W = 32 um in 16 fingers, while its reference M8
 
 What the long tail still carries over the corners comes from its own drain voltage. The tail node is vcm less the input pair's gate voltage, 0.175, 0.223 and 0.265 V at ss, tt and ff, while R2 holds M8's drain near 0.27 V at every corner, and a long nmos unit near its saturation voltage has a gds/Id of 0.2 to 0.4 per volt. The tail therefore carries 97.7%, 99.0% and 100.3% of sixteen times M8's unit current. R2 moves all three corners together, and the span from ss to ff, 13.9% against 8.6% for the short tail as drawn in the schematic, fits no 2% window about the old figures.
 
-The long tail is kept. With it, and with the sinks split as the failure note on the back-end common-mode start describes, the amplifier's benches on the schematic of the stage-1 core give dm_pm_deg of 78.41, 92.68 and 74.66 deg, cm_pm_deg of 87.88, 86.25 and 89.44 deg, startup.cm_error_mv of 3.57, 4.02 and 7.28 mV and flash.threshold_error_mv of 10.76, 20.25 and 11.07 mV at tt, ss and ff, error_mv at ss of 0.0164 mV at -40 C and 0.0191 mV at 85 C, and s1.gain 1.9970 and s1.inl_mv 0.534 mV at tt.
+The long tail is kept. With it, and with the sinks split as the failure note on the back-end common-mode start describes, the amplifier's benches on the schematic of the stage-1 core give dm_pm_deg of 78.41, 92.68 and 74.66 deg, cm_pm_deg of 87.88, 86.25 and 89.44 deg, startup.cm_error_mv of 3.88, 4.03 and 8.20 mV and flash.threshold_error_mv of 10.76, 20.25 and 11.07 mV at tt, ss and ff, error_mv at ss of 0.0164 mV at -40 C and 0.0191 mV at 85 C, and s1.gain 1.9970 and s1.inl_mv 0.534 mV at tt.

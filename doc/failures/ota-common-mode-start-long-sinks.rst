@@ -53,4 +53,4 @@ Fix
 
 Each side's sinks are split. One long unit (M10, M11) stays on the common-mode control at every scale, and the rest (M36, M37, the sources less half the tail less one unit) have their gates on vsink, the bank reference, which the replica sets for one unit at the same current. The sensing capacitors are 6.12 um square and the banks 4.33 um square at scale 1, half the sensing capacitor as before, both in area in proportion to scale. A smaller sensing capacitor moves the output common mode further for a given charge coupled into the floating node, which the drawn amplifier will have to keep small.
 
-The flash bench now gives 10.76, 20.25 and 11.07 mV at tt, ss and ff. The back-end common-mode loop at tt has a unity-gain frequency of 13.1 MHz and a phase margin of 93.7 deg, and the start-up row gives 3.57, 4.02 and 7.28 mV at tt, ss and ff. The planted fault that precharges bank 2 on vcm still fails the start-up row, with 134 mV at tt.
+The flash bench now gives 10.76, 20.25 and 11.07 mV at tt, ss and ff. The back-end common-mode loop at tt has a unity-gain frequency of 13.1 MHz and a phase margin of 93.7 deg, and the start-up row gives 3.88, 4.03 and 8.20 mV at tt, ss and ff with the bias cell's start-up. The planted fault that precharges bank 2 on vcm still fails the start-up row, with 134 mV at tt.
