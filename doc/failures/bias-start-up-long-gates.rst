@@ -7,4 +7,4 @@ vbp carries the gates of the folding and replica sources of the five amplifiers,
 
 M9, M10 and M11 now start the cell. M9, a pmos of 0.42 um by 20 um with its gate on vss, pulls the start node up with about 0.3 uA, and M11 then pulls vbp down until vbn has risen and M10 holds the start node low. In the start-up bench at tt, with its supply ramp of 1 us, vbn reaches its level at 0.9 us and vbp comes within 12 mV of its level at 1.2 us. The start-up adds 0.5 uA to the cell's current and changes none of the bias bench's copies. The start-up bench gives 3.88, 4.03 and 8.20 mV at tt, ss and ff.
 
-vbp is still a slow node once started. Two long units carry its reference current, so a disturbance on it returns with a time constant of about 0.45 us, where the short units' took a few nanoseconds.
+vbp is still a slow node once started. Two long units carry its reference current into the same gates, and in the start-up bench at tt its last 46 mV decayed with a time constant of about 0.14 us.
