@@ -96,7 +96,28 @@ foreach {g t} $groups {
         [list Mdninv${g}p pfet_01v8 1 0.15 1 dn${g}b dn$g vdd]
 }
 
-# amplifier pmos between the two halves of the vrefp switches (8 um as two 4 um devices)
+# amplifier sources in long units, M5 the mirror image of M4 about the cell's centre
+# A 32 um finger lies within 15 um of an n-tap (LU.3) only with tap columns beside it, so
+# each source is drawn as parts of 8 and 6 units between columns. vdd takes the outer
+# stripes of each part, which leaves each folding node seven.
+set row_psource {
+    {tap}
+    {M4a pfet_01v8 32 2 8 vdd vbp foldp}
+    {tap}
+    {M4b pfet_01v8 32 2 6 vdd vbp foldp}
+    {tap}
+    {M30 pfet_01v8 32 2 3 vdd vbp replicafold}
+    {tap}
+    {M5b pfet_01v8 32 2 6 vdd vbp foldn}
+    {tap}
+    {M5a pfet_01v8 32 2 8 vdd vbp foldn}
+    {tap}
+}
+set mirrored(M5a) 1
+set mirrored(M5b) 1
+
+# cascodes between the two halves of the vrefp switches (8 um as two 4 um devices), the
+# replica's cascode in the middle, away from the drivers
 set row_pamp {}
 foreach {g w} {1 4 1 4 2 4 2 4 3 4 3 4 i 4} {
     set k [expr {[llength $row_pamp] % 2 ? "b" : "a"}]
@@ -104,34 +125,34 @@ foreach {g w} {1 4 1 4 2 4 2 4 3 4 3 4 i 4} {
     lappend row_pamp [list Mrp${g}p$k pfet_01v8 $w 0.15 1 bp$g up${g}b vrefp]
 }
 lappend row_pamp \
-    {M4 pfet_01v8 4 0.5 28 foldp vbp vdd} \
     {M6 pfet_01v8 4 0.5 12 outn vbcp foldp} \
-    {M7 pfet_01v8 4 0.5 12 outp vbcp foldn} \
-    {M5 pfet_01v8 4 0.5 28 foldn vbp vdd} \
     {M31 pfet_01v8 4 0.5 2 vsink vbcp replicafold} \
-    {M30 pfet_01v8 4 0.5 6 replicafold vbp vdd}
+    {M7 pfet_01v8 4 0.5 12 outp vbcp foldn}
 foreach {g k} {i "" 3 b 3 a 2 b 2 a 1 b 1 a} {
     lappend row_pamp [list Mrp${g}n$k pfet_01v8 4 0.15 1 bn$g dn${g}b vrefp]
 }
 
-# input pair split in two halves each, common centroid ABBA, tail halves outside;
-# the replica branch is split on either side so that the pair sits on the cell's centre
-set row_namp {
-    {gap 0.6}
+# sinks in long units, M11 the mirror image of M10, the replica's nmos between them
+set row_nsink {
+    {M10 nfet_01v8 8 2 6 vss cmfbgate sinkp}
     {M32 nfet_01v8 2 0.5 1 vsink vbcn replicasink}
-    {M33 nfet_01v8 2 0.5 1 replicasink vsink vss}
-    {M10 nfet_01v8 2 0.5 6 sinkp cmfbgate vss}
+    {M33 nfet_01v8 8 2 1 replicasink vsink vss}
+    {M35 nfet_01v8 8 2 2 vss vbn replicatail}
+    {M34 nfet_01v8_lvt 3 0.6 2 replicafold vcm replicatail}
+    {M11 nfet_01v8 8 2 6 vss cmfbgate sinkn}
+}
+set mirrored(M11) 1
+
+# input pair split in two halves each, common centroid ABBA, tail halves in long units outside
+set row_namp {
     {M8 nfet_01v8 2 0.5 6 outn vbcn sinkp}
-    {M3a nfet_01v8 2 0.5 8 tail vbn vss}
+    {M3a nfet_01v8 8 2 8 vss vbn tail}
     {M1a nfet_01v8_lvt 3 0.6 4 foldn xp tail}
     {M2a nfet_01v8_lvt 3 0.6 4 foldp xn tail}
     {M2b nfet_01v8_lvt 3 0.6 4 foldp xn tail}
     {M1b nfet_01v8_lvt 3 0.6 4 foldn xp tail}
-    {M3b nfet_01v8 2 0.5 8 tail vbn vss}
+    {M3b nfet_01v8 8 2 8 vss vbn tail}
     {M9 nfet_01v8 2 0.5 6 outp vbcn sinkn}
-    {M11 nfet_01v8 2 0.5 6 sinkn cmfbgate vss}
-    {M34 nfet_01v8_lvt 3 0.6 2 replicafold vcm replicatail}
-    {M35 nfet_01v8 2 0.5 2 replicatail vbn vss}
 }
 
 # array switches, the 16 um native top-plate switch as four 4 um devices
@@ -156,7 +177,9 @@ foreach {side in gate ref up dn} {p vinp vgp bp up dn n vinn vgn bn dn up} {
 set rows [list \
     [list nlogic n vss $row_nlogic] \
     [list plogic p vdd $row_plogic] \
+    [list psource p vdd $row_psource] \
     [list pamp p vdd $row_pamp] \
+    [list nsink n vss $row_nsink] \
     [list namp n vss $row_namp] \
     [list switch n vss $row_switch]]
 
@@ -172,6 +195,11 @@ foreach row $rows {
         lassign $d name model w l nf dnet gnet snet
         if {$name eq "gap"} {
             set x [expr {$x + $model}]
+            continue
+        }
+        if {$name eq "tap"} {
+            lappend taps($rid) [expr {$x + 0.75}]
+            set x [expr {$x + 1.5}]
             continue
         }
         set p [pitch $l]
@@ -199,13 +227,16 @@ foreach row $rows {
         set x [expr {$side > 0 ? $xg : $x0 + $nf * $p + 0.45}]
     }
     # centre the row under the array
-    set shift [expr {max(0.0, round((49.5 - ($xstart + $x) / 2.0) * 20) / 20.0)}]
+    set shift [expr {max(0.0, round((49.5 - ($xstart + $x) / 2.0) * 200) / 200.0)}]
     set moved {}
     foreach d $plan($rid) {
         lset d 5 [expr {[lindex $d 5] + $shift}]
         lappend moved $d
     }
     set plan($rid) $moved
+    if {[info exists taps($rid)]} {
+        set taps($rid) [lmap t $taps($rid) {expr {$t + $shift}}]
+    }
     set moved {}
     foreach pin $pins {
         if {[lindex $pin 0] eq $rid} { lset pin 2 [expr {[lindex $pin 2] + $shift}] }
@@ -339,7 +370,7 @@ foreach unit $array_units {
 }
 
 # channels: one above the block and each row of devices, and one under the array
-set channels {cmfb nlogic plogic pamp namp switch array}
+set channels {cmfb nlogic plogic psource pamp nsink namp switch array}
 foreach ch $channels { set chpins($ch) {} }
 foreach pin $pins {
     lassign $pin ch net x
@@ -358,6 +389,9 @@ proc chindex {ch} { global channels; return [lsearch $channels $ch] }
 set trunks {}
 # the summing nodes and the common-mode gate keep 3 um clear of the other trunks
 set quiet {xp xn cmfbgate}
+# the amplifier's outputs, folding and sink nodes and the bank reference keep 3 um from
+# other trunks too, which run beside them for the height of the source row
+set guarded {outp outn foldp foldn sinkp sinkn vsink}
 # other trunks keep 5 um clear of a summing-node track that they would cross, since it lies lowest
 set quietspans {}
 foreach ch {namp switch} {
@@ -369,7 +403,7 @@ foreach ch {namp switch} {
     lappend quietspans [list [chindex $ch] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 proc trunk_free {net x lo hi} {
-    global trunks quiet quietspans
+    global trunks quiet guarded quietspans
     if {$net ni $quiet} {
         foreach s $quietspans {
             lassign $s c x0 x1
@@ -378,14 +412,15 @@ proc trunk_free {net x lo hi} {
     }
     foreach t $trunks {
         lassign $t n tx tlo thi
-        set gap [expr {$n in $quiet || $net in $quiet ? 3.0 : 0.7}]
+        set wide [expr {$n in $quiet || $net in $quiet || $n in $guarded || $net in $guarded}]
+        set gap [expr {$wide ? 3.0 : 0.7}]
         if {abs($tx - $x) < $gap && $lo <= $thi && $tlo <= $hi} { return 0 }
     }
     return 1
 }
-set trunknets $quiet
+set trunknets [concat $quiet $guarded]
 foreach net [lsort [dict keys $netch]] {
-    if {$net in $quiet} continue
+    if {$net in $trunknets} continue
     if {[llength [lsort -unique [dict get $netch $net]]] > 1} { lappend trunknets $net }
 }
 foreach net $trunknets {
@@ -427,11 +462,21 @@ foreach ch $channels {
     }
     set ends {}
     set first {}
+    set clocks {}
     set rest {}
     foreach s [lsort -real -index 1 $spans] {
-        if {[lindex $s 0] in $quiet} { lappend first $s } else { lappend rest $s }
+        set net [lindex $s 0]
+        if {$net in $quiet} {
+            lappend first $s
+        } elseif {$ch eq "cmfb" && $net in {phi1 phi2}} {
+            lappend clocks $s
+        } else {
+            lappend rest $s
+        }
     }
-    foreach s [concat $first [list gap] $rest] {
+    # above the common-mode block the clocks take the low tracks, so that the bank
+    # reference lies among the driven nets
+    foreach s [concat $first [list gap] $clocks $rest] {
         if {$s eq "gap"} {
             if {[llength $ends]} {
                 set gaptrack($ch) [list [llength $ends] [tcl::mathfunc::max {*}$ends]]
@@ -447,8 +492,10 @@ foreach ch $channels {
     }
     set ntracks($ch) [llength $ends]
 }
-# one more track under the switch row, which carries the summing nodes' drains
+# one more track under the switch row, which carries the summing nodes' drains, and under
+# the sinks, whose gates are cmfbgate
 incr ntracks(namp)
+incr ntracks(pamp)
 
 # y plan, from the bottom
 proc channel_at {ch base} {
@@ -509,6 +556,20 @@ proc rail {kind x0row x1 ry top} {
     }
 }
 
+# a tap column up from the rail, for diffusion that the rail's strip does not reach
+proc tapcolumn {kind x y0 y1} {
+    if {$kind eq "n"} {
+        set tap psc
+        set implant psd
+    } else {
+        set tap nsc
+        set implant nsd
+    }
+    area $tap [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    area li [expr {$x - 0.165}] $y0 [expr {$x + 0.165}] [expr {$y1 + 0.08}]
+    area $implant [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] [expr {$y1 + 0.12}]
+}
+
 # a device with its first stripe at x0 and its gate bar out to a via on the given side
 proc device {name model w l nf x0 base side} {
     place $name sky130_fd_pr__$model [list w $w l $l nf $nf guard 0 topc 1 botc 0]
@@ -538,6 +599,9 @@ foreach row $rows {
     set wmax 0
     foreach d $plan($rid) { if {[lindex $d 2] > $wmax} { set wmax [lindex $d 2] } }
     rail $kind $rowstart($rid) $rowend($rid) $ry [expr {$base + $wmax + 0.55}]
+    if {[info exists taps($rid)]} {
+        foreach x $taps($rid) { tapcolumn $kind $x $ry [expr {$base + $wmax - 0.2}] }
+    }
     foreach d $plan($rid) {
         lassign $d name model w l nf x0 dnet gnet snet side
         set gatey($name) [device $name $model $w $l $nf $x0 $base $side]
@@ -710,17 +774,19 @@ foreach ch $channels {
         }
     }
 }
-# vss shield on the empty track above the summing nodes, tied to the strap on the left
-foreach ch {namp switch} {
+# vss shield on the empty track above the quiet nets, tied to the strap on the left
+foreach ch {nsink namp switch} {
     lassign $gaptrack($ch) t x1
     set yt [expr {$chbase($ch) + 0.4 + $t * 0.7}]
     area m3 0.8 [expr {$yt - 0.17}] [expr {$x1 + 0.5}] [expr {$yt + 0.17}]
     via2 1.1 $yt
 }
-# and on the top track of the amplifier channel, under the switches
-set yt [expr {$chbase(namp) + 0.4 + ($ntracks(namp) - 1) * 0.7}]
-area m3 0.8 [expr {$yt - 0.17}] $rowend(switch) [expr {$yt + 0.17}]
-via2 1.1 $yt
+# and on the top tracks of the amplifier channels, under the switches and the sinks
+foreach {ch above} {namp switch pamp nsink} {
+    set yt [expr {$chbase($ch) + 0.4 + ($ntracks($ch) - 1) * 0.7}]
+    area m3 0.8 [expr {$yt - 0.17}] $rowend($above) [expr {$yt + 0.17}]
+    via2 1.1 $yt
+}
 foreach t $trunks {
     lassign $t net x lo hi
     set ys {}
