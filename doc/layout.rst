@@ -1,16 +1,16 @@
 Stage-1 core layout
 ===================
 
-The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.8 by 137.8 um (13,612 um²).
+The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.6 by 190.3 um (18,764 um²).
 
 .. figure:: mdac1_core_layout.png
 
-   Layout of mdac1_core, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
+   Layout of mdac1_core at commit 5c25289, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
 
 Floorplan
 ---------
 
-The capacitor array fills the top of the cell. The common-mode feedback sits in a block of its own along the bottom edge, and the other transistors sit between the two in five rows, each with a tap strip and supply rail along its bottom edge and a routing channel above it. From the array downwards the rows are the following.
+The capacitor array fills the top of the cell. The common-mode feedback sits in a block of its own along the bottom edge, and the other transistors sit between the two in seven rows, each with a tap strip and supply rail along its bottom edge and a routing channel above it. From the array downwards the rows are the following.
 
 .. list-table:: Rows below the array
    :header-rows: 1
@@ -20,9 +20,13 @@ The capacitor array fills the top of the cell. The common-mode feedback sits in 
    * - Array switches
      - Input switches, vrefn switches, balance, output-reset and top-plate switches, the p side on the left and its mirror image, the n side, on the right
    * - Amplifier nmos
-     - Input pair M1 and M2 as two halves each in the order M1 M2 M2 M1, tail M3 in two halves outside them, cascodes M8 and M9, sinks M10 and M11, and the replica branch with M32 and M33 at the left end and M34 and M35 at the right, so that the pair sits on the centre of the cell
+     - Input pair M1 and M2 as two halves each in the order M1 M2 M2 M1, tail M3 in two halves of 8 long units outside them, and cascodes M8 and M9 at the ends, so that the pair sits on the centre of the cell
+   * - Sinks
+     - Sinks M10 and M11 of 6 long units each, M11 the mirror image of M10 about the centre of the cell, and between them the nmos of the replica branch, M32, M33, M35 and M34
    * - Amplifier pmos
-     - Sources M4 and M5, cascodes M6 and M7, replica M30 and M31, with the vrefp switches of the p side on the left and of the n side on the right
+     - Cascodes M6 and M7 with the replica's cascode M31 between them, and the vrefp switches of the p side on the left and of the n side on the right
+   * - Sources
+     - Sources M4 and M5 of 14 long units each, drawn as parts of 8 and 6 units, M5 the mirror image of M4 about the centre of the cell, and the replica's source M30 of 3 units between them
    * - Drivers pmos
      - pmos halves of the four DAC drivers and of the latch
    * - Drivers nmos
@@ -30,9 +34,11 @@ The capacitor array fills the top of the cell. The common-mode feedback sits in 
    * - Common-mode feedback
      - Sensing capacitors C1 and C2, bank capacitors C3 to C6, bank switches M12 to M29 and the bank resistor R1
 
-Each pmos row sits in one n-well tied to vdd along its bottom, and each nmos row has a substrate tap strip on vss. Two metal2 straps on the left edge carry vss and vdd to the rails. Single-finger switches wider than 4 um are drawn as parallel 4 um devices (each 16 um native top-plate switch as four, each 8 um vrefp switch as two), the input devices and the tail as two halves each, and LVS merges the parallel devices. The four top-plate switches of each side sit in one run beside the output-reset switch, nearest the centre of the row and below the summing node's trunk. They are the cell's only thick-oxide devices, and the kit's generator draws their native implant and thick-oxide marker.
+Each pmos row sits in one n-well tied to vdd along its bottom, and each nmos row has a substrate tap strip on vss. Two metal2 straps on the left edge carry vss and vdd to the rails. Single-finger switches wider than 4 um are drawn as parallel 4 um devices (each 16 um native top-plate switch as four, each 8 um vrefp switch as two), the input devices and the tail as two halves each, the sources as two parts each, and LVS merges the parallel devices. The four top-plate switches of each side sit in one run beside the output-reset switch, nearest the centre of the row and below the summing node's trunk. They are the cell's only thick-oxide devices, and the kit's generator draws their native implant and thick-oxide marker.
 
-In the array switch row every device of the n side is drawn as the mirror image of its p-side twin, with its gate contact on the right and, for a single finger, drain and source swapped. The whole row is therefore mirror-symmetric about the centre of the cell, and so are the channel above it and the array, which share that centre.
+The amplifier's sources, tail and sinks and the replica's source, sink and tail are made of long units, the pmos unit 32 um wide and the nmos unit 8 um wide, both 2 um long. The kit's generator draws each device with the unit's width and length and one finger for each unit, so Magic's extraction gives one finger for each unit, and the merged netlist carries the count in m. Every long device has its rail's net on its outer stripes, which leaves the folding nodes seven drain stripes each, the sinks' drains three each and the tail eight. The source row's fingers are 32 um tall, further from the row's tap strip than the kit's latch-up rule allows (15 um), so n-tap columns run up from its rail at both ends and between its devices, and no point of its diffusion lies more than about 9 um from a tap (see the failure note on the sources' tap distance).
+
+In the array switch row every device of the n side is drawn as the mirror image of its p-side twin, with its gate contact on the right and, for a single finger, drain and source swapped. The whole row is therefore mirror-symmetric about the centre of the cell, and so are the channel above it and the array, which share that centre. The source row and the sink row are drawn the same way, M5 as the mirror image of M4 and M11 of M10, with the replica's devices between them, and each row is centred on the cell to the 5 nm grid.
 
 Capacitor array
 ---------------
@@ -63,7 +69,7 @@ F marks the feedback units, S1 to S3 the two units of each DAC group, I the inje
 
 The top plates, the summing node, are joined up each column on metal4 and across the columns by two metal5 bars, which run in the gaps above the bottom and the top active rows. The lower bar comes down on metal5 to a metal4 trunk below the array. The bottom plates are taken down on metal2 under the array to a routing channel beneath it.
 
-Every unit's parasitic capacitance from its bottom plate to its own summing node acts as part of that unit, so a unit with more of it than the others changes the ratio of the DAC to the feedback capacitors and shifts the residue. The array is drawn so that every unit sees the same surroundings. A metal4 vss line runs in each gap between a bottom-plate contact strip and the next column's top plate, and each metal5 bar overlaps one edge of each active row alike, where a single bar along the middle row would cross some units' contact strips and not others. The bottom plates then couple to their own summing node as follows (extracted).
+Every unit's parasitic capacitance from its bottom plate to its own summing node acts as part of that unit, so a unit with more of it than the others changes the ratio of the DAC to the feedback capacitors and shifts the residue. The array is drawn so that every unit sees the same surroundings. A metal4 vss line runs in each gap between a bottom-plate contact strip and the next column's top plate, and each metal5 bar overlaps one edge of each active row alike, where a single bar along the middle row would cross some units' contact strips and not others. The bottom plates then couple to their own summing node as follows (extracted at commit 5c25289).
 
 .. list-table:: Bottom plate to summing node, per unit (extracted)
    :header-rows: 1
@@ -72,25 +78,25 @@ Every unit's parasitic capacitance from its bottom plate to its own summing node
      - p side to xp
      - n side to xn
    * - F (four)
-     - 5.48 fF
-     - 5.48 fF
+     - 5.50 fF
+     - 5.49 fF
    * - S1, S2, S3 (two each)
      - 5.26, 5.17 and 5.31 fF
      - 5.26, 5.17 and 5.31 fF
    * - I and B
-     - 5.39 fF
-     - 5.38 and 5.41 fF
+     - 5.39 and 5.47 fF
+     - 5.39 and 5.61 fF
 
-A bottom plate couples to the other side's summing node by 0.03 fF at most.
+A bottom plate couples to the other side's summing node by 0.03 fF at most. The balance unit of the n side couples by 0.15 fF more than its twin. Its trunk rises from the lowest track of the array switch channel, beside the drains of the top-plate switches, while the p side's rises from a higher one, because the tracks of that channel are packed from the left and are not mirrored. The balance unit goes from the input to vcm, so the difference scales only the n side's sampled input, by about 0.02%.
 
 Wiring
 ------
 
-Outside the common-mode feedback block, gates and drains leave every device upwards on metal2 to a channel of horizontal metal3 tracks, one track per net, and metal4 trunks join the tracks of a net that appears in several channels. The quiet nets xp, xn and cmfbgate keep 3 um from every other trunk and take the lowest tracks of their channels. Ports are labelled on a track of their net, vdd and vss on their straps. The internal nets xp, xn, cmfb and vsink carry labels for probing.
+Outside the common-mode feedback block, gates and drains leave every device upwards on metal2 to a channel of horizontal metal3 tracks, one track per net, and metal4 trunks join the tracks of a net that appears in several channels. The quiet nets xp, xn and cmfbgate keep 3 um from every other trunk and take the lowest tracks of their channels. The trunks of the amplifier's outputs, its folding and sink nodes and vsink keep 3 um from every other trunk as well. Most clock and driver trunks run from the driver rows to the array switch row and cross the source row, and without that distance they ran beside those nets for its height. Extraction then gave 7.2 fF from dn1 to outn, 9.0 fF from dni to outp and 4.0 fF from up3b to vsink. In the channel above the common-mode feedback block phi1 and phi2 take the lowest tracks of the other nets, so that vsink lies between driven nets. Ports are labelled on a track of their net, vdd and vss on their straps. The internal nets xp, xn, cmfb and vsink carry labels for probing.
 
-The summing nodes have tracks in the amplifier nmos channel, to the input pair's gates, and in the array switch channel, to the output-reset and top-plate switches. In both channels the track above the quiet nets carries a metal3 vss shield, tied to the vss strap at the left edge, and a second vss shield takes the top track of the amplifier nmos channel, beneath the switches' drains. No other net's trunk passes within 5 um of the x range of a summing-node track in a channel that the trunk crosses or ends in, because a trunk that reaches a higher track crosses the lowest ones. The only wires that cross a summing-node track are then those of the devices beneath it, which the mirror repeats on the other side.
+The summing nodes have tracks in the amplifier nmos channel, to the input pair's gates, and in the array switch channel, to the output-reset and top-plate switches. In both channels the track above the quiet nets carries a metal3 vss shield, tied to the vss strap at the left edge, and a second vss shield takes the top track of the amplifier nmos channel, beneath the switches' drains. The sink channel has the same shield above cmfbgate, and a vss shield takes the top track of the amplifier pmos channel, beneath the ends of the sinks' gates, which otherwise coupled the driver upib to cmfbgate by 0.77 fF. No other net's trunk passes within 5 um of the x range of a summing-node track in a channel that the trunk crosses or ends in, because a trunk that reaches a higher track crosses the lowest ones. The only wires that cross a summing-node track are then those of the devices beneath it, which the mirror repeats on the other side.
 
-``signoff extract signoff/mdac1_core.toml mdac1_core`` gives the following couplings to the summing nodes (extracted).
+``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit 5c25289 gives the following couplings to the summing nodes.
 
 .. list-table:: Couplings to the summing nodes (extracted)
    :header-rows: 1
@@ -99,40 +105,40 @@ The summing nodes have tracks in the amplifier nmos channel, to the input pair's
      - To xp
      - To xn
    * - phi1e
-     - 1.954 fF
-     - 1.954 fF
+     - 1.947 fF
+     - 1.947 fF
    * - vcm
-     - 3.276 fF
-     - 3.278 fF
+     - 3.256 fF
+     - 3.256 fF
    * - phi1
+     - 0.162 fF
      - 0.164 fF
-     - 0.166 fF
    * - phi2, vrefn
-     - 0.075 and 0.085 fF
-     - 0.073 and 0.081 fF
+     - 0.074 and 0.084 fF
+     - 0.073 and 0.082 fF
    * - up1, up2
-     - 0.070 and 0.066 fF
-     - 0.070 and 0.066 fF
+     - 0.067 and 0.068 fF
+     - 0.066 and 0.069 fF
    * - dn2, dn3, dni
-     - 0.075, 0.070 and 0.075 fF
-     - 0.176, 0.066 and 0.070 fF
+     - 0.068, 0.074 and 0.079 fF
+     - 0.066, 0.071 and 0.073 fF
    * - Other clock, driver and reference nets
      - under 0.005 fF
      - under 0.005 fF
    * - tail
-     - 1.898 fF
-     - 1.598 fF
+     - 1.759 fF
+     - 1.595 fF
    * - cmfbgate
-     - 1.633 fF
-     - 0.355 fF
+     - 0.005 fF
+     - under 0.001 fF
    * - foldn, foldp
-     - 1.993 and 0.522 fF
-     - 0.559 and 2.395 fF
-   * - outn (resn in stage 1)
-     - 0.084 fF
-     - 0.052 fF
+     - 2.773 and 1.011 fF
+     - 0.883 and 3.625 fF
+   * - outn, outp (resn and resp in stage 1)
+     - 0.017 and 0.032 fF
+     - under 0.005 fF
 
-Every clock, driver and reference net reaches xp and xn alike within 0.01 fF except dn2, which reaches xn by 0.10 fF more than xp since the run of top-plate switches became shorter. A step of dn2 in phi2 then puts about 0.17 fC more on the n side, estimated as 0.2 mV at the input for the decisions that switch it. The stage-1 nonlinearity of the extracted core includes it. The amplifier's own nodes and cmfbgate differ by up to 1.9 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 103.3 and 102.9 fF.
+Every clock, driver and reference net reaches xp and xn alike within 0.01 fF. The amplifier's own nodes differ by up to 0.85 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. cmfbgate no longer runs in the amplifier nmos channel, and its coupling to the summing nodes fell from 1.6 fF to under 0.01 fF when the sinks got a row of their own. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 103.6 and 104.1 fF.
 
 Common-mode feedback
 --------------------
@@ -153,11 +159,11 @@ From the bottom edge upwards the block holds a row of capacitors, a channel of f
    * - cmfb
      - One metal3 track along the whole block, from R1 at the left end to the mirror point on the right, so both banks' floating wires cross it alike
    * - cmfbgate
-     - From R1 up to the lowest track of the channel above and on a metal4 trunk along the cell's left edge to the amplifier
+     - From R1 up to the lowest track of the channel above and on a metal4 trunk along the cell's left edge to the lowest track of the sink channel
 
 The gate via of each switch sits on the side away from its floating diffusion, so the only clock next to a floating node is the switch's own gate. A metal3 vss shield runs over the floating tracks on the nmos rail of the block and keeps them from the clock tracks of the channel above.
 
-``signoff extract signoff/mdac1_core.toml mdac1_core`` gives the following couplings of the feedback's floating nodes (extracted).
+``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit 5c25289 gives the following couplings of the feedback's floating nodes.
 
 .. list-table:: Couplings of the floating nodes (extracted)
    :header-rows: 1
@@ -171,9 +177,9 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - 0.11 fF
      - 27.5 fF
    * - cmfbgate
-     - 0.11 fF (up1)
-     - 0.80 fF
-     - 23.7 fF
+     - 0.06 fF (up2)
+     - 0.31 fF
+     - 47.5 fF
    * - top1, top2
      - 0.02 fF (phi2 and phi1)
      - 0.04 fF
@@ -187,19 +193,19 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - 0.14 fF
      - 5.7 fF
 
-The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors, because a larger bank kicks the output common mode further as it joins (see the failure note on the stage-1 output common mode at ss). The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF.
+The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors, because a larger bank kicks the output common mode further as it joins (see the failure note on the stage-1 output common mode at ss). The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF. The wiring capacitance of cmfbgate doubled with the long sinks, whose gates are 2 um long and 8 um wide, and nearly all of it, 33.4 fF, is to vss.
 
 Extracted netlist
 -----------------
 
 ``make extracted`` runs ``signoff extract`` on the core, which writes Magic's extraction with the schematic's port order and net names, and ``layout/merge_fingers.py`` turns each set of parallel fingers into one instance. Fingers are parallel when model, gate, bulk, width and length agree and their channels join the same two nets in either order. The merged instance carries the count in m and mult, which the kit's mismatch model reads, and the mean junction areas and perimeters, so its junctions sum to those of the fingers. Every capacitance of the extraction is kept. Both configurations simulate this netlist (``build/layout/mdac1_core.spice``), and sign-off matches it against the schematic like the layout.
 
-Drawn finger by finger the core has 273 transistors, where the schematic has 121, and the stage-1 transfer bench at tt took 7.6 minutes against 4.4 on the schematic. With the fingers merged it has 121 and took 5.1 minutes, and gave the same nonlinearity within 1 uV (0.6125 and 0.6132 mV). These three runs, ``signoff sim`` of the s1 bench at tt on copies of the converter's configuration, shared the machine with two converter runs, and were made before the native top-plate switch.
+Drawn finger by finger the core has 235 transistors, where the schematic has 121, and merged it has 121. Before the long units and the native top-plate switch it had 273, and the stage-1 transfer bench at tt took 7.6 minutes on that extraction against 4.4 on the schematic. With the fingers merged it took 5.1 minutes, and gave the same nonlinearity within 1 uV (0.6125 and 0.6132 mV). These three runs, ``signoff sim`` of the s1 bench at tt on copies of the converter's configuration, shared the machine with two converter runs.
 
 Verification
 ------------
 
-``signoff run signoff/mdac1_core.toml`` in the CI run of commit 9c41645 in a clean clone gave the following results. The configuration lists the drawn core alone, and the core bench's deck includes the schematic netlists of the blocks round it, so that signoff judges the settling row on the layout.
+``signoff run signoff/mdac1_core.toml`` on commit 5c25289, the first drawing with the long units, gave the following results. The configuration lists the drawn core alone, and the core bench's deck includes the schematic netlists of the blocks round it, so that signoff judges the settling row on the layout.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -211,17 +217,19 @@ Verification
    * - LVS
      - 152 devices and 26 ports match, ports in the schematic's order
    * - Extraction
-     - 1437 fF of wiring capacitance in the merged netlist
+     - 2053 fF of wiring capacitance in the merged netlist
    * - Core settling row at ss, -40 C and 85 C
-     - 0.056 and 0.103 mV on the extracted core, met on the layout
+     - 0.033 and 2.87 mV on the extracted core, missed at 85 C, with the bias cell's short-unit references
    * - Planted layout fault (M1b gate on xn)
      - caught by LVS
 
-The cell's area figure is 13,612 um². The verdict is SIGNOFF PASS.
+The cell's area figure is 18,764 um². The verdict is SIGNOFF FAIL, on the settling row alone. The bias cell still sets vbp and vbn with short units, which leave the long sources short of current and the long tail and sinks with too much, so the folding nodes sit near ground and the residues were -0.069 and +0.018 V at -40 C and -0.066 and +0.016 V at 85 C where ±0.56 V are expected. The schematic core does the same in the same deck (see the failure note on the drawn core with long units on the short-unit bias). The figure is therefore not a settling figure, and the row waits for the bias cell's long references. The wiring capacitance rose from 1437 fF by 275 fF between vdd and vss, most of it the source row's n-well, and by 227 fF on the nets of the long devices, of which 56 fF lies between vbp and the folding nodes.
 
 Settling
 --------
 
-The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2, 0.056 mV at -40 C and 0.103 mV at 85 C in the CI run above. The row allows 1 mV.
+The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point, which held with the short sinks. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2, and the row allows 1 mV. The drawing with short units gave 0.056 mV at -40 C and 0.103 mV at 85 C in the CI run of commit 9c41645.
+
+With the long units the row waits for the bias cell, as above. In a scratch copy of the deck with the bias cell's references M3, M5 and M8 made of long units of the same counts, the extracted core gave +0.5585 and -0.5582 V and an error of 0.059 mV at ss and 85 C, and the schematic core 0.015 mV. At -40 C the output common mode of that copy was still 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2, so those references do not show whether the drawing settles there.
 
 The core bench and the converter's settle bench run the same deck on the same netlists, and gave the same figures. Earlier drawings of the core and the effect of the summing nodes' couplings on the residues are in the failure notes on the core.
