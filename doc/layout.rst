@@ -230,6 +230,6 @@ Settling
 
 The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point, which held with the short sinks. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2, and the row allows 1 mV. The drawing with short units gave 0.056 mV at -40 C and 0.103 mV at 85 C in the CI run of commit 9c41645.
 
-With the long units the row waits for the bias cell, as above. In a scratch copy of the deck with the bias cell's references M3, M5 and M8 made of long units of the same counts, the extracted core gave +0.5585 and -0.5582 V and an error of 0.059 mV at ss and 85 C, and the schematic core 0.015 mV. At -40 C the output common mode of that copy was still 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2, so those references do not show whether the drawing settles there.
+With the long units the row waits for the bias cell, as above. In a scratch copy of the deck with the bias cell's references M3, M5 and M8 made of long units of the same counts, the extracted core gave +0.5585 and -0.5582 V and an error of 0.059 mV at ss and 85 C, and the schematic core 0.015 mV. At -40 C the output common mode of that copy was still 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2. The feedback, whose sinks now put about 1.7 pF of gate on cmfbgate, takes longer than the deck's twelve start-up periods to pull the outputs down from the operating point, and the drawing's wiring capacitance delays it further, so those references do not show whether the drawing settles there.
 
 The core bench and the converter's settle bench run the same deck on the same netlists, and gave the same figures. Earlier drawings of the core and the effect of the summing nodes' couplings on the residues are in the failure notes on the core.
