@@ -63,7 +63,8 @@ proc gatepad {model} { return [expr {[string match *pfet* $model] ? 0.32 : 0.275
 
 # rows from the bottom: kind, rail net, devices
 # a device is {name model w l nf drain gate source}, w for one finger;
-# a drawn device that stands for part of a schematic one carries a letter
+# a drawn device that stands for part of a schematic one carries a letter;
+# {tap} is a tap column up from the rail
 set groups {1 t1 2 t2 3 t3 i nlb}
 
 # latch and drivers
@@ -99,7 +100,7 @@ foreach {g t} $groups {
 # amplifier sources in long units, M5 the mirror image of M4 about the cell's centre
 # A 32 um finger lies within 15 um of an n-tap (LU.3) only with tap columns beside it, so
 # each source is drawn as parts of 8 and 6 units between columns. vdd takes the outer
-# stripes of each part, which leaves each folding node seven.
+# stripes of each part, which leaves each folding node seven drain stripes.
 set row_psource {
     {tap}
     {M4a pfet_01v8 32 2 8 vdd vbp foldp}
@@ -193,10 +194,6 @@ foreach row $rows {
     set last -1
     foreach d $devices {
         lassign $d name model w l nf dnet gnet snet
-        if {$name eq "gap"} {
-            set x [expr {$x + $model}]
-            continue
-        }
         if {$name eq "tap"} {
             lappend taps($rid) [expr {$x + 0.75}]
             set x [expr {$x + 1.5}]
