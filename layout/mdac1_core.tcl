@@ -473,16 +473,19 @@ foreach ch $channels {
     }
     # above the common-mode block the clocks take the low tracks, so that the bank
     # reference lies among the driven nets
+    # the other nets keep off the quiet nets' tracks, also beyond their ends
+    set floor 0
     foreach s [concat $first [list gap] $clocks $rest] {
         if {$s eq "gap"} {
             if {[llength $ends]} {
                 set gaptrack($ch) [list [llength $ends] [tcl::mathfunc::max {*}$ends]]
                 lappend ends 1e9
+                set floor [llength $ends]
             }
             continue
         }
         lassign $s net x0 x1
-        set t 0
+        set t $floor
         while {$t < [llength $ends] && [lindex $ends $t] + 0.45 > $x0} { incr t }
         if {$t == [llength $ends]} { lappend ends $x1 } else { lset ends $t $x1 }
         set track($ch,$net) [list $t $x0 $x1]
