@@ -1,11 +1,11 @@
 Stage-1 core layout
 ===================
 
-The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.6 by 190.3 um (18,764 um²).
+The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic script that places the kit's own devices through its device generators and draws every wire itself. ``make layout`` writes ``build/layout/mdac1_core.gds`` and the device cells beside it. The drawn cell measures 98.6 by 191.7 um (18,902 um²).
 
 .. figure:: mdac1_core_layout.png
 
-   Layout of mdac1_core at commit 5c25289, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
+   Layout of mdac1_core at commit b89d292, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
 
 Floorplan
 ---------
@@ -69,7 +69,7 @@ F marks the feedback units, S1 to S3 the two units of each DAC group, I the inje
 
 The top plates, the summing node, are joined up each column on metal4 and across the columns by two metal5 bars, which run in the gaps above the bottom and the top active rows. The lower bar comes down on metal5 to a metal4 trunk below the array. The bottom plates are taken down on metal2 under the array to a routing channel beneath it.
 
-Every unit's parasitic capacitance from its bottom plate to its own summing node acts as part of that unit, so a unit with more of it than the others changes the ratio of the DAC to the feedback capacitors and shifts the residue. The array is drawn so that every unit sees the same surroundings. A metal4 vss line runs in each gap between a bottom-plate contact strip and the next column's top plate, and each metal5 bar overlaps one edge of each active row alike, where a single bar along the middle row would cross some units' contact strips and not others. The bottom plates then couple to their own summing node as follows (extracted at commit 5c25289).
+Every unit's parasitic capacitance from its bottom plate to its own summing node acts as part of that unit, so a unit with more of it than the others changes the ratio of the DAC to the feedback capacitors and shifts the residue. The array is drawn so that every unit sees the same surroundings. A metal4 vss line runs in each gap between a bottom-plate contact strip and the next column's top plate, and each metal5 bar overlaps one edge of each active row alike, where a single bar along the middle row would cross some units' contact strips and not others. The bottom plates then couple to their own summing node as follows (extracted at commit b89d292).
 
 .. list-table:: Bottom plate to summing node, per unit (extracted)
    :header-rows: 1
@@ -84,19 +84,19 @@ Every unit's parasitic capacitance from its bottom plate to its own summing node
      - 5.26, 5.17 and 5.31 fF
      - 5.26, 5.17 and 5.31 fF
    * - I and B
-     - 5.39 and 5.47 fF
-     - 5.39 and 5.61 fF
+     - 5.39 and 5.48 fF
+     - 5.39 and 5.53 fF
 
-A bottom plate couples to the other side's summing node by 0.03 fF at most. The balance unit of the n side couples by 0.15 fF more than its twin. Its trunk rises from the lowest track of the array switch channel, beside the drains of the top-plate switches, while the p side's rises from a higher one, because the tracks of that channel are packed from the left and are not mirrored. The balance unit goes from the input to vcm, so the difference scales only the n side's sampled input, by about 0.02%.
+A bottom plate couples to the other side's summing node by 0.03 fF at most. The balance units differ by 0.05 fF, because the tracks of the array switch channel are packed from the left and are not mirrored. When the n side's balance net still shared the lowest track of that channel with xn, beyond the end of xn's track, the two differed by 0.15 fF.
 
 Wiring
 ------
 
-Outside the common-mode feedback block, gates and drains leave every device upwards on metal2 to a channel of horizontal metal3 tracks, one track per net, and metal4 trunks join the tracks of a net that appears in several channels. The quiet nets xp, xn and cmfbgate keep 3 um from every other trunk and take the lowest tracks of their channels. The trunks of the amplifier's outputs, its folding and sink nodes and vsink keep 3 um from every other trunk as well. Most clock and driver trunks run from the driver rows to the array switch row and cross the source row, and without that distance they ran beside those nets for its height. Extraction then gave 7.2 fF from dn1 to outn, 9.0 fF from dni to outp and 4.0 fF from up3b to vsink. In the channel above the common-mode feedback block phi1 and phi2 take the lowest tracks of the other nets, so that vsink lies between driven nets. Ports are labelled on a track of their net, vdd and vss on their straps. The internal nets xp, xn, cmfb and vsink carry labels for probing.
+Outside the common-mode feedback block, gates and drains leave every device upwards on metal2 to a channel of horizontal metal3 tracks, one track per net, and metal4 trunks join the tracks of a net that appears in several channels. The quiet nets xp, xn and cmfbgate keep 3 um from every other trunk and take the lowest tracks of their channels, which no other net shares. The trunks of the amplifier's outputs, its folding and sink nodes and vsink keep 3 um from every other trunk as well. Most clock and driver trunks run from the driver rows to the array switch row and cross the source row, and without that distance they ran beside those nets for its height. Extraction then gave 7.2 fF from dn1 to outn, 9.0 fF from dni to outp and 4.0 fF from up3b to vsink. In the channel above the common-mode feedback block phi1 and phi2 take the lowest tracks of the other nets, so that vsink lies between driven nets. Ports are labelled on a track of their net, vdd and vss on their straps. The internal nets xp, xn, cmfb and vsink carry labels for probing.
 
 The summing nodes have tracks in the amplifier nmos channel, to the input pair's gates, and in the array switch channel, to the output-reset and top-plate switches. In both channels the track above the quiet nets carries a metal3 vss shield, tied to the vss strap at the left edge, and a second vss shield takes the top track of the amplifier nmos channel, beneath the switches' drains. The sink channel has the same shield above cmfbgate, and a vss shield takes the top track of the amplifier pmos channel, beneath the ends of the sinks' gates, which otherwise coupled the driver upib to cmfbgate by 0.77 fF. No other net's trunk passes within 5 um of the x range of a summing-node track in a channel that the trunk crosses or ends in, because a trunk that reaches a higher track crosses the lowest ones. The only wires that cross a summing-node track are then those of the devices beneath it, which the mirror repeats on the other side.
 
-``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit 5c25289 gives the following couplings to the summing nodes.
+``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit b89d292 gives the following couplings to the summing nodes.
 
 .. list-table:: Couplings to the summing nodes (extracted)
    :header-rows: 1
@@ -112,22 +112,22 @@ The summing nodes have tracks in the amplifier nmos channel, to the input pair's
      - 3.256 fF
    * - phi1
      - 0.162 fF
-     - 0.164 fF
+     - 0.165 fF
    * - phi2, vrefn
      - 0.074 and 0.084 fF
-     - 0.073 and 0.082 fF
+     - 0.074 and 0.084 fF
    * - up1, up2
      - 0.067 and 0.068 fF
-     - 0.066 and 0.069 fF
+     - 0.067 and 0.069 fF
    * - dn2, dn3, dni
      - 0.068, 0.074 and 0.079 fF
      - 0.066, 0.071 and 0.073 fF
    * - Other clock, driver and reference nets
      - under 0.005 fF
-     - under 0.005 fF
+     - 0.005 fF at most
    * - tail
      - 1.759 fF
-     - 1.595 fF
+     - 1.594 fF
    * - cmfbgate
      - 0.005 fF
      - under 0.001 fF
@@ -135,8 +135,8 @@ The summing nodes have tracks in the amplifier nmos channel, to the input pair's
      - 2.773 and 1.011 fF
      - 0.883 and 3.625 fF
    * - outn, outp (resn and resp in stage 1)
-     - 0.017 and 0.032 fF
-     - under 0.005 fF
+     - 0.017 and 0.028 fF
+     - under 0.001 and 0.055 fF
 
 Every clock, driver and reference net reaches xp and xn alike within 0.01 fF. The amplifier's own nodes differ by up to 0.85 fF, because the input pair's halves are in the order M1 M2 M2 M1, which no mirror maps onto each other. These nodes move by millivolts while the residue settles. cmfbgate no longer runs in the amplifier nmos channel, and its coupling to the summing nodes fell from 1.6 fF to under 0.01 fF when the sinks got a row of their own. On the drawing before the array's metal5 bars and vss lines, which had the same routing couplings, removing every coupling of xp and xn other than to the bottom plates and the supplies from the extracted netlist moved the residues of the core bench at ss and 85 C by less than 0.04 mV. The total wiring capacitance of xp and xn is 103.6 and 104.1 fF.
 
@@ -163,7 +163,7 @@ From the bottom edge upwards the block holds a row of capacitors, a channel of f
 
 The gate via of each switch sits on the side away from its floating diffusion, so the only clock next to a floating node is the switch's own gate. A metal3 vss shield runs over the floating tracks on the nmos rail of the block and keeps them from the clock tracks of the channel above.
 
-``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit 5c25289 gives the following couplings of the feedback's floating nodes.
+``signoff extract signoff/mdac1_core.toml mdac1_core`` at commit b89d292 gives the following couplings of the feedback's floating nodes.
 
 .. list-table:: Couplings of the floating nodes (extracted)
    :header-rows: 1
@@ -174,12 +174,12 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - Total wiring capacitance
    * - cmfb
      - 0.06 fF (phi1)
-     - 0.11 fF
+     - 0.10 fF
      - 27.5 fF
    * - cmfbgate
      - 0.06 fF (up2)
-     - 0.31 fF
-     - 47.5 fF
+     - 0.30 fF
+     - 47.6 fF
    * - top1, top2
      - 0.02 fF (phi2 and phi1)
      - 0.04 fF
@@ -189,8 +189,8 @@ The gate via of each switch sits on the side away from its floating diffusion, s
      - 0.13 fF
      - 5.8 fF
    * - bottomn1, bottomn2
-     - 0.10 and 0.09 fF (phi1 and phi2)
-     - 0.14 fF
+     - 0.09 fF (phi1 and phi2)
+     - 0.13 fF
      - 5.7 fF
 
 The couplings of bank 2 to phi1 equal those of bank 1 to phi2 within 0.01 fF, as the mirror requires. The bank capacitors are 3.54 um by 3.54 um, a quarter of the sensing capacitors, because a larger bank kicks the output common mode further as it joins (see the failure note on the stage-1 output common mode at ss). The two sides differ only in their coupling to the outputs that drive them, by up to 0.42 fF. The wiring capacitance of cmfbgate doubled with the long sinks, whose gates are 2 um long and 8 um wide, and nearly all of it, 33.4 fF, is to vss.
@@ -205,7 +205,7 @@ Drawn finger by finger the core has 235 transistors, where the schematic has 121
 Verification
 ------------
 
-``signoff run signoff/mdac1_core.toml`` on commit 5c25289, the first drawing with the long units, gave the following results. The configuration lists the drawn core alone, and the core bench's deck includes the schematic netlists of the blocks round it, so that signoff judges the settling row on the layout.
+``signoff run signoff/mdac1_core.toml`` on commit b89d292, with the long units, gave the following results. The configuration lists the drawn core alone, and the core bench's deck includes the schematic netlists of the blocks round it, so that signoff judges the settling row on the layout.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -217,19 +217,19 @@ Verification
    * - LVS
      - 152 devices and 26 ports match, ports in the schematic's order
    * - Extraction
-     - 2053 fF of wiring capacitance in the merged netlist
+     - 2062 fF of wiring capacitance in the merged netlist
    * - Core settling row at ss, -40 C and 85 C
-     - 0.033 and 2.87 mV on the extracted core, missed at 85 C, with the bias cell's short-unit references
+     - 0.043 and 2.81 mV on the extracted core, missed at 85 C, with the bias cell's short-unit references
    * - Planted layout fault (M1b gate on xn)
      - caught by LVS
 
-The cell's area figure is 18,764 um². The verdict is SIGNOFF FAIL, on the settling row alone. The bias cell still sets vbp and vbn with short units, which leave the long sources short of current and the long tail and sinks with too much, so the folding nodes sit near ground and the residues were -0.069 and +0.018 V at -40 C and -0.066 and +0.016 V at 85 C where ±0.56 V are expected. The schematic core does the same in the same deck (see the failure note on the drawn core with long units on the short-unit bias). The figure is therefore not a settling figure, and the row waits for the bias cell's long references. The wiring capacitance rose from 1437 fF by 275 fF between vdd and vss, most of it the source row's n-well, and by 227 fF on the nets of the long devices, of which 56 fF lies between vbp and the folding nodes.
+The cell's area figure is 18,902 um². The verdict is SIGNOFF FAIL, on the settling row alone. The bias cell still sets vbp and vbn with short units, which leave the long sources short of current and the long tail and sinks with too much, so the folding nodes sit near ground and the residues were -0.069 and +0.018 V at -40 C and -0.065 and +0.016 V at 85 C where ±0.56 V are expected. The schematic core does the same in the same deck (see the failure note on the drawn core with long units on the short-unit bias). The figure is therefore not a settling figure, and the row waits for the bias cell's long references. The wiring capacitance rose from 1437 fF by 275 fF between vdd and vss, most of it the source row's n-well, and by 228 fF on the nets of the long devices, of which 56 fF lies between vbp and the folding nodes.
 
 Settling
 --------
 
 The core bench runs the stage-1 settling deck on the extracted core inside stage 1, loaded by stage 2 and driven by the clock generator, bias, ladder and bootstraps, which are schematics. Twelve periods of the normal 100 ns clock let the common-mode feedback converge from the operating point, which held with the short sinks. Three 400 ns periods with a 350 ns phi2 follow, stepping to +0.56 V with N = +1, to +0.6 V with an input 50 uV below the 0 V threshold after a decision above it, and to -0.56 V with N = -1. The figure is the worst residue error 40 ns into phi2 against the value 330 ns into phi2, and the row allows 1 mV. The drawing with short units gave 0.056 mV at -40 C and 0.103 mV at 85 C in the CI run of commit 9c41645.
 
-With the long units the row waits for the bias cell, as above. In a scratch copy of the deck with the bias cell's references M3, M5 and M8 made of long units of the same counts, the extracted core gave +0.5585 and -0.5582 V and an error of 0.059 mV at ss and 85 C, and the schematic core 0.015 mV. At -40 C the output common mode of that copy was still 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2. The feedback, whose sinks now put about 1.7 pF of gate on cmfbgate, takes longer than the deck's twelve start-up periods to pull the outputs down from the operating point, and the drawing's wiring capacitance delays it further, so those references do not show whether the drawing settles there.
+With the long units the row waits for the bias cell, as above. In a scratch copy of the deck with the bias cell's references M3, M5 and M8 made of long units of the same counts, the extracted core at commit b89d292 gave +0.5585 and -0.5583 V and an error of 0.060 mV at ss and 85 C, and the schematic core 0.015 mV. At -40 C the output common mode of that copy was still 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2. The feedback, whose sinks now put about 1.7 pF of gate on cmfbgate, takes longer than the deck's twelve start-up periods to pull the outputs down from the operating point, and the drawing's wiring capacitance delays it further, so those references do not show whether the drawing settles there.
 
 The core bench and the converter's settle bench run the same deck on the same netlists, and gave the same figures. Earlier drawings of the core and the effect of the summing nodes' couplings on the residues are in the failure notes on the core.

@@ -1,8 +1,8 @@
 Drawn core with long units on the short-unit bias
 =================================================
 
-``signoff run signoff/mdac1_core.toml`` on commit 5c25289, the first drawing with the long units, missed the core settling row. The residues were -0.069 and +0.018 V at -40 C and -0.066 and +0.016 V at 85 C, where +0.56 and -0.56 V are expected, and the error 40 ns into phi2 was 0.033 and 2.87 mV. The same deck with the schematic core in place of the extraction, run in a scratch copy, gave -0.051 and +0.015 V at 85 C, so the cause is not in the layout. The converter's benches on the extracted core at tt failed alike. The stage-1 transfer bench gave a gain of -0.239 and a nonlinearity of -133.8 mV, and the loop bench a stage-1 input pair gm of 0.16 mS and a stage-1 loop gain below unity at its first frequency, so that it measured no phase margin.
+``signoff run signoff/mdac1_core.toml`` on commit 5c25289, the first drawing with the long units, missed the core settling row. The residues were -0.069 and +0.018 V at -40 C and -0.066 and +0.016 V at 85 C, where +0.56 and -0.56 V are expected, and the error 40 ns into phi2 was 0.033 and 2.87 mV. The same deck with the schematic core in place of the extraction, run in a scratch copy, gave -0.051 and +0.015 V at 85 C, so the cause is not in the layout. The converter's benches at tt on the extraction of commit b89d292 failed alike. The stage-1 transfer bench gave a gain of -0.238 and a nonlinearity of -134.5 mV, and the loop bench a stage-1 input pair gm of 0.16 mS and a stage-1 loop gain below unity at its first frequency, so that it measured no phase margin.
 
 In the scratch runs at 85 C, on the schematic and on the extraction, the folding nodes sat at 0.07 and 0.10 V and cmfbgate at -0.09 and -0.06 V, so the sources delivered less current than the tail and the sinks drew. The bias cell still sets vbp and vbn with short units, a pfet of 8 by 0.5 um and an nfet of 2 by 0.5 um, and a long unit of the same W/L carries another current at the same gate voltage. With the bias cell's references M3, M5 and M8 replaced by long units of the same counts in the scratch copy, vbp fell from 0.704 to 0.637 V and vbn from 0.764 to 0.678 V at ss and 85 C. A long pmos unit therefore needs 67 mV more gate drive than the short reference gives it, and a long nmos unit 86 mV less.
 
-The fix is the bias cell's references in long units, which the architecture's section on power asks for. With the scratch references above, the core bench at ss and 85 C gave +0.5585 and -0.5582 V and an error of 0.059 mV on the extracted core, against 0.015 mV on the schematic. At tt, with a second bias cell of those references feeding stage 1 alone, the transfer bench gave a gain of 1.9933 and a nonlinearity of 0.30 mV on the extracted core, and the loop bench a stage-1 gm of 1.10 mS and phase margins of 84.2 degrees (differential) and 87.1 degrees (common mode). At -40 C the same scratch references left the output common mode 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2, still falling by 40 to 60 mV a period, and the positive residue was cut to 0.529 and 0.476 V. The operating point starts the outputs at 1.64 V and cmfb at 0.10 V, and the banks then take about 1 us to raise cmfb to vsink before the output common mode falls. The long sinks' gates put 192 um² of oxide on cmfbgate, about 1.7 pF, against 12 um² before and 0.2 pF of sensing capacitors, so the feedback now needs many more periods than the deck's twelve to settle from the operating point. The extraction's wiring capacitance delays it further. Without it the extracted core gave the schematic's residues within 0.5 mV, and without only the 47 fF on cmfbgate it gave 0.486 V, a third of the way back. Both remain open until the bias cell has its long references, and the loop and start-up benches judge the feedback.
+The fix is the bias cell's references in long units, which the architecture's section on power asks for. With the scratch references above, the core bench at ss and 85 C gave +0.5585 and -0.5583 V and an error of 0.060 mV on the extraction of commit b89d292, against 0.015 mV on the schematic. At tt, with a second bias cell of those references feeding stage 1 alone, the transfer bench gave a gain of 1.9934 and a nonlinearity of 0.29 mV on that extraction, and the loop bench a stage-1 gm of 1.10 mS and phase margins of 84.2 degrees (differential) and 87.1 degrees (common mode). At -40 C the same scratch references left the output common mode 140 mV (schematic) and 230 mV (extracted) above vcm in the first long phi2, still falling by 40 to 60 mV a period, and the positive residue was cut to 0.529 and 0.476 V. The operating point starts the outputs at 1.64 V and cmfb at 0.10 V, and the banks then take about 1 us to raise cmfb to vsink before the output common mode falls. The long sinks' gates put 192 um² of oxide on cmfbgate, about 1.7 pF, against 12 um² before and 0.2 pF of sensing capacitors, so the feedback now needs many more periods than the deck's twelve to settle from the operating point. The extraction's wiring capacitance delays it further. Without it the extracted core gave the schematic's residues within 0.5 mV, and without only the 47 fF on cmfbgate it gave 0.486 V, a third of the way back. Both remain open until the bias cell has its long references, and the loop and start-up benches judge the feedback.
