@@ -31,6 +31,17 @@ FLASH_STOP = "tran 10n 8.82u\n"
 MODEL_FLASH_STOP = "tran 10n 7.02u\n"
 # seven rounds of nine levels give 63 decisions after the bench's start at 0.6 us
 MODEL_FLASH_DECISIONS = 60
+FLASH_SCALES = ".param stage5_scale=0.5 flash_scale=0.5\n"
+# the back-end stages' instances in the converter, and each stage's network in the loop deck
+BACKEND_INSTANCES = {"stage2": "xstage2", "stage3": "xstage3", "stage4": "xstage4", "stage5": "xstage5",
+                     "flash": "xflash"}
+BACKEND_STAGES = ("stage2", "stage3", "stage4", "stage5")
+LOOP_NETWORKS = {"stage1": ("vx1p", "vx1n", "ix1p", "ix1n", "out1", "plate1"),
+                 "backend": ("vx2p", "vx2n", "ix2p", "ix2n", "out2", "plate2"),
+                 "stage3": ("vx3p", "vx3n", "ix3p", "ix3n", "out3", "plate3"),
+                 "stage4": ("vx4p", "vx4n", "ix4p", "ix4n", "out4", "plate4"),
+                 "stage5": ("vx5p", "vx5n", "ix5p", "ix5n", "out5", "plate5")}
+STAGE_NETWORKS = {"stage2": "backend", "stage3": "stage3", "stage4": "stage4", "stage5": "stage5"}
 
 
 class Runs:
@@ -73,6 +84,32 @@ def replaced(deck, old, new, name):
     return deck.replace(old, new)
 
 
+def backend_scales(converter=None, stage=None, flash=None):
+    """Scale of each back-end stage and of the flash, from their instances in the converter's netlist
+
+    An instance without a scale takes its cell's default.
+    """
+    converter = converter if converter is not None else (ROOT / "spice" / "adc.spice").read_text()
+    stage = stage if stage is not None else (ROOT / "spice" / "stage15.spice").read_text()
+    flash = flash if flash is not None else (ROOT / "spice" / "flash3.spice").read_text()
+    cells = {"stage15": netlists.defaults(stage, "stage15"), "flash3": netlists.defaults(flash, "flash3")}
+    scales = {}
+    for name, instance in BACKEND_INSTANCES.items():
+        cell, parameters = netlists.instance(converter, "adc_blocks", instance)
+        if cell not in cells:
+            raise netlists.NetlistError(f"{instance} is a {cell}, not a back-end stage or the flash")
+        scale = dict(cells[cell], **parameters).get("scale")
+        if scale is None or not scale > 0:
+            raise netlists.NetlistError(f"{instance} has no positive scale")
+        scales[name] = scale
+    return scales
+
+
+def scale_parameters(scales, names):
+    """A .param line of the named scales"""
+    return ".param " + " ".join(f"{name}_scale={scales[name]:g}" for name in names) + "\n"
+
+
 def transfer_body(samples=SHORT_RAMP):
     """The transfer deck over a shorter ramp at the default tolerance
 
@@ -83,33 +120,36 @@ def transfer_body(samples=SHORT_RAMP):
     return replaced(deck, TRANSFER_TOLERANCE, "option bypass=1\n", "transfer")
 
 
-def flash_body():
-    """The flash deck over seven rounds of offsets, -15 to +15 mV, in place of nine
+def flash_body(scales=None):
+    """The flash deck over seven rounds of offsets, -15 to +15 mV, in place of nine, at the converter's scales
 
     The residue then brackets each threshold from 30 mV below to 30 mV above, beyond the
     25 mV that the flash row allows.
     """
+    scales = scales or backend_scales()
     deck = replaced(bench_body("flash.sp"), FLASH_OFFSETS, MODEL_FLASH_OFFSETS, "flash")
+    deck = replaced(deck, FLASH_SCALES, scale_parameters(scales, ("stage5", "flash")), "flash")
     return replaced(deck, FLASH_STOP, MODEL_FLASH_STOP, "flash")
 
 
-def loop_body(levels=OUTPUT_LEVELS):
-    """Loop gain of the stage-1 and stage-2 amplifiers with their outputs held at each level
+def loop_body(levels=OUTPUT_LEVELS, scales=None):
+    """Loop gain of every amplifier, each back-end stage at its scale, with the outputs held at each level
 
     A DC voltage in the loop's break holds the amplifier's output at minus that voltage while
     the array stays at rest.
     """
-    lines = [f".include {ROOT / 'spice' / 'stage15.spice'}", f".param return_scale={RETURN_SCALE}",
+    scales = scales or backend_scales()
+    lines = [f".include {ROOT / 'spice' / 'stage15.spice'}", f".include {ROOT / 'spice' / 'flash3.spice'}",
+             f".param return_scale={RETURN_SCALE}", scale_parameters(scales, BACKEND_INSTANCES).rstrip("\n"),
              f".include {ROOT / 'benches' / 'loop_network.inc'}", ".control", "set num_threads=1", "option klu",
              "set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(levels):
-        for source, sign in (("vx1p", -1), ("vx1n", 1), ("vx2p", -1), ("vx2n", 1)):
-            lines.append(f"alter {source} dc = {sign * level / 2:g}")
-        lines += ["op", f"let out1 = v(out1p) - v(out1n)", f"let out2 = v(out2p) - v(out2n)",
-                  f'echo "stage1_output_{index} = $&out1"', f'echo "backend_output_{index} = $&out2"']
-        for network, (plus, minus, current_plus, current_minus, output, plate) in {
-                "stage1": ("vx1p", "vx1n", "ix1p", "ix1n", "out1", "plate1"),
-                "backend": ("vx2p", "vx2n", "ix2p", "ix2n", "out2", "plate2")}.items():
+        for plus, minus, *_ in LOOP_NETWORKS.values():
+            lines += [f"alter {plus} dc = {-level / 2:g}", f"alter {minus} dc = {level / 2:g}"]
+        lines.append("op")
+        for network, (*_, output, _) in LOOP_NETWORKS.items():
+            lines += [f"let {output} = v({output}p) - v({output}n)", f'echo "{network}_output_{index} = $&{output}"']
+        for network, (plus, minus, current_plus, current_minus, output, plate) in LOOP_NETWORKS.items():
             lines += [f"alter {plus} acmag = 0.5", f"alter {minus} acmag = 0.5", f"alter {minus} acphase = 180",
                       "ac dec 10 200 10k", f"let return = v({output}p) - v({output}n)",
                       f"let forward = v({plate}p) - v({plate}n)",
@@ -125,9 +165,9 @@ def loop_body(levels=OUTPUT_LEVELS):
 
 
 def loop_gains(folder, log, levels=OUTPUT_LEVELS):
-    """Stage-1 and stage-2 loop gain tables against the output each level held"""
+    """Loop gain table of every amplifier against the output each level held"""
     gains = {}
-    for network in ("stage1", "backend"):
+    for network in LOOP_NETWORKS:
         outputs = printed_levels(log, f"{network}_output", len(levels))
         plateaus = []
         for index in range(len(levels)):
@@ -146,9 +186,17 @@ def noise_figures(log):
     return unit, noise_post.figures(log, float(os.environ["SIGNOFF_TEMP"]))["total_uv"] * 1e-6
 
 
-def summing_node_capacitors(text, cell, unit):
-    """Capacitance from each summing node of a cell to every other net, MIM units at the corner's density"""
-    pairs = netlists.capacitances(netlists.subcircuit(text, cell), unit / NOISE_UNIT_UM2)
+def summing_node_capacitors(text, cell, unit, scale=None):
+    """Capacitance from each summing node of a cell to every other net, MIM units at the corner's density
+
+    A scale, where given, replaces the cell's default in its sizes.
+    """
+    values = netlists.defaults(text, cell)
+    if scale is not None:
+        if "scale" not in values:
+            raise netlists.NetlistError(f"{cell} takes no scale")
+        values["scale"] = scale
+    pairs = netlists.capacitances(netlists.subcircuit(text, cell), unit / NOISE_UNIT_UM2, values)
     positive, negative = netlists.couplings(pairs, "xp"), netlists.couplings(pairs, "xn")
 
     def both(plus, minus):
@@ -168,9 +216,9 @@ def stage1(text, unit, loop, offset=0.0, noise=0.0):
                   feedback=both("resp", "resn"), loop=loop, offset=offset, noise=noise)
 
 
-def backend_stage(text, unit, loop, kelvin, thresholds):
-    """A back-end stage from the capacitors of capsw15, with its sampling kT/C"""
-    both = summing_node_capacitors(text, "capsw15", unit)
+def backend_stage(text, unit, loop, kelvin, thresholds, scale=1.0):
+    """A back-end stage from the capacitors of capsw15 at its scale, with its sampling kT/C"""
+    both = summing_node_capacitors(text, "capsw15", unit, scale)
     sampling, feedback = both("sp", "sn"), both("fp", "fn")
     return BackendStage(sampling=sampling, feedback=feedback, loop=loop,
                         noise=ktc_noise(sampling + feedback, kelvin), thresholds=tuple(thresholds))

@@ -7,9 +7,12 @@ xbias ibias vbn vbp vbcn vbcp vdd 0 bias
 xladder vrefp vrefn t06 t07 t08 t09 t10 t11 t12 ladder
 
 * stage 5 samples in phi1 and amplifies in phi2, and the flash samples it at the end of phi2
+* scales of the converter
+.param stage5_scale=0.5 flash_scale=0.5
 xstage5 vinp vinn r5p r5n c5h c5l phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t08 t10
-+ vbn vbp vbcn vbcp vdd 0 stage15
++ vbn vbp vbcn vbcp vdd 0 stage15 scale={stage5_scale}
 xflash r5p r5n phi2 phi2b phi2e phi2eb clkc1 f0 f1 f2 f3 f4 f5 f6 t06 t07 t08 t09 t10 t11 t12 vcm vdd 0 flash3
++ scale={flash_scale}
 
 * supplies, references and bias
 vdd vdd 0 {vdd}

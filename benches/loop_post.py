@@ -7,8 +7,9 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import subcircuit_devices  # noqa: E402
 
-# stage1 is the stage-1 amplifier on its own array, backend the stage-2 amplifier on capsw15
-NETWORKS = ("stage1", "backend")
+# stage1 is the stage-1 amplifier on its own array, backend the stage-2 amplifier on capsw15, and
+# stage3 to stage5 the scaled amplifiers on their scaled arrays
+NETWORKS = ("stage1", "backend", "stage3", "stage4", "stage5")
 # dm is the differential loop through the array, cm the common-mode feedback loop
 MODES = ("dm", "cm")
 # the stage-1 core in loop.sp and its input pair, found by nets since extraction renumbers devices
@@ -175,7 +176,7 @@ def main():
             margins[mode][network] = margin
             print(f"{network}_{mode}_ugf_mhz = {crossover / 1e6:.4g}")
             print(f"{network}_{mode}_pm_deg = {margin:.4g}")
-    # worse of the two amplifiers, for the locked phase-margin rows
+    # worst amplifier, for the locked phase-margin rows
     for mode in MODES:
         print(f"{mode}_pm_deg = {worst(margins[mode]):.4g}")
 

@@ -12,7 +12,7 @@ import blocks  # noqa: E402
 import flash_post  # noqa: E402
 import s1_post  # noqa: E402
 from model import datapath  # noqa: E402
-from model.converter import VREF, Converter, parameters  # noqa: E402
+from model.converter import VREF, Converter, input_referred, parameters  # noqa: E402
 from model.spectrum import coherent_bin, coherent_sine, sndr_sfdr  # noqa: E402
 
 SAMPLES = 1 << 24
@@ -22,6 +22,8 @@ AMPLITUDE = VREF * 10 ** (-1 / 20)
 SEED = 20261221
 HELD_GAINS = (1.92, 2.00, 2.08)
 HELD_SAMPLES = 1 << 16
+# stage-1 gain at which the back end's sampled noise is referred to the input, the lowest allowed
+REFERRED_GAIN = 1.92
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -30,8 +32,9 @@ kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 # block runs of this corner, side by side
 runs = blocks.Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 runs.start("transfer", blocks.transfer_body())
-runs.start("flash", blocks.flash_body())
-runs.start("loop", blocks.loop_body())
+scales = blocks.backend_scales()
+runs.start("flash", blocks.flash_body(scales))
+runs.start("loop", blocks.loop_body(scales=scales))
 runs.start("noise", blocks.bench_body("noise.sp"))
 
 unit, stage1_noise = blocks.noise_figures(runs.finish("noise"))
@@ -43,8 +46,9 @@ transfer = s1_post.transfer(folder / "s1.data", blocks.SHORT_RAMP)
 
 # the model of this corner
 stage1 = blocks.stage1(netlist, unit, loops["stage1"], offset=transfer["offset_mv"] * 1e-3, noise=stage1_noise)
-# stages 2 to 5 are one cell driving the same load, so each is stage 5 with its comparators
-backend = [blocks.backend_stage(netlist, unit, loops["backend"], kelvin, stage5)] * 4
+# each back-end stage from its own scale and loop run, all with stage 5's comparators
+backend = [blocks.backend_stage(netlist, unit, loops[blocks.STAGE_NETWORKS[stage]], kelvin, stage5, scales[stage])
+           for stage in blocks.BACKEND_STAGES]
 converter = Converter(stage1, backend, flash=tuple(flash), seed=SEED)
 gain = stage1.gain()
 # kept beside the run for the datasheet's plots
@@ -84,6 +88,12 @@ print(f"transfer_gain = {transfer['gain']:.6f}")
 print(f"gain_error_pct = {100 * abs(gain / transfer['gain'] - 1):.4f}")
 print(f"loop_gain = {loops['stage1'](0.0):.1f}")
 print(f"backend_loop_gain = {loops['backend'](0.0):.1f}")
+referred = input_referred([model.noise for model in backend], REFERRED_GAIN)
+for name, model, noise in zip(blocks.BACKEND_STAGES, backend, referred):
+    print(f"{name}_scale = {scales[name]:g}")
+    print(f"{name}_loop_gain = {model.loop(0.0):.1f}")
+    print(f"{name}_ktc_uv = {model.noise * 1e6:.1f}")
+    print(f"{name}_ktc_input_uv = {noise * 1e6:.2f}")
 print(f"noise_uv = {stage1_noise * 1e6:.1f}")
 print(f"estimate = {estimate:.5f}")
 print(f"sndr_db = {sndr:.3f}")

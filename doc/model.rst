@@ -18,9 +18,9 @@ Stages 2 to 5 are flip-around stages and are not calibrated:
 
    r_k = T / (1 + T) ((Cs + Cf) v - Cs d Vref) / Cf
 
-with capsw15's capacitors, stage 2's loop-gain table and comparators at stage 5's thresholds. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
+Each stage k takes the capacitors of capsw15 at its own scale, its own loop-gain table and comparators at stage 5's thresholds. Stages 3 to 5 are capsw15 and the amplifier at a fraction of stage 2, set by the scale on their instances in the converter's netlist (1/2, 1/4 and 1/2), and the model reads each scale from there. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
 
-Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its Cs + Cf at its input.
+Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its own Cs + Cf at the corner's temperature, added at its input.
 
 Parameters
 ----------
@@ -35,15 +35,17 @@ The model bench makes four block runs side by side at its corner, each through t
    * - MIM area density
      - Noise deck, one 6.92 um unit at 1 MHz
    * - Capacitances of stage 1 and of the back-end stages
-     - MIM units and wiring capacitors of mdac1_core and capsw15 in the corner's netlist, read by ``model/netlist.py``
-   * - Loop gain T against output, stage 1 and stage 2
-     - Loop network of the loop bench with its return resistors 100 times larger (corners near 160 Hz), a DC voltage in each loop's break that holds the output at -0.6, -0.3, 0, 0.3 and 0.6 V, and T taken by Middlebrook's method where its phase is least, between 0.6 and 3 kHz
+     - MIM units and wiring capacitors of mdac1_core and capsw15 in the corner's netlist, read by ``model/netlist.py``, capsw15's sizes evaluated at each stage's scale
+   * - Scale of each back-end stage and of the flash
+     - The scale on the instances xstage2 to xstage5 and xflash in ``spice/adc.spice``, or the cell's default where none is given
+   * - Loop gain T against output, stage 1 and each back-end stage
+     - Loop network of the loop bench, its back-end stages at the converter's scales, with its return resistors 100 times larger (corners near 160 Hz), a DC voltage in each loop's break that holds the output at -0.6, -0.3, 0, 0.3 and 0.6 V, and T taken by Middlebrook's method where its phase is least, between 0.6 and 3 kHz
    * - Stage-1 input-referred noise
      - Noise deck (.noise plus kT/C), an estimate
    * - Stage-1 offset
      - Fit of the transfer run
    * - Flash thresholds, stage 5 comparator thresholds
-     - Flash deck over seven rounds of offsets in place of nine, which place the residue from 30 mV below to 30 mV above each threshold in 10 mV steps, each threshold midway between the two levels that bracket it
+     - Flash deck at the converter's scales of stage 5 and the flash, over seven rounds of offsets in place of nine, which place the residue from 30 mV below to 30 mV above each threshold in 10 mV steps, each threshold midway between the two levels that bracket it
    * - Stage-1 comparator thresholds
      - Nominal; their errors lie within the redundancy and move no word
 
@@ -75,6 +77,10 @@ Model bench
      - dout[9:0] and dout[9:2] with stage 1 held at gain G and the estimate converged, and dout[9:0] with a = 16
    * - loop_gain, backend_loop_gain, noise_uv
      - T at rest of stage 1 and stage 2, stage-1 noise
+   * - stageK_scale, stageK_loop_gain, stageK_ktc_uv
+     - Scale, T at rest and sampled kT/C at its input of back-end stage K, 2 to 5
+   * - stageK_ktc_input_uv
+     - Stage K's sampled kT/C referred to the converter's input with stage 1 at a gain of 1.92 and each back-end stage at 2
 
 Results
 -------

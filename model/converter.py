@@ -142,6 +142,14 @@ def ktc_noise(capacitance, kelvin, factor=2.0):
     return float(np.sqrt(factor * BOLTZMANN * kelvin / capacitance))
 
 
+def input_referred(noises, first_gain, stage_gain=2.0):
+    """Each back-end stage's noise at the converter's input, stage 2 behind stage 1 and each later stage
+    behind one more back-end gain"""
+    if not first_gain > 0 or not stage_gain > 0:
+        raise ValueError("the gains ahead of the back end must be positive")
+    return [float(noise) / (first_gain * stage_gain ** index) for index, noise in enumerate(noises)]
+
+
 def parameters(converter):
     """Every parameter of a converter as plain numbers, for a file beside the run"""
     def loop(gain):

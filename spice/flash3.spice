@@ -1,13 +1,13 @@
 * 3-bit flash on the last residue
 .subckt flash3 inp inn phi2 phi2b phi2e phi2eb clkc f0 f1 f2 f3 f4 f5 f6
-+ t06 t07 t08 t09 t10 t11 t12 vcm vdd vss
-xsample0 inp inn t06 t12 xp0 xn0 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample1 inp inn t07 t11 xp1 xn1 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample2 inp inn t08 t10 xp2 xn2 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample3 inp inn t09 t09 xp3 xn3 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample4 inp inn t10 t08 xp4 xn4 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample5 inp inn t11 t07 xp5 xn5 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
-xsample6 inp inn t12 t06 xp6 xn6 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3
++ t06 t07 t08 t09 t10 t11 t12 vcm vdd vss scale=1
+xsample0 inp inn t06 t12 xp0 xn0 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample1 inp inn t07 t11 xp1 xn1 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample2 inp inn t08 t10 xp2 xn2 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample3 inp inn t09 t09 xp3 xn3 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample4 inp inn t10 t08 xp4 xn4 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample5 inp inn t11 t07 xp5 xn5 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
+xsample6 inp inn t12 t06 xp6 xn6 phi2 phi2b phi2e phi2eb vcm vdd vss capsw3 scale={scale}
 
 * The flash comparators fire on the rise of clkc and are reset by the rise of phi2, which
 * starts the tracking, so that their reset kick has settled on the held plates and on stage 5

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop_post  # noqa: E402
 from loop_post import middlebrook, phase_margin, read_operating_point, read_table, side_gm, worst  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -143,7 +144,7 @@ def write_run(folder, loop, loops=None):
     netlist, listing = core_case("extracted")
     (folder / "cells.spice").write_text(netlist)
     (folder / "operating_point.txt").write_text(listing)
-    for network in ("stage1", "backend"):
+    for network in loop_post.NETWORKS:
         for mode in ("dm", "cm"):
             return_v, forward_v, forward_i, injected = injections((loops or {}).get((network, mode), loop))
             with open(folder / f"{network}_{mode}_voltage.txt", "w") as out:
@@ -189,6 +190,23 @@ def test_each_figure_comes_from_its_own_loop(tmp_path):
     assert figures["dm_pm_deg"] == figures["backend_dm_pm_deg"]
     assert figures["cm_pm_deg"] == figures["stage1_cm_pm_deg"]
     assert figures["backend_dm_ugf_mhz"] > 14
+
+
+def test_scaled_stage_sets_the_worst_margin(tmp_path):
+    write_run(tmp_path, two_pole(), {("stage4", "dm"): two_pole(2.0), ("stage5", "cm"): two_pole(2.0)})
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert figures["backend_dm_pm_deg"] == pytest.approx(45.06, abs=0.3)
+    assert figures["dm_pm_deg"] == figures["stage4_dm_pm_deg"] < 36
+    assert figures["cm_pm_deg"] == figures["stage5_cm_pm_deg"] < 36
+    assert figures["stage3_cm_pm_deg"] == pytest.approx(45.06, abs=0.3)
+
+
+def test_missing_scaled_stage_fails(tmp_path):
+    write_run(tmp_path, two_pole())
+    (tmp_path / "stage5_dm_voltage.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
 
 
 def test_missing_file_fails(tmp_path):

@@ -45,3 +45,57 @@ def test_a_deck_without_its_line_stops():
         blocks.replaced("title\ntran 1n 2u\n", blocks.FLASH_STOP, blocks.MODEL_FLASH_STOP, "flash")
     with pytest.raises(NetlistError):
         blocks.replaced("a\n" + blocks.FLASH_STOP * 2, blocks.FLASH_STOP, blocks.MODEL_FLASH_STOP, "flash")
+
+
+CONVERTER = """.subckt adc_blocks a b vss
+xstage2 a b r2p r2n vss stage15
+xstage3 r2p r2n r3p r3n vss stage15 scale=0.5
+xstage4 r3p r3n r4p r4n vss stage15 scale='0.5/2'
+xstage5 r4p r4n r5p r5n vss
++ stage15 scale=0.5
+xflash r5p r5n vss flash3 scale=0.5
+.ends adc_blocks
+"""
+STAGE = ".subckt stage15 vinp vinn resp resn vss scale=1\nC1 vinp resp 1f\n.ends stage15\n"
+FLASH = ".subckt flash3 inp inn vss scale=1\nC1 inp inn 1f\n.ends flash3\n"
+
+
+def test_backend_scales_from_the_instances():
+    scales = blocks.backend_scales(CONVERTER, STAGE, FLASH)
+    assert scales == {"stage2": 1.0, "stage3": 0.5, "stage4": 0.25, "stage5": 0.5, "flash": 0.5}
+    # the converter's own netlist names a scale for every scaled stage
+    assert set(blocks.backend_scales()) == set(scales)
+
+
+def test_backend_scales_missing_or_wrong():
+    with pytest.raises(NetlistError):
+        blocks.backend_scales(CONVERTER.replace("xstage4", "xstage6"), STAGE, FLASH)
+    with pytest.raises(NetlistError):
+        blocks.backend_scales(CONVERTER.replace("vss flash3", "vss stage1"), STAGE, FLASH)
+    with pytest.raises(NetlistError):
+        blocks.backend_scales(CONVERTER.replace("scale=0.5\nxflash", "scale=0\nxflash"), STAGE, FLASH)
+    with pytest.raises(NetlistError):
+        blocks.backend_scales(CONVERTER, STAGE.replace(" scale=1", ""), FLASH)
+
+
+def test_loop_deck_runs_every_amplifier_at_its_scale():
+    scales = {"stage2": 1.0, "stage3": 0.5, "stage4": 0.25, "stage5": 0.75, "flash": 0.125}
+    deck = blocks.loop_body(levels=(-0.3, 0.3), scales=scales)
+    assert deck.count(".param stage2_scale=1 stage3_scale=0.5 stage4_scale=0.25 stage5_scale=0.75 "
+                      "flash_scale=0.125\n") == 1
+    for network in blocks.LOOP_NETWORKS:
+        for index in (0, 1):
+            assert deck.count(f"wrdata {network}_voltage_{index}.txt") == 1
+            assert deck.count(f'echo "{network}_output_{index} = ') == 1
+    # the output of stage 4 is held at -0.3 V then +0.3 V, as every other
+    assert deck.count("alter vx4p dc = 0.15") == 1 and deck.count("alter vx4n dc = -0.15") == 1
+    network = (ROOT / "benches" / "loop_network.inc").read_text()
+    for name in scales:
+        assert f"{{{name}_scale}}" in network
+
+
+def test_flash_deck_at_the_converter_scales():
+    deck = blocks.flash_body({"stage2": 1.0, "stage3": 0.5, "stage4": 0.25, "stage5": 0.75, "flash": 0.125})
+    assert deck.count(".param stage5_scale=0.75 flash_scale=0.125\n") == 1
+    assert blocks.FLASH_SCALES not in deck
+    assert "stage15 scale={stage5_scale}" in deck and "scale={flash_scale}" in deck

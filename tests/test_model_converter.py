@@ -123,3 +123,40 @@ def test_parameters_round_trip():
     assert np.array_equal(first.backend, again.backend)
     with pytest.raises(KeyError):
         from_parameters({"stage1": {}})
+
+
+def test_backend_noise_referred_to_the_input():
+    from model.converter import input_referred
+
+    # a quarter-scale stage 4 samples on 100 fF per side, 315 uV at 85 C, and 41 uV at the
+    # input behind stage 1 at 1.92 and two back-end gains of 2
+    noise = ktc_noise(100e-15, 358.15)
+    assert noise == pytest.approx(314.5e-6, rel=1e-3)
+    referred = input_referred([4.0, 2.0, noise, 8.0], 1.92)
+    assert referred == pytest.approx([4.0 / 1.92, 2.0 / 3.84, noise / 7.68, 8.0 / 15.36])
+    assert referred[2] == pytest.approx(40.95e-6, rel=1e-3)
+    # each stage keeps its place, so swapped stages give swapped figures
+    assert input_referred([1.0, 2.0], 2.0) == pytest.approx([0.5, 0.5])
+    assert input_referred([2.0, 1.0], 2.0) == pytest.approx([1.0, 0.25])
+    with pytest.raises(ValueError):
+        input_referred([1.0], 0.0)
+    with pytest.raises(ValueError):
+        input_referred([1.0], -1.92)
+
+
+def test_scaled_backend_stages_from_the_netlist():
+    cells = (ROOT / "build" / "xschem" / "capsw15.spice")
+    if not cells.exists():
+        pytest.skip("make netlists first")
+    text = cells.read_text()
+    unit = 100e-15
+    full = blocks.backend_stage(text, unit, IDEAL, 358.15, (-0.2, 0.2))
+    half = blocks.backend_stage(text, unit, IDEAL, 358.15, (-0.2, 0.2), scale=0.5)
+    quarter = blocks.backend_stage(text, unit, IDEAL, 358.15, (-0.2, 0.2), scale=0.25)
+    assert full.sampling == pytest.approx(200e-15) and full.feedback == pytest.approx(200e-15)
+    assert half.sampling == pytest.approx(100e-15) and half.feedback == pytest.approx(100e-15)
+    assert quarter.sampling == pytest.approx(50e-15) and quarter.feedback == pytest.approx(50e-15)
+    assert quarter.noise == pytest.approx(2 * full.noise)
+    assert quarter.noise == pytest.approx(ktc_noise(100e-15, 358.15))
+    with pytest.raises(ValueError):
+        blocks.backend_stage(text, unit, IDEAL, 358.15, (-0.2, 0.2), scale=0.0)

@@ -47,3 +47,41 @@ def test_missing_and_garbled():
     pairs = netlist.capacitances(netlist.subcircuit(CASE, "stage"), DENSITY)
     with pytest.raises(netlist.NetlistError):
         netlist.couplings(pairs, "nowhere")
+
+
+def test_expressions_of_a_scale():
+    assert netlist.evaluate("'6.92*sqrt(scale)'", {"scale": 0.25}) == pytest.approx(3.46)
+    assert netlist.evaluate("{6.92*sqrt(scale)}", {"scale": 0.5}) == pytest.approx(4.893, abs=1e-3)
+    assert netlist.evaluate("'10f*scale'", {"scale": 0.5}) == pytest.approx(5e-15)
+    assert netlist.evaluate("'-2*max(1, x) + 1e-1'", {"x": 3}) == pytest.approx(-5.9)
+    assert netlist.evaluate("4.5u") == pytest.approx(4.5e-6)
+    for garbled in ("'6.92*sqrt(scale'", "'__import__(1)'", "'a.b'", "'1/0'", "'x if x else 1'"):
+        with pytest.raises(netlist.NetlistError):
+            netlist.evaluate(garbled, {"x": 1, "scale": 1})
+    with pytest.raises(netlist.NetlistError):
+        netlist.evaluate("'2*scale'")
+
+
+def test_scaled_cell_at_its_scale():
+    lines = netlist.subcircuit(CASE, "scaled")
+    defaults = netlist.defaults(CASE, "scaled")
+    assert defaults == {"scale": 1.0}
+    for scale in (1.0, 0.5, 0.25):
+        pairs = netlist.capacitances(lines, DENSITY, dict(defaults, scale=scale))
+        found = netlist.couplings(pairs, "xp")
+        assert found["fp"] == pytest.approx(100e-15 * scale)
+        assert found["sp"] == pytest.approx(100e-15 * scale)
+        assert found["vss"] == pytest.approx(10e-15 * scale)
+    with pytest.raises(netlist.NetlistError):
+        netlist.capacitances(lines, DENSITY)
+
+
+def test_instances_and_their_parameters():
+    assert netlist.instance(CASE, "top", "xone") == ("scaled", {"scale": 0.25})
+    assert netlist.instance(CASE, "top", "xtwo") == ("scaled", {})
+    with pytest.raises(netlist.NetlistError):
+        netlist.instance(CASE, "top", "xthree")
+    with pytest.raises(netlist.NetlistError):
+        netlist.defaults(CASE, "absent")
+    with pytest.raises(netlist.NetlistError):
+        netlist.split("C1 a b '2*scale m=1")
