@@ -153,12 +153,59 @@ The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's st
 
 In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff and up to 5.8 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner. In the CI run of commit a35d36a, with the same benches, it took 3.26, 3.36 and 2.39 minutes of CPU time, while the converter runs there took about 0.55 of the time that they took on b0e1000, so the machine's speed sets the figure. The failure note on the model bench's time records the attempts.
 
+Scaled back end
+~~~~~~~~~~~~~~~
+
+With stages 3 to 5 at 1/2, 1/4 and 1/2 of stage 2 and the flash at 1/2, single runs of the model bench at each corner (``signoff sim signoff/adc.toml model --corner X --samples 0``) gave the figures below. In these runs the stage-1 core was the extraction of the layout as drawn, with the core schematic of commit 71ab80c that matches it, and every other block a schematic. The sampled kT/C is referred to the input with stage 1 at a gain of 1.92 and each back-end stage at 2.
+
+.. list-table:: Model bench, scaled back end
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Calibrated SNDR (limit 46 dB)
+     - 48.23 dB
+     - 48.22 dB
+     - 48.07 dB
+   * - Agreement (limit 0.2%)
+     - 0.060%
+     - 0.020%
+     - 0.075%
+   * - Stage-2 kT/C at the input
+     - 75.0 uV
+     - 61.8 uV
+     - 88.0 uV
+   * - Stage-3 kT/C at the input (bound 65 uV at ff)
+     - 53.0 uV
+     - 43.7 uV
+     - 62.2 uV
+   * - Stage-4 kT/C at the input (bound 45 uV at ff)
+     - 37.5 uV
+     - 30.9 uV
+     - 44.0 uV
+   * - Stage-5 kT/C at the input (bound 45 uV at ff)
+     - 13.3 uV
+     - 10.9 uV
+     - 15.6 uV
+   * - Loop gain at rest, stages 2, 3, 4 and 5
+     - 792, 794, 800, 792
+     - 971, 977, 986, 974
+     - 592, 580, 558, 604
+   * - CPU time of the bench
+     - 11.6 min
+     - 13.0 min
+     - 12.6 min
+
+The SNDR moved by less than 0.01 dB from that of four copies of stage 2. The back end's sampled noise at ff comes to 117 uV rms at the input with stage 1 at 1.92, against 99 uV for four copies of stage 2, and it adds in quadrature to the quantization and to stage 1's noise, which are several times larger. Stage 4 at ff lies 1 uV under its bound, so a smaller stage 4 would miss it. The loop deck now holds five amplifiers with their loads, and its operating points take as long as the flash deck, so the bench took about 12 minutes of CPU time against the 4 minutes of the CI budget, with other runs on the machine's cores.
+
 Planted fault
 -------------
 
-``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB.
+``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB. The unit is half the width of its neighbours at every scale, so every scaled stage carries the fault. With the back end scaled, a run at tt with the patch applied gave 41.34 dB.
 
 Tests
 -----
 
-``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
+``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, sizes written as expressions of a scale and evaluated at 1, 1/2 and 1/4, each back-end stage's scale read from the converter's instances, the loop deck with every amplifier at its scale, capsw15's capacitors and kT/C at 1, 1/2 and 1/4, the back end's noise referred to the input, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.

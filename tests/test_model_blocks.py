@@ -99,3 +99,13 @@ def test_flash_deck_at_the_converter_scales():
     assert deck.count(".param stage5_scale=0.75 flash_scale=0.125\n") == 1
     assert blocks.FLASH_SCALES not in deck
     assert "stage15 scale={stage5_scale}" in deck and "scale={flash_scale}" in deck
+
+
+def test_scale_only_where_the_cell_takes_one():
+    case = (ROOT / "tests" / "cases" / "model_capacitors.spice").read_text()
+    unit = 100e-15
+    with pytest.raises(NetlistError):
+        blocks.summing_node_capacitors(case, "stage", unit, scale=0.5)
+    both = blocks.summing_node_capacitors(case, "scaled", unit, scale=0.25)
+    assert both("fp", "fn") == pytest.approx(25e-15)
+    assert blocks.summing_node_capacitors(case, "scaled", unit)("sp", "sn") == pytest.approx(100e-15)

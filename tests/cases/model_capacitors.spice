@@ -15,12 +15,14 @@ Cw4 vss vss 3f
 C1 a b 1p
 .ends
 * a scaled cell as xschem writes it, sizes as expressions of its scale
-.subckt scaled xp fp sp vss scale=1
+.subckt scaled xp xn fp fn sp sn vss scale=1
 XCf xp fp sky130_fd_pr__cap_mim_m3_1 W='6.92*sqrt(scale)' L='6.92*sqrt(scale)' MF=1 m=1
 XCs xp sp sky130_fd_pr__cap_mim_m3_1 W={6.92*sqrt(scale)} L='6.92 * sqrt(scale)' MF=1 m=1
 Cw xp vss '10f*scale' m=1
+XCfn xn fn sky130_fd_pr__cap_mim_m3_1 W='6.92*sqrt(scale)' L='6.92*sqrt(scale)' MF=1 m=1
+XCsn xn sn sky130_fd_pr__cap_mim_m3_1 W='6.92*sqrt(scale)' L='6.92*sqrt(scale)' MF=1 m=1
 .ends
 .subckt top a b
-xone a b c d scaled scale=0.25
-xtwo a b c d scaled
+xone a b c d e f g scaled scale=0.25
+xtwo a b c d e f g scaled
 .ends
