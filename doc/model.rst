@@ -18,9 +18,9 @@ Stages 2 to 5 are flip-around stages and are not calibrated:
 
    r_k = T / (1 + T) ((Cs + Cf) v - Cs d Vref) / Cf
 
-with capsw15's capacitors, stage 2's loop-gain table and comparators at stage 5's thresholds. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
+Each stage k takes the capacitors of capsw15 at its own scale, its own loop-gain table and comparators at stage 5's thresholds. Stages 3 to 5 are capsw15 and the amplifier at a fraction of stage 2, set by the scale on their instances in the converter's netlist (1/2, 1/4 and 1/2), and the model reads each scale from there. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
 
-Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its Cs + Cf at its input.
+Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its own Cs + Cf at the corner's temperature, added at its input.
 
 Parameters
 ----------
@@ -35,15 +35,17 @@ The model bench makes four block runs side by side at its corner, each through t
    * - MIM area density
      - Noise deck, one 6.92 um unit at 1 MHz
    * - Capacitances of stage 1 and of the back-end stages
-     - MIM units and wiring capacitors of mdac1_core and capsw15 in the corner's netlist, read by ``model/netlist.py``
-   * - Loop gain T against output, stage 1 and stage 2
-     - Loop network of the loop bench with its return resistors 100 times larger (corners near 160 Hz), a DC voltage in each loop's break that holds the output at -0.6, -0.3, 0, 0.3 and 0.6 V, and T taken by Middlebrook's method where its phase is least, between 0.6 and 3 kHz
+     - MIM units and wiring capacitors of mdac1_core and capsw15 in the corner's netlist, read by ``model/netlist.py``, capsw15's sizes evaluated at each stage's scale
+   * - Scale of each back-end stage and of the flash
+     - The scale on the instances xstage2 to xstage5 and xflash in ``spice/adc.spice``, or the cell's default where none is given
+   * - Loop gain T against output, stage 1 and each back-end stage
+     - Loop network of the loop bench, its back-end stages at the converter's scales, with its return resistors 100 times larger (corners near 160 Hz), a DC voltage in each loop's break that holds the output at -0.6, -0.3, 0, 0.3 and 0.6 V, and T taken by Middlebrook's method where its phase is least, between 0.6 and 3 kHz
    * - Stage-1 input-referred noise
      - Noise deck (.noise plus kT/C), an estimate
    * - Stage-1 offset
      - Fit of the transfer run
    * - Flash thresholds, stage 5 comparator thresholds
-     - Flash deck over seven rounds of offsets in place of nine, which place the residue from 30 mV below to 30 mV above each threshold in 10 mV steps, each threshold midway between the two levels that bracket it
+     - Flash deck at the converter's scales of stage 5 and the flash, over seven rounds of offsets in place of nine, which place the residue from 30 mV below to 30 mV above each threshold in 10 mV steps, each threshold midway between the two levels that bracket it
    * - Stage-1 comparator thresholds
      - Nominal; their errors lie within the redundancy and move no word
 
@@ -75,6 +77,10 @@ Model bench
      - dout[9:0] and dout[9:2] with stage 1 held at gain G and the estimate converged, and dout[9:0] with a = 16
    * - loop_gain, backend_loop_gain, noise_uv
      - T at rest of stage 1 and stage 2, stage-1 noise
+   * - stageK_scale, stageK_loop_gain, stageK_ktc_uv
+     - Scale, T at rest and sampled kT/C at its input of back-end stage K, 2 to 5
+   * - stageK_ktc_input_uv
+     - Stage K's sampled kT/C referred to the converter's input with stage 1 at a gain of 1.92 and each back-end stage at 2
 
 Results
 -------
@@ -147,12 +153,59 @@ The 8-bit word loses 2.5 to 2.7 dB at gains 4% from 2, because the back end's st
 
 In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes of CPU time at tt, ss and ff and up to 5.8 minutes of wall time, because its four decks start beside the six converter runs and share the eight cores with them. The flash and transfer runs take nearly all of it, and the 2^24 samples about 25 seconds. The CI budget of the architecture gives the model bench 4 minutes at one corner. In the CI run of commit a35d36a, with the same benches, it took 3.26, 3.36 and 2.39 minutes of CPU time, while the converter runs there took about 0.55 of the time that they took on b0e1000, so the machine's speed sets the figure. The failure note on the model bench's time records the attempts.
 
+Scaled back end
+~~~~~~~~~~~~~~~
+
+With stages 3 to 5 at 1/2, 1/4 and 1/2 of stage 2 and the flash at 1/2, single runs of the model bench at each corner (``signoff sim signoff/adc.toml model --corner X --samples 0``) gave the figures below. In these runs the stage-1 core was the extraction of the layout as drawn, with the core schematic of commit 71ab80c that matches it, and every other block a schematic. The sampled kT/C is referred to the input with stage 1 at a gain of 1.92 and each back-end stage at 2.
+
+.. list-table:: Model bench, scaled back end
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Calibrated SNDR (limit 46 dB)
+     - 48.23 dB
+     - 48.22 dB
+     - 48.07 dB
+   * - Agreement (limit 0.2%)
+     - 0.060%
+     - 0.020%
+     - 0.075%
+   * - Stage-2 kT/C at the input
+     - 75.0 uV
+     - 61.8 uV
+     - 88.0 uV
+   * - Stage-3 kT/C at the input (bound 65 uV at ff)
+     - 53.0 uV
+     - 43.7 uV
+     - 62.2 uV
+   * - Stage-4 kT/C at the input (bound 45 uV at ff)
+     - 37.5 uV
+     - 30.9 uV
+     - 44.0 uV
+   * - Stage-5 kT/C at the input (bound 45 uV at ff)
+     - 13.3 uV
+     - 10.9 uV
+     - 15.6 uV
+   * - Loop gain at rest, stages 2, 3, 4 and 5
+     - 792, 794, 800, 792
+     - 971, 977, 986, 974
+     - 592, 580, 558, 604
+   * - CPU time of the bench
+     - 11.6 min
+     - 13.0 min
+     - 12.6 min
+
+The SNDR moved by less than 0.01 dB from that of four copies of stage 2. The back end's sampled noise at ff comes to 117 uV rms at the input with stage 1 at 1.92, against 99 uV for four copies of stage 2, and it adds in quadrature to the quantization and to stage 1's noise, which are several times larger. Stage 4 at ff lies 1 uV under its bound, so a smaller stage 4 would miss it. The loop deck now holds five amplifiers with their loads, and its operating points take as long as the flash deck, so the bench took about 12 minutes of CPU time against the 4 minutes of the CI budget, with other runs on the machine's cores.
+
 Planted fault
 -------------
 
-``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB.
+``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB. The unit is half the width of its neighbours at every scale, so every scaled stage carries the fault. With the back end scaled, a run at tt with the patch applied gave 41.34 dB.
 
 Tests
 -----
 
-``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
+``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, sizes written as expressions of a scale and evaluated at 1, 1/2 and 1/4, each back-end stage's scale read from the converter's instances, the loop deck with every amplifier at its scale, capsw15's capacitors and kT/C at 1, 1/2 and 1/4, the back end's noise referred to the input, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
