@@ -53,7 +53,7 @@ senses = "\n".join(f"vsense{block} vdd vdd{block} 0" for block in BLOCKS)
 # The model's own block runs at this corner give its stage-1 gain, at which the estimate is
 # frozen. They are short and run beside the converter.
 runs = blocks.Runs(folder, header, netlist)
-runs.start("loop", blocks.loop_body())
+runs.start("loop", blocks.loop_body(networks=("stage1",)))
 runs.start("noise", blocks.bench_body("noise.sp"))
 
 # whole converter from a supply ramp
@@ -116,7 +116,7 @@ rusage all
 """
 runs.start("converter", converter)
 unit, _ = blocks.noise_figures(runs.finish("noise"))
-loops = blocks.loop_gains(folder, runs.finish("loop"))
+loops = blocks.loop_gains(folder, runs.finish("loop"), networks=("stage1",))
 gain = blocks.stage1(Path(netlist).read_text(), unit, loops["stage1"]).gain()
 estimate = 8 * gain
 runs.finish("converter")

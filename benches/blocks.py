@@ -132,24 +132,30 @@ def flash_body(scales=None):
     return replaced(deck, FLASH_STOP, MODEL_FLASH_STOP, "flash")
 
 
-def loop_body(levels=OUTPUT_LEVELS, scales=None):
-    """Loop gain of every amplifier, each back-end stage at its scale, with the outputs held at each level
+def loop_body(levels=OUTPUT_LEVELS, scales=None, networks=tuple(LOOP_NETWORKS)):
+    """Loop gain of the named amplifiers, each back-end stage at its scale, with the outputs held at each level
 
     A DC voltage in the loop's break holds the amplifier's output at minus that voltage while
-    the array stays at rest.
+    the array stays at rest. The other networks are left out of the deck.
     """
     scales = scales or backend_scales()
+    unknown = set(networks) - set(LOOP_NETWORKS)
+    if unknown or not networks:
+        raise ValueError(f"no loop network {', '.join(sorted(unknown))}" if unknown else "no loop network named")
+    present = " ".join(f"loop_stage{index}={int(name in networks)}" for index, name in enumerate(LOOP_NETWORKS, 1))
+    chosen = {name: LOOP_NETWORKS[name] for name in LOOP_NETWORKS if name in networks}
     lines = [f".include {ROOT / 'spice' / 'stage15.spice'}", f".include {ROOT / 'spice' / 'flash3.spice'}",
              f".param return_scale={RETURN_SCALE}", scale_parameters(scales, BACKEND_INSTANCES).rstrip("\n"),
+             f".param {present}",
              f".include {ROOT / 'benches' / 'loop_network.inc'}", ".control", "set num_threads=1", "option klu",
              "set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(levels):
-        for plus, minus, *_ in LOOP_NETWORKS.values():
+        for plus, minus, *_ in chosen.values():
             lines += [f"alter {plus} dc = {-level / 2:g}", f"alter {minus} dc = {level / 2:g}"]
         lines.append("op")
-        for network, (*_, output, _) in LOOP_NETWORKS.items():
+        for network, (*_, output, _) in chosen.items():
             lines += [f"let {output} = v({output}p) - v({output}n)", f'echo "{network}_output_{index} = $&{output}"']
-        for network, (plus, minus, current_plus, current_minus, output, plate) in LOOP_NETWORKS.items():
+        for network, (plus, minus, current_plus, current_minus, output, plate) in chosen.items():
             lines += [f"alter {plus} acmag = 0.5", f"alter {minus} acmag = 0.5", f"alter {minus} acphase = 180",
                       "ac dec 10 200 10k", f"let return = v({output}p) - v({output}n)",
                       f"let forward = v({plate}p) - v({plate}n)",
@@ -164,10 +170,10 @@ def loop_body(levels=OUTPUT_LEVELS, scales=None):
     return "\n".join(lines)
 
 
-def loop_gains(folder, log, levels=OUTPUT_LEVELS):
-    """Loop gain table of every amplifier against the output each level held"""
+def loop_gains(folder, log, levels=OUTPUT_LEVELS, networks=tuple(LOOP_NETWORKS)):
+    """Loop gain table of each named amplifier against the output each level held"""
     gains = {}
-    for network in LOOP_NETWORKS:
+    for network in networks:
         outputs = printed_levels(log, f"{network}_output", len(levels))
         plateaus = []
         for index in range(len(levels)):

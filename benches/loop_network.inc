@@ -19,6 +19,20 @@ rhigh highsource high 50
 vlow lowsource 0 0
 rlow lowsource low 50
 
+* Each network is present only where its parameter is 1, so that a deck of one network does
+* not solve the others at every point of its sweeps.
+
+* The sampling stages' boost capacitors and their amplifiers' sensing nodes float while the
+* phases are held. Their boosted gates return through 1 Mohm to vcm plus the supply, the level
+* of a boost capacitor charged to the supply, and their sensing nodes through 100 Mohm to vsink,
+* since their outputs are reset to vcm. Leakage at ff and 85 C pulls the boosted gates 10 mV low
+* through 1 Mohm and 0.9 V low through 1 Gohm.
+vboost boost 0 {vdd + 0.9}
+
+* The operating point can leave a latch at its metastable point, and .nodeset does not hold it
+* through gmin stepping. A 100 ohm pull to the state it would hold carries no current there.
+
+.if (loop_stage1 == 1)
 * stage 1 with D = 0 and N = +1, its amplifier outputs apart from the array's output plates
 xcore vcm vcm low low high high low high plate1p plate1n out1p out1n low high low high low vrefp vrefn vcm
 + vbn vbp vbcn vbcp vdd vss mdac1_core
@@ -50,7 +64,15 @@ eshift1 shift1 0 vol='(v(out1p) + v(out1n))/2 + v(xcore.vsink) - v(vcm)'
 * times resistance, which breaks the common-mode loop. The resistance is measured in place.
 icv1 xcore.cmfb xcore.cmfbgate dc 0 ac 0
 ici1 0 xcore.cmfb dc 0 ac 0
+rboost2p xstage2.xbootp.top boost 1meg
+rboost2n xstage2.xbootn.top boost 1meg
+rhold2load xstage2.xota.cmfb xstage2.xota.vsink 100meg
+rlatch1 xcore.nl high 100
+rlatch2h c2h vss 100
+rlatch2l c2l vss 100
+.endif
 
+.if (loop_stage2 == 1)
 * stage 2 with D = 0, array and amplifier as in stage15, the probe between them
 xarray2 vcm vcm low low low high sum2p sum2n plate2p plate2n low low high low vrefp vrefn vcm vdd vss capsw15
 + scale={stage2_scale}
@@ -71,7 +93,14 @@ rhold2 xamp2.cmfb shift2 100meg
 eshift2 shift2 0 vol='(v(out2p) + v(out2n))/2 + v(xamp2.vsink) - v(vcm)'
 icv2 xamp2.cmfb xamp2.cmfbgate dc 0 ac 0
 ici2 0 xamp2.cmfb dc 0 ac 0
+rboost3p xstage3.xbootp.top boost 1meg
+rboost3n xstage3.xbootn.top boost 1meg
+rhold3load xstage3.xota.cmfb xstage3.xota.vsink 100meg
+rlatch3h c3h vss 100
+rlatch3l c3l vss 100
+.endif
 
+.if (loop_stage3 == 1)
 * stage 3 at its scale, as stage 2, loaded by stage 4
 xarray3 vcm vcm low low low high sum3p sum3n plate3p plate3n low low high low vrefp vrefn vcm vdd vss capsw15
 + scale={stage3_scale}
@@ -90,7 +119,14 @@ rhold3 xamp3.cmfb shift3 100meg
 eshift3 shift3 0 vol='(v(out3p) + v(out3n))/2 + v(xamp3.vsink) - v(vcm)'
 icv3 xamp3.cmfb xamp3.cmfbgate dc 0 ac 0
 ici3 0 xamp3.cmfb dc 0 ac 0
+rload3boostp xload3.xbootp.top boost 1meg
+rload3boostn xload3.xbootn.top boost 1meg
+rload3hold xload3.xota.cmfb xload3.xota.vsink 100meg
+rload3latchh l3h vss 100
+rload3latchl l3l vss 100
+.endif
 
+.if (loop_stage4 == 1)
 * stage 4 at its scale, as stage 2, loaded by stage 5
 xarray4 vcm vcm low low low high sum4p sum4n plate4p plate4n low low high low vrefp vrefn vcm vdd vss capsw15
 + scale={stage4_scale}
@@ -109,7 +145,14 @@ rhold4 xamp4.cmfb shift4 100meg
 eshift4 shift4 0 vol='(v(out4p) + v(out4n))/2 + v(xamp4.vsink) - v(vcm)'
 icv4 xamp4.cmfb xamp4.cmfbgate dc 0 ac 0
 ici4 0 xamp4.cmfb dc 0 ac 0
+rload4boostp xload4.xbootp.top boost 1meg
+rload4boostn xload4.xbootn.top boost 1meg
+rload4hold xload4.xota.cmfb xload4.xota.vsink 100meg
+rload4latchh l4h vss 100
+rload4latchl l4l vss 100
+.endif
 
+.if (loop_stage5 == 1)
 * stage 5 at its scale, as stage 2, loaded by the flash
 xarray5 vcm vcm low low low high sum5p sum5n plate5p plate5n low low high low vrefp vrefn vcm vdd vss capsw15
 + scale={stage5_scale}
@@ -129,37 +172,6 @@ rhold5 xamp5.cmfb shift5 100meg
 eshift5 shift5 0 vol='(v(out5p) + v(out5n))/2 + v(xamp5.vsink) - v(vcm)'
 icv5 xamp5.cmfb xamp5.cmfbgate dc 0 ac 0
 ici5 0 xamp5.cmfb dc 0 ac 0
-
-* The sampling stages' boost capacitors and their amplifiers' sensing nodes float while the
-* phases are held. Their boosted gates return through 1 Mohm to vcm plus the supply, the level
-* of a boost capacitor charged to the supply, and their sensing nodes through 100 Mohm to vsink,
-* since their outputs are reset to vcm. Leakage at ff and 85 C pulls the boosted gates 10 mV low
-* through 1 Mohm and 0.9 V low through 1 Gohm.
-vboost boost 0 {vdd + 0.9}
-rboost2p xstage2.xbootp.top boost 1meg
-rboost2n xstage2.xbootn.top boost 1meg
-rboost3p xstage3.xbootp.top boost 1meg
-rboost3n xstage3.xbootn.top boost 1meg
-rhold2load xstage2.xota.cmfb xstage2.xota.vsink 100meg
-rhold3load xstage3.xota.cmfb xstage3.xota.vsink 100meg
-rload3boostp xload3.xbootp.top boost 1meg
-rload3boostn xload3.xbootn.top boost 1meg
-rload4boostp xload4.xbootp.top boost 1meg
-rload4boostn xload4.xbootn.top boost 1meg
-rload3hold xload3.xota.cmfb xload3.xota.vsink 100meg
-rload4hold xload4.xota.cmfb xload4.xota.vsink 100meg
-
-* The operating point can leave a latch at its metastable point, and .nodeset does not hold it
-* through gmin stepping. A 100 ohm pull to the state it would hold carries no current there.
-rlatch1 xcore.nl high 100
-rlatch2h c2h vss 100
-rlatch2l c2l vss 100
-rlatch3h c3h vss 100
-rlatch3l c3l vss 100
-rload3latchh l3h vss 100
-rload3latchl l3l vss 100
-rload4latchh l4h vss 100
-rload4latchl l4l vss 100
 rload5latch0 l5f0 vss 100
 rload5latch1 l5f1 vss 100
 rload5latch2 l5f2 vss 100
@@ -167,3 +179,4 @@ rload5latch3 l5f3 vss 100
 rload5latch4 l5f4 vss 100
 rload5latch5 l5f5 vss 100
 rload5latch6 l5f6 vss 100
+.endif
