@@ -142,13 +142,13 @@ def loop_body(levels=OUTPUT_LEVELS, scales=None, networks=tuple(LOOP_NETWORKS)):
     unknown = set(networks) - set(LOOP_NETWORKS)
     if unknown or not networks:
         raise ValueError(f"no loop network {', '.join(sorted(unknown))}" if unknown else "no loop network named")
-    present = " ".join(f"loop_stage{index}={int(name in networks)}" for index, name in enumerate(LOOP_NETWORKS, 1))
     chosen = {name: LOOP_NETWORKS[name] for name in LOOP_NETWORKS if name in networks}
     lines = [f".include {ROOT / 'spice' / 'stage15.spice'}", f".include {ROOT / 'spice' / 'flash3.spice'}",
              f".param return_scale={RETURN_SCALE}", scale_parameters(scales, BACKEND_INSTANCES).rstrip("\n"),
-             f".param {present}",
-             f".include {ROOT / 'benches' / 'loop_network.inc'}", ".control", "set num_threads=1", "option klu",
-             "set wr_singlescale", "set wr_vecnames"]
+             f".include {ROOT / 'benches' / 'loop_common.inc'}"]
+    lines += [f".include {ROOT / 'benches' / f'loop_stage{index}.inc'}"
+              for index, name in enumerate(LOOP_NETWORKS, 1) if name in chosen]
+    lines += [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(levels):
         for plus, minus, *_ in chosen.values():
             lines += [f"alter {plus} dc = {-level / 2:g}", f"alter {minus} dc = {level / 2:g}"]

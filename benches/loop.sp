@@ -4,8 +4,12 @@ loop gain of the stage-1 and back-end amplifiers between the real array and ampl
 .param return_scale=1
 * the back-end scales of the converter
 .param stage2_scale=1 stage3_scale=0.5 stage4_scale=0.25 stage5_scale=0.5 flash_scale=0.5
-.param loop_stage1=1 loop_stage2=1 loop_stage3=1 loop_stage4=1 loop_stage5=1
-.include loop_network.inc
+.include loop_common.inc
+.include loop_stage1.inc
+.include loop_stage2.inc
+.include loop_stage3.inc
+.include loop_stage4.inc
+.include loop_stage5.inc
 
 .control
 option klu

@@ -89,18 +89,19 @@ def test_loop_deck_runs_every_amplifier_at_its_scale():
             assert deck.count(f'echo "{network}_output_{index} = ') == 1
     # the output of stage 4 is held at -0.3 V then +0.3 V, as every other
     assert deck.count("alter vx4p dc = 0.15") == 1 and deck.count("alter vx4n dc = -0.15") == 1
-    assert deck.count(".param loop_stage1=1 loop_stage2=1 loop_stage3=1 loop_stage4=1 loop_stage5=1\n") == 1
-    network = (ROOT / "benches" / "loop_network.inc").read_text()
+    network = ""
+    for index in range(1, 6):
+        assert deck.count(f"loop_stage{index}.inc\n") == 1
+        network += (ROOT / "benches" / f"loop_stage{index}.inc").read_text()
     for name in scales:
         assert f"{{{name}_scale}}" in network
-    for index in range(1, 6):
-        assert network.count(f".if (loop_stage{index} == 1)") == 1
 
 
 def test_loop_deck_of_one_network():
     scales = {"stage2": 1.0, "stage3": 0.5, "stage4": 0.25, "stage5": 0.5, "flash": 0.5}
     deck = blocks.loop_body(levels=(0.0,), scales=scales, networks=("stage4",))
-    assert deck.count(".param loop_stage1=0 loop_stage2=0 loop_stage3=0 loop_stage4=1 loop_stage5=0\n") == 1
+    assert deck.count("loop_common.inc\n") == 1 and deck.count("loop_stage4.inc\n") == 1
+    assert "loop_stage3.inc" not in deck and "loop_stage5.inc" not in deck
     assert "wrdata stage4_voltage_0.txt" in deck
     assert "stage1_voltage" not in deck and "vx1p" not in deck
     with pytest.raises(ValueError):
