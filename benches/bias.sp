@@ -65,8 +65,7 @@ xm35 replicatail vbn replicatailsink vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 
 * The drawn stage-1 core's copies as its merged extraction gives them, one instance per set of
-* fingers. The long units of its sources, tail and replica are written from the core's schematic
-* until its layout is drawn with them.
+* fingers.
 vsense_core_sourcep vdd core_sourcep 0
 vsense_core_sourcen vdd core_sourcen 0
 vsense_core_tail core_tailsink vss 0
@@ -74,31 +73,31 @@ vsense_core_replica_source vdd core_replicasource 0
 vsense_core_replica_tail core_replicatailsink vss 0
 vcore_outp core_outp 0 0.9
 vcore_outn core_outn 0 0.9
-xcore3 core_foldn vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.435 pd=4.935 ps=3.29 l=0.6 w=3
+xcore42 core_foldn vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.435 pd=4.935 ps=3.29 l=0.6 w=3
 + mult=8 m=8
-xcore4 core_foldp vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.435 pd=4.935 ps=3.29 l=0.6 w=3
+xcore26 core_foldp vcm core_tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.6525 as=0.435 pd=4.935 ps=3.29 l=0.6 w=3
 + mult=8 m=8
-xcore7 core_tail vbn core_tailsink vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=2 w=8
+xcore22 core_tail vbn core_tailsink vss sky130_fd_pr__nfet_01v8 ad=1.16 as=1.45 pd=8.29 ps=10.3625 l=2 w=8
 + mult=16 m=16
-xcore12 core_foldp vbp core_sourcep vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=2 w=32
+xcore10 core_foldp vbp core_sourcep vdd sky130_fd_pr__pfet_01v8 ad=4.64 as=5.96571 pd=32.29 ps=41.5157 l=2 w=32
 + mult=14 m=14
-xcore9 core_foldn vbp core_sourcen vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=2 w=32
+xcore2 core_foldn vbp core_sourcen vdd sky130_fd_pr__pfet_01v8 ad=4.64 as=5.96571 pd=32.29 ps=41.5157 l=2 w=32
 + mult=14 m=14
-xcore23 core_foldp vbcp core_outn vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=0.676667 pd=4.29 ps=5.005 l=0.5 w=4
+xcore36 core_foldp vbcp core_outn vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=0.676667 pd=4.29 ps=5.005 l=0.5 w=4
 + mult=12 m=12
 xcore0 core_foldn vbcp core_outp vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=0.676667 pd=4.29 ps=5.005 l=0.5 w=4
 + mult=12 m=12
-xcore121 core_replicafold vbp core_replicasource vdd sky130_fd_pr__pfet_01v8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcore72 core_replicafold vbp core_replicasource vdd sky130_fd_pr__pfet_01v8 ad=6.18667 as=6.18667 pd=43.0533 ps=43.0533
 + l=2 w=32 mult=3 m=3
-xcore58 core_replicafold vbcp core_vsink vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=1.16 pd=4.29 ps=8.58 l=0.5 w=4
+xcore111 core_replicafold vbcp core_vsink vdd sky130_fd_pr__pfet_01v8 ad=0.58 as=1.16 pd=4.29 ps=8.58 l=0.5 w=4
 + mult=2 m=2
-xcore123 core_replicasink vbcn core_vsink vss sky130_fd_pr__nfet_01v8 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5 w=2
+xcore193 core_replicasink vbcn core_vsink vss sky130_fd_pr__nfet_01v8 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5 w=2
 + mult=1 m=1
-xcore236 core_replicasink core_vsink vss vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcore191 core_replicasink core_vsink vss vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + l=2 w=8 mult=1 m=1
-xcore279 core_replicafold vcm core_replicatail vss sky130_fd_pr__nfet_01v8_lvt ad=0.87 as=0.435 pd=6.58 ps=3.29
+xcore5 core_replicafold vcm core_replicatail vss sky130_fd_pr__nfet_01v8_lvt ad=0.87 as=0.435 pd=6.58 ps=3.29
 + l=0.6 w=3 mult=2 m=2
-xcore22 core_replicatail vbn core_replicatailsink vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcore248 core_replicatail vbn core_replicatailsink vss sky130_fd_pr__nfet_01v8 ad=1.16 as=2.32 pd=8.29 ps=16.58
 + l=2 w=8 mult=2 m=2
 
 .control

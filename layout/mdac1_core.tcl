@@ -133,16 +133,23 @@ foreach {g k} {i "" 3 b 3 a 2 b 2 a 1 b 1 a} {
     lappend row_pamp [list Mrp${g}n$k pfet_01v8 4 0.15 1 bn$g dn${g}b vrefp]
 }
 
-# sinks in long units, M11 the mirror image of M10, the replica's nmos between them
+# sinks in long units, M37 and M11 the mirror images of M36 and M10, the replica's nmos
+# between them
+# M36 ends on a drain stripe that faces the control unit's, so that each side's sinks
+# have vss on their outer stripes. The control units sit beside the replica, which keeps
+# the cmfbgate track short.
 set row_nsink {
-    {M10 nfet_01v8 8 2 6 vss cmfbgate sinkp}
+    {M36 nfet_01v8 8 2 5 vss vsink sinkp}
+    {M10 nfet_01v8 8 2 1 sinkp cmfbgate vss}
     {M32 nfet_01v8 2 0.5 1 vsink vbcn replicasink}
     {M33 nfet_01v8 8 2 1 replicasink vsink vss}
     {M35 nfet_01v8 8 2 2 vss vbn replicatail}
     {M34 nfet_01v8_lvt 3 0.6 2 replicafold vcm replicatail}
-    {M11 nfet_01v8 8 2 6 vss cmfbgate sinkn}
+    {M11 nfet_01v8 8 2 1 sinkn cmfbgate vss}
+    {M37 nfet_01v8 8 2 5 vss vsink sinkn}
 }
 set mirrored(M11) 1
+set mirrored(M37) 1
 
 # input pair split in two halves each, common centroid ABBA, tail halves in long units outside
 set row_namp {
