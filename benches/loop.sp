@@ -3,7 +3,7 @@ loop gain of the stage-1 and back-end amplifiers between the real array and ampl
 .include ../spice/flash3.spice
 .param return_scale=1
 * the back-end scales of the converter
-.param stage2_scale=1 stage3_scale=0.5 stage4_scale=0.25 stage5_scale=0.5 flash_scale=0.5
+.param stage2_scale=1 stage3_scale=0.5 stage4_scale=0.5 stage5_scale=0.5 flash_scale=0.5
 .include loop_common.inc
 .include loop_stage1.inc
 .include loop_stage2.inc

@@ -44,7 +44,7 @@ xstage2 r1p r1n r2p r2n c2h c2l phi2 phi2b phi2e phi1 phi1b clkc2 vrefp vrefn vc
 xstage3 r2p r2n r3p r3n c3h c3l phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t08 t10
 + vbn vbp vbcn vbcp vdd vss stage15 scale=0.5
 xstage4 r3p r3n r4p r4n c4h c4l phi2 phi2b phi2e phi1 phi1b clkc2 vrefp vrefn vcm t08 t10
-+ vbn vbp vbcn vbcp vdd vss stage15 scale=0.25
++ vbn vbp vbcn vbcp vdd vss stage15 scale=0.5
 xstage5 r4p r4n r5p r5n c5h c5l phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t08 t10
 + vbn vbp vbcn vbcp vdd vss stage15 scale=0.5
 xflash r5p r5n phi2 phi2b phi2e phi2eb clkc1 f0 f1 f2 f3 f4 f5 f6 t06 t07 t08 t09 t10 t11 t12 vcm vdd vss

@@ -17,10 +17,10 @@ xload2 rp2 rn2 lp2 ln2 lh2 ll2 phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm
 xstage3 inp3 inn3 rp3 rn3 hi3 lo3 phi2 phi2b phi2e phi1 phi1b clkc2 vrefp vrefn vcm t08 t10
 + vbn vbp vbcn vbcp vdd 0 stage15 scale=0.5
 xload3 rp3 rn3 lp3 ln3 lh3 ll3 phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t08 t10
-+ vbn vbp vbcn vbcp vdd 0 stage15 scale=0.25
++ vbn vbp vbcn vbcp vdd 0 stage15 scale=0.5
 
 xstage4 inp4 inn4 rp4 rn4 hi4 lo4 phi2 phi2b phi2e phi1 phi1b clkc2 vrefp vrefn vcm t08 t10
-+ vbn vbp vbcn vbcp vdd 0 stage15 scale=0.25
++ vbn vbp vbcn vbcp vdd 0 stage15 scale=0.5
 xload4 rp4 rn4 lp4 ln4 lh4 ll4 phi1 phi1b phi1e phi2 phi2b clkc1 vrefp vrefn vcm t08 t10
 + vbn vbp vbcn vbcp vdd 0 stage15 scale=0.5
 

@@ -9,7 +9,7 @@ E {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cfpa model=cap_mim_m3_1 W='6.92*sqrt(scale)' L='6.92*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=xp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fp}
-T {flip unit, 100 fF times scale: 50 fF at 1/2, 25 fF (3.46 um square) at 1/4} 60 -40 0 0 0.2 0.2 {}
+T {flip unit, 100 fF times scale} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cspa model=cap_mim_m3_1 W='6.92*sqrt(scale)' L='6.92*sqrt(scale)' MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=xp}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=sp}
@@ -33,9 +33,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=Csnb model=cap_mim_m3_1 W='6.
 C {lab_pin.sym} 2800 -30 0 0 {name=l15 lab=xn}
 C {lab_pin.sym} 2800 30 0 0 {name=l16 lab=sn}
 T {Capacitance, switch widths and wire loads follow scale, and the decode logic does not.
-Two units make each capacitor at every scale, so that matched units stay separate instances,
-and at 1/4 they are 25 fF, below the 50 fF unit of the other scaled stages.
-At 1/4 the narrowest switches, Moutp and Moutn, are 0.5 um wide, above the kit's 0.42 um.} 0 -200 0 0 0.2 0.2 {}
+Two units make each capacitor at every scale, so that matched units stay separate instances.
+The converter uses scales 1 and 1/2. Below 1/2 the units fall under 50 fF, and at 1/4 the
+narrowest switches, Moutp and Moutn, are 0.5 um wide.} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Minsp L=0.15 W='4*scale' nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
