@@ -34,14 +34,15 @@ runs = blocks.Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NET
 runs.start("transfer", blocks.transfer_body())
 scales = blocks.backend_scales()
 runs.start("flash", blocks.flash_body(scales))
-# one deck a network, since every sweep of a deck solves all of its networks
-for network in blocks.LOOP_NETWORKS:
-    runs.start(f"loop_{network}", blocks.loop_body(scales=scales, networks=(network,)))
 runs.start("noise", blocks.bench_body("noise.sp"))
 
+# One deck a network, since every sweep of a deck solves all of its networks. They run one
+# after the other beside the transfer and flash decks, which take longer, so that the bench
+# keeps four simulations going as before.
 unit, stage1_noise = blocks.noise_figures(runs.finish("noise"))
 loops = {}
 for network in blocks.LOOP_NETWORKS:
+    runs.start(f"loop_{network}", blocks.loop_body(scales=scales, networks=(network,)))
     loops.update(blocks.loop_gains(folder, runs.finish(f"loop_{network}"), networks=(network,)))
 runs.finish("flash")
 flash, stage5 = flash_post.thresholds(folder / "flash.data", blocks.MODEL_FLASH_DECISIONS)

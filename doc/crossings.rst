@@ -63,7 +63,7 @@ Benches
      - The settle bench on the extracted stage-1 core
    * - backend_settle
      - crossings
-     - Stage-2 residue 40 ns into phi1 against its final value, stage 3 as the load
+     - Residues of stages 2 to 5, each at its scale and driving its real load, 40 ns into phi1 against their final values, at the four crossings and at the ss corner at -40 C
    * - loop
      - converter
      - Input-pair gm, unity-gain frequency and phase margin of the differential and common-mode loops of the stage-1 and stage-2 amplifiers
@@ -90,14 +90,17 @@ Benches
      - Stage-1 gain and nonlinearity, residue read at the fall of phi2e, at ss_hot and ff_low only
    * - adc
      - converter
-     - Whole converter with the estimate frozen at its own transfer run's gain, at ss_hot and ff_low only
+     - Whole converter with the estimate frozen at the model's stage-1 gain, at ss_hot and ff_low only
+   * - model
+     - converter
+     - Model of errors and noise from the block runs of the crossing, its calibrated SNDR and its stage-1 gain against a transfer run, at ss_hot and ff_low only
 
-The stage-1 transfer bench and the whole-converter bench run only at the two crossings of the low supply and 85 C, because they take from 3 minutes to a quarter of an hour each. At ss, 1.71 V and 85 C a residue read on the edge of phi2 once froze the converter's estimate 1.2% low (failure note on the residue read on the phi2 edge), so these two crossings are where that reading is checked.
+The stage-1 transfer bench, the whole-converter bench and the model bench run only at the two crossings of the low supply and 85 C, because they take from 3 minutes to a quarter of an hour each. The model bench joins them there, because the SNDR row is judged on the model at its worst corner and gm is lowest at ss and 85 C. At ss, 1.71 V and 85 C a residue read on the edge of phi2 once froze the converter's estimate 1.2% low (failure note on the residue read on the phi2 edge), so these two crossings are where that reading is checked.
 
 Back-end settling bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``crossings/backend_settle.sp`` is the settle bench for stage 2. Stage 2 samples a differential input fed through 50 ohm in phi2 and amplifies in phi1, with stage 3 sampling its residue as in the converter. The clock generator, bias and ladder are the real cells. Twelve periods of the normal 100 ns clock let the common-mode loops converge. Then the periods are 400 ns long with phi1 stretched to 350 ns. An input of +0.6 V is decided +1 and gives +0.4 V, and -0.6 V is decided -1 and gives -0.4 V. These are the largest residues that stage 2 makes from inputs within the ±0.6 V residue range of stage 1, and the inputs lie 0.4 V from the nearest threshold.
+``crossings/backend_settle.sp`` is the settle bench of the back end. Stages 2 to 5, each at its scale in the converter, sample a differential input fed through 50 ohm in phi2 and amplify in phi1, each with its real load sampling its residue: stage 3 behind stage 2, stage 4 behind stage 3, stage 5 behind stage 4, and the flash behind stage 5. The clock generator, bias and ladder are the real cells. Twelve periods of the normal 100 ns clock let the common-mode loops converge. Then the periods are 400 ns long with phi1 stretched to 350 ns. An input of +0.6 V is decided +1 and gives +0.4 V, and -0.6 V is decided -1 and gives -0.4 V. These are the largest residues that a stage makes from inputs within the ±0.6 V residue range of stage 1, and the inputs lie 0.4 V from the nearest threshold.
 
 .. list-table:: Figures of the back-end settling bench
    :header-rows: 1
@@ -105,15 +108,15 @@ Back-end settling bench
    * - Figure
      - Meaning
    * - error_mv
-     - Worse of the two steps, residue 40 ns into phi1 against its value 330 ns into phi1
-   * - ideal_error_positive_mv, ideal_error_negative_mv
+     - Worst over the stages and both steps, residue 40 ns into phi1 against its value 330 ns into phi1
+   * - stageK_error_mv
+     - The same for stage K alone
+   * - stageK_ideal_error_mv
      - Residue 40 ns into phi1 less 2·Vin − D·Vref, taken from the stage's own input, decision and reference
-   * - out_cm_positive_mv
-     - Output common mode against vcm, 40 ns into phi1 of the positive step
-   * - code_positive, code_negative
-     - Stage-2 decisions of the two steps
+   * - stageK_out_cm_mv
+     - Output common mode against vcm, 40 ns into phi1
 
-If the decisions are not +1 and then -1, the bench prints no error_mv, and the run fails.
+If the decisions of a stage are not +1 and then -1, the bench prints no error_mv, and the run fails.
 
 Running
 -------

@@ -3,7 +3,7 @@ BogTwinResidue datasheet
 
 BogTwinResidue is an 8-bit, 10 MS/s pipeline ADC on SKY130 with a differential input of ±0.8 V about 0.9 V. Its first stage has two residue characteristics, selected by a pseudorandom bit N, so that a background estimator can measure the interstage gain from the correlation of N with the back-end output and divide it out. Four 1.5-bit flip-around stages and a 3-bit flash follow the first stage and are not calibrated.
 
-This edition describes the third cut. Every analog block is at transistor level, the stage-1 core is drawn, extracted and signed off, the calibration engine is complete in SystemVerilog and routed with the kit's standard cells, and a Python model of the converter's errors and noise, built from block runs of each corner, carries the calibrated SNDR.
+This edition describes the fourth cut. Every analog block is at transistor level, the stage-1 core is drawn, extracted and signed off, the calibration engine is complete in SystemVerilog and routed with the kit's standard cells, and a Python model of the converter's errors and noise, built from block runs of each corner, carries the calibrated SNDR. The bias cell's references and every amplifier's current sources are long units of one geometry, and stages 3 to 5 run at half scale, which takes the power at tt from 3.88 to 2.31 mW.
 
 Design
 ------
@@ -16,25 +16,25 @@ Design
    * - bootstrap
      - Boosted gate drive for all unit input switches of one side of a stage
    * - ota
-     - Fully differential folded cascode with NMOS inputs and switched-capacitor common-mode feedback, used in stages 2 to 5. The feedback's banks are refreshed against vsink, the gate of a replica of one folded half at the same current density, so the output common mode tracks vcm over process, supply and temperature
+     - Fully differential folded cascode with NMOS inputs and switched-capacitor common-mode feedback, used in stages 2 to 5. Its sources, tail and sinks are long units of the bias cell's references (pmos 32 by 2 um, nmos 8 by 2 um). One sink unit a side is under the common-mode feedback and the others have their gates on vsink, the gate of a replica of one folded half at the same current a unit, which is also the banks' reference, so the output common mode tracks vcm over process, supply and temperature. A parameter scale sets its current in whole units and its common-mode capacitors in proportion
    * - comparator
      - StrongARM with two input pairs, comparing (inp - inn) with (refp - refn), followed by an SR latch
    * - bias
-     - Cascode bias voltages from the 10 uA bench current. The references of vbp and vbn are 20 and 36 units of the amplifiers' own source and tail devices, so that every copied current spreads by less than 2% sigma
+     - Cascode bias voltages from the 10 uA bench current. The references of vbp and vbn are 2 and 4 long units, the amplifiers' own source and tail devices, so that every copied current spreads by less than 2% sigma at a seventh of the earlier cell's current. A start-up branch pulls vbp down until vbn rises, because the long sources' gates on vbp charge slowly from the bias current alone
    * - clkgen
      - Non-overlapping phases phi1 and phi2 with early copies, complements and the comparator clocks
    * - ladder
      - Eight res_high_po resistors from vrefp to vrefn with decoupled taps at 0.6 to 1.2 V
    * - mdac1_core
-     - Stage-1 core, drawn. The array of 8 sampling and 4 feedback units of 100 fF per side with the injection unit C_N and the balance unit, their switches and drivers, the latch that holds n through phi2, and the stage-1 amplifier (the ota's circuit with an input pair of four times the area and common-mode banks of a quarter of the sensing capacitors). The top-plate switches are native devices. Its amplifier outputs and the array's output plates are separate ports, joined in stage1
+     - Stage-1 core, drawn. The array of 8 sampling and 4 feedback units of 100 fF per side with the injection unit C_N and the balance unit, their switches and drivers, the latch that holds n through phi2, and the stage-1 amplifier (the ota's circuit in the same long units, with an input pair of four times the area and common-mode banks of a quarter of the sensing capacitors). The top-plate switches are native devices. Its amplifier outputs and the array's output plates are separate ports, joined in stage1
    * - capsw15
-     - Flip-around array of 2 + 2 units per side for the 1.5-bit stages
+     - Flip-around array of 2 + 2 units per side for the 1.5-bit stages, units of 100 fF times its parameter scale, with switch widths and wire loads in proportion
    * - capsw3
-     - Input network of one flash comparator, a pair of 100 fF units that hold the stage-5 residue less the comparator's threshold, with transmission gates that reset the held plates to vcm
+     - Input network of one flash comparator, a pair of units of 100 fF times its parameter scale that hold the stage-5 residue less the comparator's threshold, with transmission gates that reset the held plates to vcm. Its tap switches keep their full width at every scale, because the comparator's kick does not shrink with the units
 
 Stage 1 samples the input on the bottom plates in phi1 and the opening of the top-plate switch at the fall of phi1e sets the sampling instant. The aperture delay from the falling edge of clk to that instant is 1.05 ns at tt, 1.30 ns at ss and 0.88 ns at ff (converter bench, extracted core). The array follows the input through the top-plate switch with a further delay of that switch's resistance times the 1.2 pF array. The switch is a native nfet_03v3_nvt, because the top plates sit at vcm, where a 1.8 V device with its body on vss has about 20 mV of overdrive at ss and -40 C. With it the codes of the ss run in CI fit inputs taken 0.35 ns before the opening best, against about 0.75 ns with the earlier 48 um lvt switch. Three comparators at -0.4, 0 and +0.4 V decide D at the end of phi1. In phi2 the three DAC groups of two units go to vrefp or vrefn, the injection unit goes to vrefn for N = +1 and to vrefp for N = -1, and the balance unit goes to vcm. The residue is 2 (Vin - (D + 1/2) Vref/2 + N Vref/8). Each feedback unit is shorted across its plates during phi1.
 
-Stages 2 to 5 alternate their phases, so stage 5 amplifies in phi2. Each flash comparator has its own pair of capacitors. Their bottom plates follow the stage-5 residue during phi2 while their top plates are held at vcm, and the fall of phi2e sets the flash's sampling instant. After phi2 the bottom plates go to the comparator's two ladder taps, so the top plates carry the residue less the threshold. The comparator, whose reference pair sits at vcm, decides on them at the end of the following phi1 together with stages 1, 3 and 5. A flash threshold is therefore set by the ladder alone, and the comparators' kickback lands on the held plates and not on the stage-5 amplifier. The flash comparators are clocked by the rise of clkc1 and reset by the rise of phi2, from a gate inside the flash, so that their reset kick has died away long before the next fall of phi2e.
+Stages 2 to 5 are one cell, stage15, at a scale of 1 for stage 2 and 1/2 for stages 3, 4 and 5, which scales capacitance, switch widths, wire loads and amplifier current together, and the flash runs at 1/2 behind stage 5. The errors of stage k reach the input divided by 2^(k-1), so the later stages can be smaller. Stage 4 would settle at 1/4, but the unscaled comparators of stage 5 then decided up to 170 mV beyond their ±0.2 V thresholds on it, most of the stage's redundancy (failure note on the back-end comparators on a quarter-scale stage). Stages 2 to 5 alternate their phases, so stage 5 amplifies in phi2. Each flash comparator has its own pair of capacitors. Their bottom plates follow the stage-5 residue during phi2 while their top plates are held at vcm, and the fall of phi2e sets the flash's sampling instant. After phi2 the bottom plates go to the comparator's two ladder taps, so the top plates carry the residue less the threshold. The comparator, whose reference pair sits at vcm, decides on them at the end of the following phi1 together with stages 1, 3 and 5. A flash threshold is therefore set by the ladder alone, and the comparators' kickback lands on the held plates and not on the stage-5 amplifier. The flash comparators are clocked by the rise of clkc1 and reset by the rise of phi2, from a gate inside the flash, so that their reset kick has died away long before the next fall of phi2e.
 
 .. list-table:: Ports of the converter (subcircuit adc)
    :header-rows: 1
@@ -145,7 +145,7 @@ Stage 1 samples on the opening of its top-plate switch, which follows the fallin
 Results
 -------
 
-The figures come from the CI run of commit b0e1000 in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
+The figures come from the CI run of commit 95515cf in a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/mdac1_core.toml``). The source column says where each figure comes from. Extracted means the stage-1 core as extracted by Magic, with its parallel fingers merged, together with the schematics of the other blocks with junction areas and estimated wire loads between blocks. Model means the Python model of errors and noise with its parameters from block runs of the same corner, which include the extracted core. The ss corner is 1.71 V and -40 C, the ff corner 1.89 V and 85 C. Mismatch figures are fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -160,56 +160,56 @@ The figures come from the CI run of commit b0e1000 in a clean clone (``signoff r
    * - Calibrated SNDR, 0.3 fs, -1 dBFS, last 2^16 of 2^24 samples from a = 16
      - 46 dB
      - model
-     - 48.22 dB
-     - 48.22 dB
-     - 48.07 dB
+     - 48.41 dB
+     - 48.34 dB
+     - 48.25 dB
      - met
    * - Calibrated SFDR, same record
      - 60 dB, stretch
      - model
-     - 67.0 dB
-     - 67.3 dB
-     - 64.2 dB
+     - 68.2 dB
+     - 67.9 dB
+     - 65.8 dB
      - met
    * - Stage-1 gain, model against transistor transfer run
      - 0.2%
      - model and extracted
-     - 0.062% (1.9928 against 1.9916)
-     - 0.019% (1.9938 against 1.9934)
-     - 0.075% (1.9912 against 1.9898)
+     - 0.082% (1.9948 against 1.9932)
+     - 0.021% (1.9955 against 1.9950)
+     - 0.092% (1.9938 against 1.9920)
      - met
    * - Stage-1 gain before calibration
      - 1.92 to 2.08
      - extracted
-     - 1.9915
-     - 1.9929
-     - 1.9897
-     - met, 1.9904 to 1.9928 over 10 samples
+     - 1.9935
+     - 1.9945
+     - 1.9921
+     - met, 1.9927 to 1.9950 over 10 samples
    * - Stage-1 residue nonlinearity, input-referred
      - 1.2 mV
      - extracted
+     - 0.29 mV
+     - 0.31 mV
      - 0.33 mV
-     - 0.20 mV
-     - 0.39 mV
-     - met, 0.22 to 0.46 mV over 10 samples
+     - met, 0.24 to 0.46 mV over 10 samples
    * - Stage-1 residue error at 40 ns, drawn core loaded by stage 2
      - 1 mV
      - extracted
      - not run
-     - 0.056 mV at -40 C, 0.103 mV at 85 C
+     - 0.028 mV at -40 C, 0.059 mV at 85 C
      - not run
      - met, signed off on the layout in the core's own configuration
    * - Stage-1 input-referred noise
      - 350 uV
      - estimate from .noise plus kT/C, extracted
-     - 258 uV
-     - 218 uV
-     - 298 uV
+     - 251 uV
+     - 207 uV
+     - 295 uV
      - met
    * - Worst code error, 64-sample sine, estimate frozen at the model's value
      - 2 LSB
      - extracted
-     - 0.75 LSB
+     - 0.5 LSB
      - 1.5 LSB
      - 0.75 LSB
      - met, 1.5 LSB in each of 3 mismatch samples
@@ -217,36 +217,43 @@ The figures come from the CI run of commit b0e1000 in a clean clone (``signoff r
      - none
      - extracted
      - 1.05 ns
-     - 1.30 ns
+     - 1.29 ns
      - 0.88 ns
      - figure of the converter bench
+   * - SNDR and SFDR of the 64 corrected words, no row
+     - none
+     - extracted
+     - 48.6 and 56.0 dB
+     - 48.6 and 56.5 dB
+     - 48.4 and 55.3 dB
+     - figures of the converter bench, 48.9 dB in each of 3 mismatch samples; an ideal 8-bit quantizer of the same sampled inputs gives 50.4, 49.5 and 49.5 dB
    * - Power from supply, references and bias
      - 5.4 mW
      - extracted
-     - 3.88 mW
-     - not run
-     - not run
-     - met, 3.85 to 3.86 mW over 3 mismatch samples; the 3.0 mW stretch goal is missed
+     - 2.31 mW
+     - 2.07 mW (no row)
+     - 2.58 mW (no row)
+     - met, 2.30 to 2.34 mW over 3 mismatch samples, and the 3.0 mW stretch goal is met
    * - Differential loop phase margin, worst amplifier
      - 60 deg
      - extracted
-     - 88.4 deg
-     - 96.7 deg
-     - 86.4 deg
-     - met
+     - 74.1 deg
+     - 79.6 deg
+     - 69.4 deg
+     - met, stage 2 is the worst, stage 1 has 83.7, 92.2 and 81.7 deg
    * - Common-mode loop phase margin, worst amplifier
      - 45 deg
      - extracted
-     - 86.6 deg
-     - 94.7 deg
-     - 85.4 deg
+     - 91.9 deg
+     - 90.7 deg
+     - 92.1 deg
      - met
-   * - Output common-mode error 2 us after a supply ramp, real stages 1 to 3
+   * - Output common-mode error 2 us after a supply ramp, real stages 1 to 5 and the flash
      - 20 mV
      - extracted
-     - 1.1 mV
+     - 9.6 mV
      - 5.1 mV
-     - 3.8 mV
+     - 4.8 mV
      - met
    * - Bottom plates against input at the end of phi1, 3 MHz sine
      - 1 mV
@@ -259,16 +266,16 @@ The figures come from the CI run of commit b0e1000 in a clean clone (``signoff r
      - 25 mV
      - schematic
      - 10.8 mV
-     - 20.1 mV
-     - 10.6 mV
+     - 20.2 mV
+     - 10.9 mV
      - met
    * - Spread of the copied bias currents, sigma over mean of 30 samples
      - 2%
      - schematic and extracted
-     - 1.39% to 1.76%
+     - 0.96% to 1.47%
      - not run
      - not run
-     - met for the folding sources and tails; the replica branches' tails spread by 3.49% and 4.07% and stand in the pending list
+     - met for the folding sources, tails and replica branches of the amplifier and the drawn core
    * - Engine against the bit-true model, words and cycles that differ
      - 0
      - RTL in Icarus
@@ -298,7 +305,7 @@ The figures come from the CI run of commit b0e1000 in a clean clone (``signoff r
      - no corner
      - met
 
-The model's SNDR is close to ideal 8-bit quantization at every corner, because stage 1's gain lies within 0.5% of 2 and the back-end stages have loop gains of 590 to 970. The table below holds stage 1 at other gains in the model at tt, with the estimate at its converged value, and gives the 8-bit word dout[9:2] beside dout[9:0].
+The model's SNDR is close to ideal 8-bit quantization at every corner, because stage 1's gain lies within 0.5% of 2 and the back-end stages have loop gains of about 1360, stage 1 about 1060 at tt. The table below holds stage 1 at other gains in the model at tt, with the estimate at its converged value, and gives the 8-bit word dout[9:2] beside dout[9:0].
 
 .. list-table:: SNDR of dout[9:0] and dout[9:2] with stage 1 held at a gain, model, tt
    :header-rows: 1
@@ -308,28 +315,72 @@ The model's SNDR is close to ideal 8-bit quantization at every corner, because s
      - dout[9:2], calibrated
      - dout[9:0], a held at 16
    * - 1.92
-     - 48.13 dB
-     - 45.62 dB
-     - 38.44 dB
+     - 48.16 dB
+     - 45.66 dB
+     - 38.45 dB
    * - 2.00
-     - 48.60 dB
-     - 48.60 dB
-     - 48.60 dB
+     - 48.62 dB
+     - 48.62 dB
+     - 48.62 dB
    * - 2.08
      - 48.84 dB
-     - 46.11 dB
-     - 38.61 dB
+     - 46.13 dB
+     - 38.59 dB
 
 The 8-bit word loses about 2.5 dB away from a gain of 2, because the back end's step of Vref/128 at the input is one 8-bit step only at a gain of exactly 2, so dout[9:0] is the output word. Without calibration a gain 4% from 2 costs about 10 dB.
 
-Stage 1's input pair has a gm of 1.09 mS at tt, 1.17 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -6.4 and +6.4 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.6 mV of residue for stage 2, no finer than the steps of its ramp. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. In that CI run a converter run took 11.7 minutes of one core at tt, 13.0 at ss and 10.7 at ff, and 11.4 to 12.1 in the mismatch samples, the model's runs and the Icarus build included, and the model bench 5.2, 5.4 and 3.5 minutes of CPU time, while eight runs shared the machine. The whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system).
+Stage 1's input pair has a gm of 1.09 mS at tt, 1.18 mS at ss and 1.04 mS at ff (loop bench). The stage-1 output offset over the ten mismatch samples of the transfer bench lies between -8.6 and +8.6 mV. The comparator bounds of the thresholds bench are 12.7 to 12.9 mV of input for stage 1 and 74.2 to 74.5 mV of residue for stage 2, no finer than the steps of its ramp. In the converter runs the comparators of stages 2 to 5 decide up to 41, 64, 109 and 122 mV beyond their ±0.2 V thresholds, inside the stages' redundancy of ±0.2 V, and in the three mismatch samples the back-end residues lie up to 32 mV from 2v - D·Vref through the amplifiers' offsets, which the same redundancy takes. The code errors are taken with the estimate frozen at 8 G, where G is the model's stage-1 gain computed at the same corner from the model's own loop and noise runs inside the converter bench, and the engine itself, with that estimate shifted in through scan, gives the same words as the Python datapath. In that CI run a converter run took 19.5 minutes of one core at tt, 21.1 at ss and 18.4 at ff, and 19.3 to 19.5 in the mismatch samples, the model's runs and the Icarus build included, and the model bench 8.4, 8.9 and 8.3 minutes of CPU time, while eight or more runs shared the machine. The machine ran the engine's flow and the bootstrap bench, whose inputs did not change, 2.0 and 2.2 times as long as in the CI run of commit b0e1000, and the converter run at tt made the same number of time points and Newton iterations as the run recorded in the verification manual, so the CPU times above are those of a slower machine. The verification manual gives the whole run's times.
 
-The crossings record gives every block's figures at ss and 85 C, ff at 1.71 V, and passives against transistors, and the stage-1 transfer and the whole converter at ss and ff at 1.71 V and 85 C. The model has not been run at the crossings.
+The crossings record holds the crossing runs of the present circuits, the model bench at ss and ff at 1.71 V and 85 C and the back-end settling bench at the four crossings and at the ss corner at -40 C. The other benches have not been run at the crossings on the present circuits. Their last crossing run, on commit 2befa39 before the long units and the scaled back end, met every row.
+
+Power by block
+~~~~~~~~~~~~~~
+
+The converter bench gives each block its own supply pin, through the subcircuit adc_blocks inside adc, and prints each block's mean supply power over 40 periods, the power of each amplifier's folding and replica sources, found by their bias gate, and the power drawn from vrefp, vrefn and vcm. The earlier circuit was run with the same bench at tt this session on the circuits of commit 2fc6e1b, the new one in the CI run of commit 95515cf. Both are at tt with the extracted stage-1 core.
+
+.. list-table:: Power at tt by block, converter bench
+   :header-rows: 1
+
+   * - Block
+     - Earlier circuit
+     - Present circuit
+   * - Bias cell, with the 10 uA bench current
+     - 982 uW (546 uA)
+     - 123 uW (68 uA)
+   * - Stage-1 amplifier
+     - 536 uW
+     - 538 uW
+   * - Stage-1 comparators, bootstraps, switch drivers and latch
+     - 24 uW
+     - 25 uW
+   * - Stage-2 amplifier
+     - 534 uW
+     - 538 uW
+   * - Stages 3, 4 and 5, amplifiers
+     - 534 uW each
+     - 295 uW each
+   * - Stages 2 to 5, comparators, bootstraps and switch drivers
+     - 10 uW each
+     - 9 to 11 uW each
+   * - Flash
+     - 18 uW
+     - 19 uW
+   * - Clock generator
+     - 93 uW
+     - 91 uW
+   * - Ladder and reference charge (vrefp, vrefn and vcm)
+     - 53 uW
+     - 53 uW
+   * - Total
+     - 3.88 mW
+     - 2.31 mW
+
+The bias cell's references are 2 and 4 long units in place of 20 and 36 short ones, and stages 3 to 5 run at half scale. Each half-scale amplifier has 7 source units a side and 8 tail units, so it draws 55% of stage 2's amplifier, the replica branch being kept whole.
 
 Layout
 ------
 
-The stage-1 core is drawn by a Magic script from the kit's own devices. It measures 98.8 by 137.8 um and is clean in the kit's KLayout deck and in Magic's full rules, and its extraction matches the schematic in netgen. The layout manual of the core describes its floorplan, common-centroid array and the couplings of its floating nodes. The engine is placed and routed by the kit's stock OpenROAD flow, as the flow manual describes.
+The stage-1 core is drawn by a Magic script from the kit's own devices. It measures 98.6 by 192.4 um and is clean in the kit's KLayout deck and in Magic's full rules, and its extraction matches the schematic in netgen. The layout manual of the core describes its floorplan, common-centroid array and the couplings of its floating nodes. The engine is placed and routed by the kit's stock OpenROAD flow, as the flow manual describes.
 
 .. figure:: mdac1_core_layout.png
 
@@ -357,5 +408,9 @@ Figures
 .. figure:: converter_codes.png
 
    Corrected codes of the whole converter against 512 Vin/Vref at the sampling instants, tt, from the converter run of CI on the extracted stage-1 core.
+
+.. figure:: converter_spectrum.png
+
+   Spectrum of the same 64 corrected words beside that of an ideal 8-bit quantizer of the same sampled inputs, tt. The model's spectrum of 2^16 words is the first figure.
 
 ``make plots`` draws them from the run folders of ``make test``: ``doc/plots.py`` the transistor figures and ``doc/model_plots.py`` the model's, from the parameters that the model bench writes at tt.

@@ -27,7 +27,7 @@ Findings on the plan
      - serious
      - Input-pair gm of at least 0.75 mS at ss and 85 C with 0.96 pF of effective load, and at least 70 degrees of phase margin at ss.
      - Bench settle at ss, -40 C and 85 C; loop prints the phase margins and the input pair's gm.
-     - open: the phase margin (79 degrees differential at ss) and gm (1.19 mS at ss, -40 C) are met, settling is met at 85 C and missed at -40 C, where the amplifier's common mode and swing fail (pending)
+     - closed: the stage-1 input pair has 1.18 mS at ss, -40 C, the stage-1 differential loop 92.2 degrees at ss, and the drawn core settles within 0.028 and 0.059 mV at ss, -40 C and 85 C (CI run of commit 95515cf)
    * - R3
      - Each unit of stage 1 goes to its own level in phi2, so each needs its own input switch, and a plain nfet_01v8 switch stops conducting near 0.93 V at ss, 1.71 V and -40 C.
      - serious
@@ -157,7 +157,7 @@ Cases from the review of the first cut
      - serious
      - The core's bench is the settle bench loaded by stage 2 and driven by the real clock generator, bias and bootstraps.
      - Row core_settling of the drawn core.
-     - open, the row is met on the extracted core (0.056 and 0.104 mV in the CI run of commit 16abb73) but signoff holds it as a schematic row while the blocks around the core are not drawn, see the pending list
+     - closed by case D1: the row is judged on the layout and the drawn core's configuration ends SIGNOFF PASS (CI run of commit 9c41645, 0.056 and 0.103 mV, and on the redrawn core in the CI run of commit 95515cf, 0.028 and 0.059 mV)
    * - C8
      - The codes rows take the estimate from the converter bench's own stage-1 transfer run, not from the model.
      - serious
@@ -201,7 +201,7 @@ Cases from the review of the drawn core
      - serious
      - The references are whole numbers of the amplifiers' units, 20 pmos units for vbp and 36 nmos units for vbn, each a separate instance, and the input pair M1 and M2 is 2 um long with 4 um fingers. The cell draws 546 uA in place of 29 uA.
      - Bench bias with four rows on the spread of the folding source and tail currents of the back-end amplifier and of the drawn core, 30 fixed-seed samples, and the converter's power in its mismatch samples.
-     - closed: the source and tail currents spread by 1.39% to 1.76% in the CI run of commit 9c41645, nominal currents within 0.8% of the first cell's at tt, ss and ff; the power rose to 3.88 mW at tt and misses the 3.0 mW stretch goal, and the replica branches' tails, 3.49% and 4.07%, stand in the pending list with three sizings in the failure note on the replica spread, since the bias cell's own spread of vbn is a floor of about 1.5% and the core's copy reaches 2% only beyond the power row
+     - closed: the source and tail currents spread by 1.39% to 1.76% in the CI run of commit 9c41645, nominal currents within 0.8% of the first cell's at tt, ss and ff; the power rose to 3.88 mW at tt and misses the 3.0 mW stretch goal, and the replica branches' tails, 3.49% and 4.07%, stand in the pending list with three sizings in the failure note on the replica spread, since the bias cell's own spread of vbn is a floor of about 1.5% and the core's copy reaches 2% only beyond the power row. Both were closed later by cases E1 and E2
    * - D4
      - The stage-1 transfer bench took half of CI's CPU time, 13 runs of 12 to 14 minutes each on a loaded machine.
      - serious
@@ -214,3 +214,47 @@ Cases from the review of the drawn core
      - Every residue is read where the next stage samples it. The transfer measurement reads the stage-1 residue at the fall of phi2e, and the reading of a converter run reads each stage's residue where the next stage's top-plate switch opens.
      - Unit tests of the transfer measurement and of the converter reading with a residue moved on the edge, the s1 bench at tt, ss and ff, and the transfer and converter benches at ss, 1.71 V, 85 C and ff, 1.71 V, 85 C in the crossings record.
      - closed: at ss, 1.71 V, 85 C the transfer bench gives 1.9916 and 0.224 mV and the converter 1.75 LSB with its transfer run's gain of 1.9922, and 0.75 LSB at ff, 1.71 V, 85 C (crossings record, commit 2befa39); the s1 figures at tt, ss and ff are in the datasheet
+
+Cases from the review of the calibrated converter
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - E1
+     - The converter drew 3.88 mW at tt against the 3.0 mW stretch goal. The bias cell drew 546 uA for its references of 20 and 36 short units, and stages 3 to 5, the same cell as stage 2, drew about 1.6 mW though their errors reach the input divided by 4 to 16.
+     - serious
+     - The references are long units at the amplifiers' current density and W/L (pmos 32 by 2 um, nmos 8 by 2 um), and the sources, tails, sinks and replica branches of every amplifier, the drawn core's included, are the same units. Stages 3 to 5 run at half scale. The sinks under the common-mode feedback are one unit a side, because six long sinks on that node slowed its start by several periods.
+     - Rows power and power_stretch at tt, the converter's power in its mismatch samples, and the power by block that the converter bench prints.
+     - closed: 2.31 mW at tt and 2.30 to 2.34 mW in the three mismatch samples, the bias cell 68 uA (CI run of commit 95515cf). Stage 4 runs at 1/2 in place of the planned 1/4, see the failure note on the back-end comparators on a quarter-scale stage
+   * - E2
+     - The replica branches' tails spread by 3.49% and 4.07% over 30 samples against 2%, because their copies were two short units.
+     - serious
+     - The long units of E1 give the replica branches sixteen times the area at the same current.
+     - Rows bias_replica_source_spread, bias_replica_tail_spread, bias_core_replica_source_spread and bias_core_replica_tail_spread over 30 samples, beside the four earlier spread rows.
+     - closed: every copy, the replica branches included, spreads by 0.96% to 1.47% over 30 samples (CI run of commit 95515cf), and the row is gone from the pending list
+   * - E3
+     - The SNDR row is judged on the model at its worst corner, but the model never ran at the crossings.
+     - minor
+     - ``make crossings`` runs the model bench at ss, 1.71 V, 85 C and at ff, 1.71 V, 85 C.
+     - The crossings record.
+     - RESULT_E3
+   * - E4
+     - No bench printed an SNDR of the transistor-level converter, and the datasheet's only spectrum was the model's.
+     - minor
+     - The converter bench prints the SNDR and SFDR of its 64 words and of an ideal 8-bit quantizer of the same sampled inputs, without a row, and the datasheet shows the record's spectrum.
+     - Figures record_sndr_db, record_sfdr_db, ideal_sndr_db and ideal_sfdr_db of the converter bench.
+     - closed: 48.6, 48.6 and 48.4 dB at tt, ss and ff against 50.4, 49.5 and 49.5 dB for the ideal quantizer (CI run of commit 95515cf), and the record's spectrum is in the datasheet
+   * - E5
+     - Case C7 still read open after case D1 had closed it, and case R2 still read open after settling had been met at both temperatures.
+     - minor
+     - Both states name the run that closed them.
+     - Reading this table.
+     - closed

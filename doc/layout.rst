@@ -5,7 +5,7 @@ The stage-1 core mdac1_core is drawn by ``layout/mdac1_core.tcl``, a Magic scrip
 
 .. figure:: mdac1_core_layout.png
 
-   Layout of mdac1_core at commit b89d292, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
+   Layout of mdac1_core at commit 95515cf, drawn by ``layout/plot.py`` from the GDS that ``make layout`` writes.
 
 Floorplan
 ---------

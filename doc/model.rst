@@ -18,7 +18,7 @@ Stages 2 to 5 are flip-around stages and are not calibrated:
 
    r_k = T / (1 + T) ((Cs + Cf) v - Cs d Vref) / Cf
 
-Each stage k takes the capacitors of capsw15 at its own scale, its own loop-gain table and comparators at stage 5's thresholds. Stages 3 to 5 are capsw15 and the amplifier at a fraction of stage 2, set by the scale on their instances in the converter's netlist (1/2, 1/4 and 1/2), and the model reads each scale from there. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
+Each stage k takes the capacitors of capsw15 at its own scale, its own loop-gain table and comparators at stage 5's thresholds. Stages 3 to 5 are capsw15 and the amplifier at a fraction of stage 2, set by the scale on their instances in the converter's netlist (1/2 each), and the model reads each scale from there. The flash counts its seven thresholds. The decisions form D, N and 2 d_b exactly as the engine decodes them, and the bit-true datapath of the engine (``datapath.calibrate``, described in the engine manual) estimates a and corrects each word, with the engine's update rules, reciprocal refresh and saturation.
 
 Noise is added per sample with a fixed seed. Stage 1 takes the input-referred estimate from .noise plus kT/C, and each back-end stage the differential kT/C of its own Cs + Cf at the corner's temperature, added at its input.
 
@@ -156,9 +156,9 @@ In the CI run of commit b0e1000 the model bench took 5.18, 5.39 and 3.53 minutes
 Scaled back end
 ~~~~~~~~~~~~~~~
 
-With stages 3 to 5 at 1/2, 1/4 and 1/2 of stage 2 and the flash at 1/2, single runs of the model bench at each corner (``signoff sim signoff/adc.toml model --corner X --samples 0``) gave the figures below. In these runs the stage-1 core was the extraction of the layout as drawn, with the core schematic of commit 71ab80c that matches it, and every other block a schematic. The sampled kT/C is referred to the input with stage 1 at a gain of 1.92 and each back-end stage at 2.
+With stages 3 to 5 and the flash at 1/2 of stage 2, the CI run of commit 95515cf gave the figures below, on the extracted stage-1 core and the schematics of the other blocks. The sampled kT/C is referred to the input with stage 1 at a gain of 1.92 and each back-end stage at 2.
 
-.. list-table:: Model bench, scaled back end
+.. list-table:: Model bench, scaled back end, CI run of commit 95515cf
    :header-rows: 1
 
    * - Figure
@@ -166,13 +166,13 @@ With stages 3 to 5 at 1/2, 1/4 and 1/2 of stage 2 and the flash at 1/2, single r
      - ss
      - ff
    * - Calibrated SNDR (limit 46 dB)
-     - 48.23 dB
-     - 48.22 dB
-     - 48.07 dB
+     - 48.41 dB
+     - 48.34 dB
+     - 48.25 dB
    * - Agreement (limit 0.2%)
-     - 0.060%
-     - 0.020%
-     - 0.075%
+     - 0.082%
+     - 0.021%
+     - 0.092%
    * - Stage-2 kT/C at the input
      - 75.0 uV
      - 61.8 uV
@@ -182,28 +182,34 @@ With stages 3 to 5 at 1/2, 1/4 and 1/2 of stage 2 and the flash at 1/2, single r
      - 43.7 uV
      - 62.2 uV
    * - Stage-4 kT/C at the input (bound 45 uV at ff)
-     - 37.5 uV
-     - 30.9 uV
-     - 44.0 uV
+     - 26.5 uV
+     - 21.8 uV
+     - 31.1 uV
    * - Stage-5 kT/C at the input (bound 45 uV at ff)
      - 13.3 uV
      - 10.9 uV
      - 15.6 uV
+   * - Loop gain at rest, stage 1
+     - 1058
+     - 1232
+     - 821
    * - Loop gain at rest, stages 2, 3, 4 and 5
-     - 792, 794, 800, 792
-     - 971, 977, 986, 974
-     - 592, 580, 558, 604
+     - 1356, 1362, 1362, 1359
+     - 1577, 1586, 1586, 1581
+     - 1057, 1021, 1021, 1099
    * - CPU time of the bench
-     - 11.6 min
-     - 13.0 min
-     - 12.6 min
+     - 8.4 min
+     - 8.9 min
+     - 8.3 min
 
-The SNDR moved by less than 0.01 dB from that of four copies of stage 2. The back end's sampled noise at ff comes to 117 uV rms at the input with stage 1 at 1.92, against 99 uV for four copies of stage 2, and it adds in quadrature to the quantization and to stage 1's noise, which are several times larger. Stage 4 at ff lies 1 uV under its bound, so a smaller stage 4 would miss it. The loop deck now holds five amplifiers with their loads, and its operating points take as long as the flash deck, so the bench took about 12 minutes of CPU time against the 4 minutes of the CI budget, with other runs on the machine's cores.
+A first cut had stage 4 at 1/4. It gave the same SNDR within 0.2 dB and a stage-4 kT/C of 44.0 uV at ff, 1 uV under its bound, but the comparators of stage 5 decided up to 170 mV beyond their thresholds on it in the converter runs (failure note on the back-end comparators on a quarter-scale stage), so stage 4 runs at 1/2. The back end's sampled noise adds in quadrature to the quantization and to stage 1's noise, which are several times larger.
+
+The loop deck holds each amplifier with its load in a file of its own, and the bench runs one deck a network, because every AC sweep of a deck solves all of its networks (failure note on conditional blocks in the loop deck). With all five in one deck the bench took about 12 minutes of CPU time at each corner. In the CI run above the five decks started at once beside the transfer, flash and noise decks, and the bench took 8.3 to 8.9 minutes on a machine that ran the unchanged flow twice as long as in the run of b0e1000. The bench now runs the loop decks one after the other, beside the transfer and flash decks. It stays over the 4 minutes of the CI budget, which the pending list says.
 
 Planted fault
 -------------
 
-``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB. The unit is half the width of its neighbours at every scale, so every scaled stage carries the fault. With the back end scaled, a run at tt with the patch applied gave 41.34 dB.
+``tests/faults/backend_feedback_unit_narrow.patch`` draws one feedback unit of capsw15 at half width. The model reads the narrower unit from the netlist, stages 2 to 5 then subtract about 7% more reference than their gain calls for, and the SNDR row fails. In a single run at tt on commit 638cc94 with the patch applied the model gave 41.3 dB, and in the CI run of commit b0e1000 the row failed at every corner with 41.33 to 41.35 dB. The unit is half the width of its neighbours at every scale, so every scaled stage carries the fault. With the back end scaled, the row failed under the patch at every corner in the CI run of commit 95515cf, with 41.20 to 41.26 dB.
 
 Tests
 -----

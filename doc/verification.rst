@@ -270,9 +270,9 @@ The two runs wrote the same engine words, and one of the 64 corrected codes diff
 Bias bench
 ----------
 
-The bias bench (``benches/bias.sp``) feeds the bias cell from the 10 uA bench current and builds each folded cascode at its operating point with the outputs held at vcm, once as the amplifier of stages 2 to 5 and once as the drawn core's merged extraction, so that every copy of vbp and vbn has its own devices, cascodes and drain voltages. It prints the folding source and tail currents of both, and the replica branch's currents. Four rows hold the spread of the source and tail currents, sigma over mean over 30 fixed-seed samples at tt, to 2%.
+The bias bench (``benches/bias.sp``) feeds the bias cell from the 10 uA bench current and builds each folded cascode at its operating point with the outputs held at vcm, once as the amplifier of stages 2 to 5 at full scale and once as the drawn core's merged extraction, so that every copy of vbp and vbn has its own devices, cascodes and drain voltages. It prints the folding source and tail currents of both, their replica branches' source and tail currents, and the bias cell's own current. Eight rows hold the spread of those copies, sigma over mean over 30 fixed-seed samples at tt, to 2%.
 
-.. list-table:: Copied currents, schematic bias cell of commit 4f4c49a, ``signoff sim signoff/adc.toml bias`` at each corner
+.. list-table:: Copied currents with the long units, ``signoff sim signoff/adc.toml bias`` at each corner on commit 95515cf, spreads from its CI run
    :header-rows: 1
 
    * - Current
@@ -281,27 +281,52 @@ The bias bench (``benches/bias.sp``) feeds the bias cell from the 10 uA bench cu
      - ff
      - Spread over 30 samples at tt
    * - Folding source, stages 2 to 5
-     - 133.84 uA
-     - 126.03 uA
-     - 138.97 uA
-     - 1.39%
+     - 133.48 uA
+     - 125.31 uA
+     - 138.94 uA
+     - 0.96%
    * - Tail, stages 2 to 5
-     - 149.80 uA
-     - 142.51 uA
-     - 154.74 uA
-     - 1.76%
+     - 150.95 uA
+     - 139.84 uA
+     - 159.22 uA
+     - 1.40%
+   * - Replica source, stages 2 to 5
+     - 28.61 uA
+     - 26.85 uA
+     - 29.78 uA
+     - 1.26%
+   * - Replica tail, stages 2 to 5
+     - 18.87 uA
+     - 17.47 uA
+     - 19.91 uA
+     - 1.39%
    * - Folding source, drawn core
-     - 134.47 uA
-     - 125.16 uA
-     - 140.92 uA
-     - 1.44%
+     - 133.64 uA
+     - 125.46 uA
+     - 139.10 uA
+     - 0.99%
    * - Tail, drawn core
-     - 152.47 uA
-     - 140.39 uA
-     - 161.83 uA
-     - 1.70%
+     - 152.28 uA
+     - 141.57 uA
+     - 160.31 uA
+     - 1.43%
+   * - Replica source, drawn core
+     - 28.64 uA
+     - 26.89 uA
+     - 29.81 uA
+     - 1.16%
+   * - Replica tail, drawn core
+     - 19.03 uA
+     - 17.70 uA
+     - 20.04 uA
+     - 1.47%
+   * - Bias cell
+     - 67.75 uA
+     - 64.12 uA
+     - 70.27 uA
+     - 0.77%
 
-With the first bias cell the same bench gave 133.53, 125.81 and 137.94 uA for the source of stages 2 to 5 at tt, ss and ff and spreads of 10.6% to 11.3%, so the nominal currents moved by at most 0.8%. The failure note on the bias mirror gives the sizes. The replica branch of each amplifier copies vbp and vbn with 3 and 2 units of its own, whose own mismatch spreads those currents by about 2% and 3.4%, and it stands in the pending list.
+With the short-unit references of 20 and 36 units the same bench gave 133.84, 126.03 and 138.97 uA for the source of stages 2 to 5 and 149.80, 142.51 and 154.74 uA for its tail at tt, ss and ff, and its replica tails spread by 3.49% (amplifier) and 4.07% (drawn core). Every long-unit current lies within 1.4% of its short-unit value except the tail of stages 2 to 5 at ff, 2.9% higher, and at ss, 1.9% lower. The short tail was one wide instance while its reference was 36 narrow ones, and the kit moves a device over the corners by its instance width, so the short tail did not follow its reference either (failure note on the long tail over the corners). Written as 16 separate short units it gives 149.80, 137.13 and 159.54 uA, and the long tail lies within 2% of those. The loop, start-up, settle and transfer rows judge the amplifiers with the long tail and are met.
 
 Flash bench
 -----------
@@ -375,7 +400,77 @@ CI
 
 In the CI run of commit b0e1000, ``.ci/run`` in a clean clone with an empty HOME took 1656 s (28 minutes) on 8 cores, and its children used 184.7 minutes of user time and 2.4 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 22.6 minutes and its three planted faults 4.0, and the drawn core's configuration ran beside it. The CI run of commit 67ff3f1 before it, with the model bench's transfer deck at reltol 3e-4 and its flash deck over nine rounds, took 33 minutes and 214.7 minutes of CPU time, with the same verdicts.
 
+In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME took 3344 s (56 minutes) on 8 cores, and its children used 364.6 minutes of user time and 3.4 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 272 unit tests passed. The converter's specification check took 44 minutes and its three planted faults 10.5. This is over the 45 minutes that CI may take, and the pending list says so. The machine was slower than in the earlier runs. The engine's flow, whose inputs did not change, took 13.9 minutes against 6.9 in the run of b0e1000, and the bootstrap bench 2.8 against 1.3 minutes. The converter run at tt made 22309 accepted and 8668 rejected time points and 125380 Newton iterations, against 22411, 8839 and 125260 in the run recorded above, so its work did not grow. The start-up bench, which now runs stages 1 to 5 and the flash, took 2.9 times as long as before and the thresholds bench 2.7 times, somewhat more than the machine's factor. In that run the model bench started its five loop decks at once beside its transfer, flash and noise decks, so that three model runs and six converter runs shared the machine with about thirty simulations for the first minutes. The bench now runs the loop decks one after the other, which keeps four of its simulations going at most, as before.
+
 ``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
+
+.. list-table:: Run times of the CI run of commit 95515cf, wall time of each run while up to eight shared the machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest
+     - All runs
+   * - adc
+     - 6
+     - 25.3 minutes
+     - 141.5 minutes
+   * - s1
+     - 13
+     - 7.1 minutes
+     - 80.2 minutes
+   * - model
+     - 3
+     - 8.4 minutes
+     - 21.9 minutes
+   * - startup
+     - 3
+     - 6.3 minutes
+     - 17.9 minutes
+   * - core (drawn core's configuration)
+     - 2
+     - 8.7 minutes
+     - 17.1 minutes
+   * - thresholds
+     - 3
+     - 5.7 minutes
+     - 16.2 minutes
+   * - flash
+     - 3
+     - 5.0 minutes
+     - 14.1 minutes
+   * - flow
+     - 1
+     - 13.9 minutes
+     - 13.9 minutes
+   * - settle
+     - 2
+     - 5.4 minutes
+     - 10.7 minutes
+   * - bootstrap
+     - 3
+     - 2.8 minutes
+     - 7.7 minutes
+   * - loop
+     - 3
+     - 2.2 minutes
+     - 5.7 minutes
+   * - bias
+     - 30
+     - under 0.1 minutes
+     - 0.3 minutes
+   * - engine
+     - 1
+     - 0.1 minutes
+     - 0.1 minutes
+   * - noise
+     - 3
+     - 0.1 minutes
+     - 0.1 minutes
+
+The converter runs of that CI run took 19.54 minutes of one core at tt, 21.14 at ss and 18.40 at ff, and 19.27 to 19.46 in the three mismatch samples, over the 15 minutes budgeted for a converter run, and the model bench 8.41, 8.94 and 8.28 minutes, over its 4 minutes. Both stand in the pending list. In single runs earlier in the session, with four to five simulations sharing the machine, the converter run at tt took 12.95 and 13.23 minutes and the model bench 5.58.
+
+The converter draws 2.31 mW at tt and 2.34, 2.32 and 2.30 mW in its three mismatch samples (CI run of commit 95515cf), 2.07 mW at ss and 2.58 mW at ff. The earlier bias cell gave 3.88 mW at tt and 3.85 to 3.86 mW in the samples (CI run of commit 9c41645).
 
 .. list-table:: Run times of the CI run of commit b0e1000, wall time of each run while up to eight shared the machine
    :header-rows: 1
@@ -445,7 +540,7 @@ The converter runs took 11.68 minutes of one core at tt, 13.03 at ss and 10.73 a
 
 The CI run of commit a35d36a, which changed only documents, plots, the pending list and one unit test, gave the same figures, row by row, in 1084 s (18 minutes) with 116.0 minutes of user time and 1.7 of system time, SIGNOFF PASS for both configurations. Its converter runs took 6.2 to 7.4 minutes of one core and its model runs 2.4 to 3.4, within their budgets, so the machine ran the same work 1.5 to 1.7 times as fast as in the run of b0e1000.
 
-The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismatch samples (CI run of commit 9c41645), against 2.70, 3.05 and 3.43 mW with the first bias cell, whose single small mirror moved every current.
+With the first bias cell, whose single small mirror moved every current, the three mismatch samples drew 2.70, 3.05 and 3.43 mW.
 
 .. list-table:: CI wall time on 8 cores
    :header-rows: 1
@@ -494,5 +589,9 @@ The converter draws 3.88 mW at tt and 3.85, 3.85 and 3.86 mW in its three mismat
      - 20 minutes
      - 8.0 minutes
      - the model's converged estimate, coherent sine, estimator step, reciprocal and correction each written once; the same figures row by row, model runs of 2.6 to 3.3 minutes of one core, 128.9 minutes of user time and 1.8 of system time in 1190 s
+   * - 95515cf
+     - 56 minutes
+     - 19.5 minutes
+     - long units in the bias cell and every amplifier, stages 3 to 5 at half scale, every amplifier in the loop and start-up benches, five loop decks in the model bench; 364.6 minutes of user time and 3.4 of system time in 3344 s, on a machine that ran the unchanged flow and bootstrap benches 2.0 and 2.2 times as long as in the run of b0e1000
 
 signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the runs of commits 67ff3f1 and b0e1000 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended 15 to 17 minutes into the check.

@@ -14,33 +14,34 @@ The input range is ±0.8 V differential about 0.9 V. Stage 1 resolves D from -2 
 
 ## Status
 
-Every analog block exists as transistors, and the stage-1 core (array, switches, drivers, latch and amplifier) is drawn in Magic, clean in DRC and matched in LVS, and signed off in its own configuration. Both configurations simulate the core as extracted by Magic, with its parallel fingers merged into one instance each, and the other blocks as schematics. The whole converter converts at tt, ss and ff and in three mismatch samples with the gain estimate frozen at the model's value. The calibration engine (injection sequence, capture, estimator, correction, tester mode and scan) is SystemVerilog, matches its bit-true Python reference, and is placed and routed on sky130hd by the kit's stock OpenROAD flow. A Python model of the converter's errors and noise, with its parameters from block runs of each corner, gives the calibrated SNDR. CI prints every row not met in `signoff/pending`.
+Every analog block exists as transistors, and the stage-1 core (array, switches, drivers, latch and amplifier) is drawn in Magic, clean in DRC and matched in LVS, and signed off in its own configuration. Both configurations simulate the core as extracted by Magic, with its parallel fingers merged into one instance each, and the other blocks as schematics. The bias cell's references and the current sources of every amplifier are long units of one geometry, so that every copied current spreads by less than 2% with the bias cell at 68 uA, and stages 3 to 5 and the flash run at half of stage 2's scale. The whole converter converts at tt, ss and ff and in three mismatch samples with the gain estimate frozen at the model's value. The calibration engine (injection sequence, capture, estimator, correction, tester mode and scan) is SystemVerilog, matches its bit-true Python reference, and is placed and routed on sky130hd by the kit's stock OpenROAD flow. A Python model of the converter's errors and noise, with its parameters from block runs of each corner and each back-end stage built from its own netlist, loop run and sampled noise, gives the calibrated SNDR. CI prints every row not met in `signoff/pending`.
 
 ## Results
 
-All figures below come from the CI run of commit b0e1000 in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). The source column says whether a figure comes from the model, from the extracted stage-1 core with the schematics of the other blocks, from schematics alone, or from the logic. Mismatch figures are fixed-seed samples at tt. The datasheet gives every row with its state.
+All figures below come from the CI run of commit 95515cf in a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/mdac1_core.toml`). The source column says whether a figure comes from the model, from the extracted stage-1 core with the schematics of the other blocks, from schematics alone, or from the logic. Mismatch figures are fixed-seed samples at tt. The datasheet gives every row with its state and the power of each block.
 
 | Figure | Limit | Source | tt | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C | State |
 |---|---|---|---|---|---|---|
-| Calibrated SNDR, 0.3 fs, -1 dBFS, 2^24 samples from a = 16 | 46 dB | model | 48.22 dB | 48.22 dB | 48.07 dB | met |
-| Calibrated SFDR | 60 dB, stretch | model | 67.0 dB | 67.3 dB | 64.2 dB | met |
-| Stage-1 gain, model against transistors | 0.2% | model, extracted | 0.062% | 0.019% | 0.075% | met |
-| Stage-1 gain before calibration | 1.92 to 2.08 | extracted | 1.9915 | 1.9929 | 1.9897 | met, 1.9904 to 1.9928 over 10 samples |
-| Stage-1 residue nonlinearity, input-referred | 1.2 mV | extracted | 0.33 mV | 0.20 mV | 0.39 mV | met, 0.22 to 0.46 mV over 10 samples |
-| Stage-1 residue error at 40 ns, drawn core loaded by stage 2 | 1 mV | extracted | | 0.056 mV at -40 C, 0.103 mV at 85 C | | met, signed off on the layout |
-| Stage-1 input-referred noise, estimate from .noise plus kT/C | 350 uV | extracted | 258 uV | 218 uV | 298 uV | met |
-| Worst code error, 64-sample sine, estimate frozen at the model's value | 2 LSB | extracted | 0.75 LSB | 1.5 LSB | 0.75 LSB | met, 1.5 LSB in each of 3 samples |
-| Power from supply, references and bias | 5.4 mW (stretch 3.0) | extracted | 3.88 mW | | | met, stretch missed |
-| Differential loop phase margin, worst amplifier | 60 deg | extracted | 88.4 deg | 96.7 deg | 86.4 deg | met |
-| Common-mode loop phase margin, worst amplifier | 45 deg | extracted | 86.6 deg | 94.7 deg | 85.4 deg | met |
-| Output common-mode error 2 us after a supply ramp | 20 mV | extracted | 1.1 mV | 5.1 mV | 3.8 mV | met |
+| Calibrated SNDR, 0.3 fs, -1 dBFS, 2^24 samples from a = 16 | 46 dB | model | 48.41 dB | 48.34 dB | 48.25 dB | met |
+| Calibrated SFDR | 60 dB, stretch | model | 68.2 dB | 67.9 dB | 65.8 dB | met |
+| Stage-1 gain, model against transistors | 0.2% | model, extracted | 0.082% | 0.021% | 0.092% | met |
+| Stage-1 gain before calibration | 1.92 to 2.08 | extracted | 1.9935 | 1.9945 | 1.9921 | met, 1.9927 to 1.9950 over 10 samples |
+| Stage-1 residue nonlinearity, input-referred | 1.2 mV | extracted | 0.29 mV | 0.31 mV | 0.33 mV | met, 0.24 to 0.46 mV over 10 samples |
+| Stage-1 residue error at 40 ns, drawn core loaded by stage 2 | 1 mV | extracted | | 0.028 mV at -40 C, 0.059 mV at 85 C | | met, signed off on the layout |
+| Stage-1 input-referred noise, estimate from .noise plus kT/C | 350 uV | extracted | 251 uV | 207 uV | 295 uV | met |
+| Worst code error, 64-sample sine, estimate frozen at the model's value | 2 LSB | extracted | 0.5 LSB | 1.5 LSB | 0.75 LSB | met, 1.5 LSB in each of 3 samples |
+| SNDR of the same 64 words, ideal 8-bit quantizer beside it | none | extracted | 48.6 (50.4) dB | 48.6 (49.5) dB | 48.4 (49.5) dB | printed, no row |
+| Power from supply, references and bias | 5.4 mW (stretch 3.0) | extracted | 2.31 mW | | | met, stretch met, 2.30 to 2.34 mW over 3 samples |
+| Differential loop phase margin, worst amplifier | 60 deg | extracted | 74.1 deg | 79.6 deg | 69.4 deg | met |
+| Common-mode loop phase margin, worst amplifier | 45 deg | extracted | 91.9 deg | 90.7 deg | 92.1 deg | met |
+| Output common-mode error 2 us after a supply ramp | 20 mV | extracted | 9.6 mV | 5.1 mV | 4.8 mV | met |
 | Bottom plates against input at the end of phi1, 3 MHz full-scale sine | 1 mV | schematic | 0.45 mV | 0.48 mV | 0.41 mV | met |
-| Flash threshold error, stage 5 driving the flash | 25 mV | schematic | 10.8 mV | 20.1 mV | 10.6 mV | met |
-| Spread of the copied bias currents, sigma over mean, 30 samples | 2% | schematic, extracted | 1.39 to 1.76% | | | met; replica tails 3.49% and 4.07%, pending |
+| Flash threshold error, stage 5 driving the flash | 25 mV | schematic | 10.8 mV | 20.2 mV | 10.9 mV | met |
+| Spread of the copied bias currents, replica branches included, sigma over mean, 30 samples | 2% | schematic, extracted | 0.96 to 1.47% | | | met |
 | Engine against its bit-true model, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | met |
 | Engine routed on sky130hd: violations, setup and hold slack at slow and fast corners | 0, 0 ns, 0 ns | flow | 0, 5.15 ns, 0.19 ns | | | met |
 
-Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.1 dB where an estimate held at 16 gives 38.4 dB, and the 8-bit word dout[9:2] gives 45.6 dB against 48.1 dB for dout[9:0], which is therefore the output word. The power rose from 2.94 to 3.88 mW at tt when the references of the bias cell became 20 and 36 units of the amplifiers' own devices, and the 3.0 mW stretch goal is not met. A converter run took 10.7 to 13.0 minutes of one core in CI, and the whole CI run took 28 minutes on 8 cores and 187 minutes of CPU time (user and system). The CI run of commit a35d36a, which changed only documents, gave the same figures in 18 minutes and 118 minutes of CPU time on a faster machine. The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
+The power fell from 3.88 to 2.31 mW at tt. The bias cell's references became 2 and 4 long units (32 by 2 um pmos, 8 by 2 um nmos) in place of 20 and 36 short ones, which cut the cell from 546 to 68 uA, and the amplifiers' sources, tails, sinks and replica branches, the drawn core's included, became the same units, so that reference and copy keep one geometry. Stages 3 to 5 run at half scale, which takes their amplifiers from 534 to 295 uW each. A quarter-scale stage 4 settled, but the comparators of stage 5 then decided up to 170 mV beyond their ±0.2 V thresholds on it, so stage 4 stays at half scale. Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.2 dB where an estimate held at 16 gives 38.5 dB, and the 8-bit word dout[9:2] gives 45.7 dB against 48.2 dB for dout[9:0], which is therefore the output word. The CI run of commit 95515cf took 56 minutes on 8 cores and 368 minutes of CPU time (user and system), and its converter runs 18.4 to 21.1 minutes of one core, both over their limits of 45 and 15 minutes, on a machine that ran the unchanged flow and bootstrap benches twice as long as in the 28-minute CI run of commit b0e1000. The pending list holds both. The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
 
 ## Using it
 
@@ -53,7 +54,7 @@ Two commands do all the set-up and work from a fresh clone.
 | `make adc` | Netlists the schematics, compiles the engine, runs the whole converter at the typical corner and prints its codes and figures |
 | `make test` | Builds everything from source (netlists, engine, the core's layout and its extracted netlist), runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what these need (make, rsync, patch, time, numpy, scipy, matplotlib, pytest), calls `make test`, and prints its wall time and its CPU time. `make test` ends with each bench's run times. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners, about 28 minutes on 4 cores, and its figures are recorded in the crossings record among the documents. `make flow` runs the engine's flow alone, and `make plots` draws the datasheet's curves from the run folders that `make test` leaves.
+`.ci/run` installs what these need (make, rsync, patch, time, numpy, scipy, matplotlib, pytest), calls `make test`, and prints its wall time and its CPU time. `make test` ends with each bench's run times. The tools ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT` are taken from the machine. `make crossings` runs the crossing corners (its last whole run took 28 minutes on 4 cores, before the model bench joined it), and its figures are recorded in the crossings record among the documents. `make flow` runs the engine's flow alone, and `make plots` draws the datasheet's curves from the run folders that `make test` leaves.
 
 ## Layout
 
