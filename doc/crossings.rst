@@ -134,15 +134,19 @@ After the runs the target writes the crossing figures (doc/crossings_figures.rst
 Results
 -------
 
-The recorded run is ``make crossings`` on commit 2befa39, whose circuits and benches are those of the CI run of commit 9c41645. It took 28 minutes on four cores and 102 minutes of CPU time. Every run ended, and every row that bears on these benches was met at every crossing, except the 3.0 mW power stretch goal, which gates nothing.
+The record below holds the crossing runs of the present circuits, with the long units in the bias cell and every amplifier and the back end at half scale. They are ``make crossing-model`` on commit 8034566 and the back-end settling bench on the same circuits, at ss_hot by ``make crossing-backend_settle`` and at the other four corners by the same ``signoff sim`` command in four checkouts of that commit side by side, each writing its own run folder, with the figures collected as the make rule collects them. The other benches were not run at the crossings on these circuits, and the pending list says so. Their last crossing run, ``make crossings`` on commit 2befa39 with the circuits of the CI run of commit 9c41645, took 28 minutes on four cores and met every row at every crossing except the 3.0 mW power stretch goal, which the present circuits meet. Its figures are in the earlier editions of this record.
+
+At ss_hot the model gives 48.35 dB of calibrated SNDR and 68.8 dB of SFDR, and its stage-1 gain agrees with the transfer run's within 0.005%. At ff_low it gives 48.20 dB, 65.8 dB and 0.073%. Stage 1's loop gain at rest is 886 and 716 there, the back-end stages' 1136 to 1141 and 899 to 940, and the sampled kT/C of stages 2 to 5 at the input is at most 88 uV (stage 2 at ff_low).
+
+BACKEND_RESULTS
 
 .. include:: crossings_figures.rst
    :start-line: 5
 
-Findings
---------
+Findings of the earlier run
+---------------------------
 
-No block stopped working and no row was missed, so no run needed its inner nodes saved beyond what the converter bench reads of its own run.
+The findings below are those of the run on commit 2befa39, before the long units and the scaled back end. No block stopped working and no row was missed, so no run needed its inner nodes saved beyond what the converter bench reads of its own run.
 
 At ss, 1.71 V and 85 C the stage-1 transfer bench gives a gain of 1.9916 and 0.224 mV of nonlinearity, and the converter bench's own transfer run a gain of 1.9922, against 1.9689 and 1.52 mV when the residue was read on the edge of phi2. With the estimate frozen at that gain the converter's worst code error there is 1.75 LSB, and 0.75 LSB at ff, 1.71 V and 85 C. In the ss_hot converter run the back-end residues lie within 1.7 mV of 2v - D·Vref, the back-end comparators decide up to 50 mV beyond ±0.2 V, and no flash word is wrong.
 

@@ -400,7 +400,7 @@ CI
 
 In the CI run of commit b0e1000, ``.ci/run`` in a clean clone with an empty HOME took 1656 s (28 minutes) on 8 cores, and its children used 184.7 minutes of user time and 2.4 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 22.6 minutes and its three planted faults 4.0, and the drawn core's configuration ran beside it. The CI run of commit 67ff3f1 before it, with the model bench's transfer deck at reltol 3e-4 and its flash deck over nine rounds, took 33 minutes and 214.7 minutes of CPU time, with the same verdicts.
 
-In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME took 3344 s (56 minutes) on 8 cores, and its children used 364.6 minutes of user time and 3.4 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 272 unit tests passed. The converter's specification check took 44 minutes and its three planted faults 10.5. This is over the 45 minutes that CI may take, and the pending list says so. The machine was slower than in the earlier runs. The engine's flow, whose inputs did not change, took 13.9 minutes against 6.9 in the run of b0e1000, and the bootstrap bench 2.8 against 1.3 minutes. The converter run at tt made 22309 accepted and 8668 rejected time points and 125380 Newton iterations, against 22411, 8839 and 125260 in the run recorded above, so its work did not grow. The start-up bench, which now runs stages 1 to 5 and the flash, took 2.9 times as long as before and the thresholds bench 2.7 times, somewhat more than the machine's factor. In that run the model bench started its five loop decks at once beside its transfer, flash and noise decks, so that three model runs and six converter runs shared the machine with about thirty simulations for the first minutes. The bench now runs the loop decks one after the other, which keeps four of its simulations going at most, as before.
+In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME took 3344 s (56 minutes) on 8 cores, and its children used 364.6 minutes of user time and 3.4 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 272 unit tests passed. The converter's specification check took 44 minutes and its three planted faults 10.5. This is over the 45 minutes that CI may take, and the pending list says so. The machine was slower than in the earlier runs. The engine's flow, whose inputs did not change, took 13.9 minutes against 6.9 in the run of b0e1000, and the bootstrap bench 2.8 against 1.3 minutes. The converter run at tt made 22309 accepted and 8668 rejected time points and 125380 Newton iterations, against 22411, 8839 and 125260 in the run recorded above, so its work did not grow. The start-up bench, which now runs stages 1 to 5 and the flash, took 2.9 times as long as before and the thresholds bench 2.7 times, somewhat more than the machine's factor. In that run the model bench started its five loop decks at once beside its transfer, flash and noise decks, so that three model runs and six converter runs shared the machine with about thirty simulations for the first minutes. The bench now runs the loop decks one after the other, which keeps four of its simulations going at most, as before, and a single run at tt on commit 8034566 gave the same figures in 6.57 minutes of CPU time while three other simulations shared the machine.
 
 ``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
 
