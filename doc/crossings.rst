@@ -138,7 +138,41 @@ The record below holds the crossing runs of the present circuits, with the long 
 
 At ss_hot the model gives 48.35 dB of calibrated SNDR and 68.8 dB of SFDR, and its stage-1 gain agrees with the transfer run's within 0.005%. At ff_low it gives 48.20 dB, 65.8 dB and 0.073%. Stage 1's loop gain at rest is 886 and 716 there, the back-end stages' 1136 to 1141 and 899 to 940, and the sampled kT/C of stages 2 to 5 at the input is at most 88 uV (stage 2 at ff_low).
 
-BACKEND_RESULTS
+The back-end settling bench gives, for stages 2 to 5 each at its scale on its real load, residues within 0.33 mV of their final values 40 ns into phi1 at every crossing and at the ss corner at -40 C, the worst being stages 3 and 4 at ss, -40 C. Stages 3 and 4 give the same figures, because both run at half scale behind a half-scale load. The residues at that instant lie within 0.43 mV of 2·Vin − D·Vref (stage 5 at ff_low), 0.11% of the 0.4 V residue, inside the 0.5% gain error that the document BogTwinResidue architecture allows stage 2 (section Budgets). The line of figures that signoff prints is cut after its first stage, so the per-stage figures below are read from each run's ngspice log.
+
+.. list-table:: Back-end settling, error 40 ns into phi1 against the final value and against 2·Vin − D·Vref, in mV
+   :header-rows: 1
+
+   * - Corner
+     - Stage 2
+     - Stage 3
+     - Stage 4
+     - Stage 5
+   * - ss_hot
+     - 0.103, 0.268
+     - 0.127, 0.242
+     - 0.127, 0.242
+     - 0.007, 0.364
+   * - ff_low
+     - 0.054, 0.415
+     - 0.078, 0.420
+     - 0.078, 0.420
+     - 0.011, 0.433
+   * - ss_passives_low
+     - 0.275, 0.141
+     - 0.274, 0.131
+     - 0.274, 0.131
+     - 0.008, 0.398
+   * - ff_passives_high
+     - 0.012, 0.295
+     - 0.034, 0.310
+     - 0.034, 0.310
+     - 0.014, 0.268
+   * - ss, -40 C
+     - 0.209, 0.094
+     - 0.330, 0.047
+     - 0.330, 0.047
+     - 0.045, 0.332
 
 .. include:: crossings_figures.rst
    :start-line: 5

@@ -245,7 +245,7 @@ Cases from the review of the calibrated converter
      - minor
      - ``make crossings`` runs the model bench at ss, 1.71 V, 85 C and at ff, 1.71 V, 85 C.
      - The crossings record.
-     - RESULT_E3
+     - closed: at ss, 1.71 V, 85 C and ff, 1.71 V, 85 C the model gives 48.35 and 48.20 dB and a gain agreement of 0.005% and 0.073% (crossings record, commit 8034566)
    * - E4
      - No bench printed an SNDR of the transistor-level converter, and the datasheet's only spectrum was the model's.
      - minor
