@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tb"))
 import blocks  # noqa: E402
 import engine_replay  # noqa: E402
-from measure import (MeasureError, average_power, code_error_lsb, crossings, nearest_instants,  # noqa: E402
-                     opening_instants, read_table, supply_instances, switch_instance, value_at)
+from measure import (MeasureError, average_power, code_error_lsb, crossings, ideal_codes,  # noqa: E402
+                     nearest_instants, opening_instants, read_table, supply_instances, switch_instance, value_at)
 from model import datapath  # noqa: E402
 from model.spectrum import sndr_sfdr  # noqa: E402
 import reading  # noqa: E402
@@ -28,18 +28,18 @@ AMPLITUDE = VREF * 10 ** (-1 / 20)
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = os.environ["SIGNOFF_HEADER"]
 netlist = os.environ["SIGNOFF_NETLIST"]
+netlist_text = Path(netlist).read_text()
 
 # Stage 1's top-plate switch takes the sample as it opens. It is found by its nets, because an
 # extracted core renumbers its devices.
 SWITCH_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
-switch = switch_instance(Path(netlist).read_text(), "mdac1_core", SWITCH_MODEL, "phi1e", ("xp", "vcm"))
+switch = switch_instance(netlist_text, "mdac1_core", SWITCH_MODEL, "phi1e", ("xp", "vcm"))
 threshold = f"@m.xadc.xstage1.xcore.{switch.lower()}.m{SWITCH_MODEL}[vth]"
 
 # Each block has its own supply pin, read through a 0 V source. Each amplifier's current is the
 # sum of its folding and replica sources, found by their bias gate and supply.
 BLOCKS = ("clock", "bias", "1", "2", "3", "4", "5", "flash")
 SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
-netlist_text = Path(netlist).read_text()
 amplifier_sources = {
     "1": [f"@m.xadc.xstage1.xcore.{name.lower()}.m{SOURCE_MODEL}[id]"
           for name in supply_instances(netlist_text, "mdac1_core", SOURCE_MODEL, "vbp", "vdd")]}
@@ -117,7 +117,7 @@ rusage all
 runs.start("converter", converter)
 unit, _ = blocks.noise_figures(runs.finish("noise"))
 loops = blocks.loop_gains(folder, runs.finish("loop"), networks=("stage1",))
-gain = blocks.stage1(Path(netlist).read_text(), unit, loops["stage1"]).gain()
+gain = blocks.stage1(netlist_text, unit, loops["stage1"]).gain()
 estimate = 8 * gain
 runs.finish("converter")
 
@@ -142,7 +142,8 @@ replayed = engine_replay.replay(chosen_words, datapath.gain_word(estimate), fold
 mismatches = int(np.count_nonzero(replayed != dout))
 if mismatches:
     sys.exit(f"the engine's words differ from the datapath's in {mismatches} of {len(dout)} samples")
-error = code_error_lsb(dout, value_at(time, vin, sampled), VREF)
+sampled_inputs = value_at(time, vin, sampled)
+error = code_error_lsb(dout, sampled_inputs, VREF)
 aperture = float(np.mean(sampled - nearest_instants(sampled, clock_falls, 5e-9)))
 
 start = FIRST_SAMPLE - PERIOD / 2
@@ -165,8 +166,7 @@ for stage in "12345":
 references = sum(abs(average_power(time, [volts], [amps], start, stop)) for volts, amps in sources[1:])
 
 # the record's spectrum beside that of an ideal 8-bit quantizer of the same sampled inputs
-sampled_inputs = value_at(time, vin, sampled)
-ideal = np.clip(np.round(sampled_inputs * 128 / VREF), -128, 127)
+ideal = ideal_codes(sampled_inputs, VREF)
 record_sndr, record_sfdr = sndr_sfdr(dout, CYCLES)
 ideal_sndr, ideal_sfdr = sndr_sfdr(ideal, CYCLES)
 

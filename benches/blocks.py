@@ -36,11 +36,9 @@ FLASH_SCALES = ".param stage5_scale=0.5 flash_scale=0.5\n"
 BACKEND_INSTANCES = {"stage2": "xstage2", "stage3": "xstage3", "stage4": "xstage4", "stage5": "xstage5",
                      "flash": "xflash"}
 BACKEND_STAGES = ("stage2", "stage3", "stage4", "stage5")
-LOOP_NETWORKS = {"stage1": ("vx1p", "vx1n", "ix1p", "ix1n", "out1", "plate1"),
-                 "backend": ("vx2p", "vx2n", "ix2p", "ix2n", "out2", "plate2"),
-                 "stage3": ("vx3p", "vx3n", "ix3p", "ix3n", "out3", "plate3"),
-                 "stage4": ("vx4p", "vx4n", "ix4p", "ix4n", "out4", "plate4"),
-                 "stage5": ("vx5p", "vx5n", "ix5p", "ix5n", "out5", "plate5")}
+# network k of the loop deck, in loop_stageK.inc, has its probe sources and nets numbered k
+LOOP_NETWORKS = {name: (f"vx{index}p", f"vx{index}n", f"ix{index}p", f"ix{index}n", f"out{index}", f"plate{index}")
+                 for index, name in enumerate(loop_post.NETWORKS, 1)}
 STAGE_NETWORKS = {"stage2": "backend", "stage3": "stage3", "stage4": "stage4", "stage5": "stage5"}
 
 

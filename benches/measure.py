@@ -146,6 +146,11 @@ def stage_transfer(vin, residue, code, injection, vref):
     return gain, offset, float(np.max(np.abs(error)) / gain)
 
 
+def ideal_codes(vin, vref):
+    """Codes of an ideal 8-bit quantizer, round(vin 128 / vref) held within -128 to 127."""
+    return np.clip(np.round(np.asarray(vin, float) * 128 / vref), -128, 127)
+
+
 def code_error_lsb(dout, vin, vref):
     """Worst |dout/4 - round(vin 128 / vref)| in steps of vref / 128."""
     dout, vin = np.asarray(dout, float), np.asarray(vin, float)

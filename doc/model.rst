@@ -214,4 +214,4 @@ Planted fault
 Tests
 -----
 
-``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, sizes written as expressions of a scale and evaluated at 1, 1/2 and 1/4, each back-end stage's scale read from the converter's instances, the loop deck with every amplifier at its scale, capsw15's capacitors and kT/C at 1, 1/2 and 1/4, the back end's noise referred to the input, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.
+``tests/test_model_netlist.py``, ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_blocks.py`` and ``tests/test_model_converter.py`` check the parts of the model against known answers: capacitances with wiring, copies and half units, sizes written as expressions of a scale and evaluated at 1, 1/2 and 1/4, each back-end stage's scale read from the converter's instances and the same scales typed into the loop, flash, start-up and back-end settling decks, the loop deck with every amplifier at its scale, capsw15's capacitors and kT/C at 1, 1/2 and 1/4, the back end's noise referred to the input, a loop gain's plateau below and above its corners, SNDR and SFDR of a known tone, spur and noise, the stage equations, an ideal converter's words, the truncated word at gains of 1.92 and 2.00, and the model's shortened transfer and flash decks. ``tests/test_model_overload.py`` runs 2^21 samples of a 1 V sine from the in-range estimate at gains of 1.92 and 2.08 and checks that the estimate stays within 0.2% and that a -1 dBFS record after it keeps 46 dB.

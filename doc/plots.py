@@ -9,7 +9,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import read_table, value_at  # noqa: E402
+from measure import ideal_codes, read_table, value_at  # noqa: E402
 from model.spectrum import sndr_sfdr  # noqa: E402
 import s1_post  # noqa: E402
 
@@ -55,7 +55,7 @@ def converter_codes(folder):
 def record_spectrum(folder):
     """Spectrum of the converter's 64 words beside an ideal 8-bit quantizer of the same sampled inputs"""
     codes = np.loadtxt(folder / "codes.txt")
-    ideal = np.clip(np.round(codes[:, 1] * 128 / 0.8), -128, 127) * 4
+    ideal = ideal_codes(codes[:, 1], 0.8) * 4
     _, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for words, marker, name in ((codes[:, 2], "o", "dout"), (ideal, "x", "ideal 8-bit quantizer")):
         sndr, _ = sndr_sfdr(words, RECORD_TONE)

@@ -179,11 +179,16 @@ def test_missing_listing_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
 
 
-def test_each_figure_comes_from_its_own_loop(tmp_path):
-    write_run(tmp_path, two_pole(), {("backend", "dm"): two_pole(2.0), ("stage1", "cm"): two_pole(2.0)})
+def figures_of(tmp_path, changed):
+    """Figures printed for a run of two-pole loops with some loops changed, by name"""
+    write_run(tmp_path, two_pole(), changed)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_each_figure_comes_from_its_own_loop(tmp_path):
+    figures = figures_of(tmp_path, {("backend", "dm"): two_pole(2.0), ("stage1", "cm"): two_pole(2.0)})
     assert figures["stage1_dm_pm_deg"] == pytest.approx(45.06, abs=0.3)
     assert figures["backend_dm_pm_deg"] < 36
     assert figures["backend_cm_pm_deg"] == pytest.approx(45.06, abs=0.3)
@@ -193,10 +198,7 @@ def test_each_figure_comes_from_its_own_loop(tmp_path):
 
 
 def test_scaled_stage_sets_the_worst_margin(tmp_path):
-    write_run(tmp_path, two_pole(), {("stage4", "dm"): two_pole(2.0), ("stage5", "cm"): two_pole(2.0)})
-    done = run_post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    figures = figures_of(tmp_path, {("stage4", "dm"): two_pole(2.0), ("stage5", "cm"): two_pole(2.0)})
     assert figures["backend_dm_pm_deg"] == pytest.approx(45.06, abs=0.3)
     assert figures["dm_pm_deg"] == figures["stage4_dm_pm_deg"] < 36
     assert figures["cm_pm_deg"] == figures["stage5_cm_pm_deg"] < 36

@@ -65,6 +65,12 @@ def test_stage_transfer_rejects_bad_codes():
         measure.stage_transfer(vin, residue, code, injection * 0, VREF)
 
 
+def test_ideal_codes_known_and_held():
+    # one step is 6.25 mV; a swapped sign or a factor of 2 moves every code
+    codes = measure.ideal_codes([0.0, 0.00625, -0.0125, 0.4, 0.79, -0.8, 1.0], VREF)
+    assert codes.tolist() == [0, 1, -2, 64, 126, -128, 127]
+
+
 def test_code_error_known_and_both_orders():
     vin = np.array([0.1, -0.3, 0.5])
     ideal = 4 * np.round(vin * 128 / VREF)

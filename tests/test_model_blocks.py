@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import s1_post  # noqa: E402
+from model import netlist  # noqa: E402
 from model.netlist import NetlistError  # noqa: E402
 
 
@@ -125,3 +126,38 @@ def test_scale_only_where_the_cell_takes_one():
     both = blocks.summing_node_capacitors(case, "scaled", unit, scale=0.25)
     assert both("fp", "fn") == pytest.approx(25e-15)
     assert blocks.summing_node_capacitors(case, "scaled", unit)("sp", "sn") == pytest.approx(100e-15)
+
+
+def typed_scales(deck):
+    """Scale of each top-level instance of a deck, 1 where the line names none"""
+    scales = {}
+    for line in netlist.logical_lines(deck):
+        words = netlist.split(line)
+        if words[0].lower().startswith("x"):
+            found = [word for word in words if word.lower().startswith("scale=")]
+            scales[words[0].lower()] = float(found[0].split("=")[1]) if found else 1.0
+    return scales
+
+
+def test_typed_scales_of_a_deck():
+    deck = "xone a b\n+ stage15 scale=0.5\nxtwo a b stage15\n* xthree a b scale=2\n"
+    assert typed_scales(deck) == {"xone": 0.5, "xtwo": 1.0}
+
+
+def test_bench_decks_take_the_converter_scales():
+    # The benches are plain decks and type the scales in, so they must follow adc.spice.
+    scales = blocks.backend_scales()
+    loop = (ROOT / "benches" / "loop.sp").read_text()
+    assert loop.count(blocks.scale_parameters(scales, blocks.BACKEND_INSTANCES)) == 1
+    flash = (ROOT / "benches" / "flash.sp").read_text()
+    assert blocks.FLASH_SCALES == blocks.scale_parameters(scales, ("stage5", "flash"))
+    assert flash.count(blocks.FLASH_SCALES) == 1
+    startup = typed_scales((ROOT / "benches" / "startup.sp").read_text())
+    for name, instance in blocks.BACKEND_INSTANCES.items():
+        assert startup[instance] == scales[name], instance
+    settle = typed_scales((ROOT / "crossings" / "backend_settle.sp").read_text())
+    loads = dict(zip(blocks.BACKEND_STAGES, list(blocks.BACKEND_STAGES[1:]) + ["flash"]))
+    for stage in blocks.BACKEND_STAGES:
+        index = stage[-1]
+        assert settle[f"xstage{index}"] == scales[stage], stage
+        assert settle[f"xload{index}"] == scales[loads[stage]], stage
