@@ -188,4 +188,4 @@ The flash threshold error is 19.4 mV at ss_hot and 20.1 mV at ss_passives_low, w
 
 The back-end stage settles to within 0.018 mV of its final value 40 ns into phi1 at every crossing. Its residue at that instant lies 0.51 to 0.81 mV from 2·Vin − D·Vref, which is 0.13% to 0.20% of the 0.4 V residue and inside the 0.5% gain error that the document BogTwinResidue architecture allows stage 2 (section Budgets). The largest is at ff_low.
 
-Two figures of the bootstrap bench have no row. The gate of the unit switches stands up to 2.18 V above the bootstrap's discharge node (cascode_vds_max_v) and the largest voltage across any gate oxide is 1.93 V (oxide_max_v), both at ff_passives_high.
+Two figures of the bootstrap bench have no row. The gate of the unit switches stands up to 2.18 V above the bootstrap's discharge node (cascode_vds_max_v) and the largest voltage across the gate oxides that oxide_max_v reads, those of the unit switches and of the cell's devices other than the bottom-plate pull-down XM2 and its two inverters, is 1.93 V, both at ff_passives_high. At ff with full-scale inputs, XM2, the hold inverters, the gate pull-up XM5 and the discharge cascode XM8 exceed at the phase edges the 1.95 V up to which the SkyWater PDK documentation (section Device details) gives its 1.8 V device models as valid, as the failure note on the bootstrap's bottom plate describes.

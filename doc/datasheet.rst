@@ -201,7 +201,7 @@ The figures come from the CI run of commit 95515cf in a clean clone (``signoff r
      - met, signed off on the layout in the core's own configuration
    * - Stage-1 input-referred noise
      - 350 uV
-     - estimate from .noise plus kT/C, extracted
+     - estimate from .noise plus kT/C, extracted. The estimate leaves out the amplifier's noise sampled on the top plates between the falls of phi1e and phi1.
      - 251 uV
      - 207 uV
      - 295 uV
