@@ -59,6 +59,7 @@ test: all
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(PYTHON) benches/run_times.py build/signoff/adc $(OTHER_CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	echo "pending list (signoff/pending):"; cat signoff/pending || status=1; \
 	exit $$status
 
 # The datasheet's curves, from the run folders that make test leaves. The model's curves convert

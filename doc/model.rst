@@ -204,7 +204,7 @@ With stages 3 to 5 and the flash at 1/2 of stage 2, the CI run of commit 95515cf
 
 A first cut had stage 4 at 1/4. It gave the same SNDR within 0.2 dB and a stage-4 kT/C of 44.0 uV at ff, 1 uV under its bound, but the comparators of stage 5 decided up to 170 mV beyond their thresholds on it in the converter runs (failure note on the back-end comparators on a quarter-scale stage), so stage 4 runs at 1/2. The back end's sampled noise adds in quadrature to the quantization and to stage 1's noise, which are several times larger.
 
-The loop deck holds each amplifier with its load in a file of its own, and the bench runs one deck a network, because every AC sweep of a deck solves all of its networks (failure note on conditional blocks in the loop deck). With all five in one deck the bench took about 12 minutes of CPU time at each corner. In the CI run above the five decks started at once beside the transfer, flash and noise decks, and the bench took 8.3 to 8.9 minutes on a machine that ran the unchanged flow twice as long as in the run of b0e1000. The bench now runs the loop decks one after the other, beside the transfer and flash decks, and a single run at tt on commit 8034566 gave the same figures in 6.57 minutes of CPU time while three other simulations shared the machine. It stays over the 4 minutes of the CI budget, which the pending list says.
+The loop deck holds each amplifier with its load in a file of its own, and the bench runs one deck a network, because every AC sweep of a deck solves all of its networks (failure note on conditional blocks in the loop deck). With all five in one deck the bench took about 12 minutes of CPU time at each corner. In the CI run above the five decks started at once beside the transfer, flash and noise decks, and the bench took 8.3 to 8.9 minutes on a machine that ran the unchanged flow twice as long as in the run of b0e1000. The bench now runs the loop decks one after the other, beside the transfer and flash decks, and in the CI run of commit 2ed6920 it took 3.20, 3.45 and 2.85 minutes of CPU time at tt, ss and ff, within the 4 minutes of the CI budget.
 
 Planted fault
 -------------

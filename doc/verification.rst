@@ -400,9 +400,11 @@ CI
 
 In the CI run of commit b0e1000, ``.ci/run`` in a clean clone with an empty HOME took 1656 s (28 minutes) on 8 cores, and its children used 184.7 minutes of user time and 2.4 minutes of system time, both printed by ``.ci/run`` itself. It ended SIGNOFF PASS for the converter and for the drawn core. The converter's specification check took 22.6 minutes and its three planted faults 4.0, and the drawn core's configuration ran beside it. The CI run of commit 67ff3f1 before it, with the model bench's transfer deck at reltol 3e-4 and its flash deck over nine rounds, took 33 minutes and 214.7 minutes of CPU time, with the same verdicts.
 
-In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME took 3344 s (56 minutes) on 8 cores, and its children used 364.6 minutes of user time and 3.4 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 272 unit tests passed. The converter's specification check took 44 minutes and its three planted faults 10.5. This is over the 45 minutes that CI may take, and the pending list says so. The machine was slower than in the earlier runs. The engine's flow, whose inputs did not change, took 13.9 minutes against 6.9 in the run of b0e1000, and the bootstrap bench 2.8 against 1.3 minutes. The converter run at tt made 22309 accepted and 8668 rejected time points and 125380 Newton iterations, against 22411, 8839 and 125260 in the run recorded above, so its work did not grow. The start-up bench, which now runs stages 1 to 5 and the flash, took 2.9 times as long as before and the thresholds bench 2.7 times, somewhat more than the machine's factor. In that run the model bench started its five loop decks at once beside its transfer, flash and noise decks, so that three model runs and six converter runs shared the machine with about thirty simulations for the first minutes. The bench now runs the loop decks one after the other, which keeps four of its simulations going at most, as before, and a single run at tt on commit 8034566 gave the same figures in 6.57 minutes of CPU time while three other simulations shared the machine.
+In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME took 3344 s (56 minutes) on 8 cores, and its children used 364.6 minutes of user time and 3.4 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 272 unit tests passed. The converter's specification check took 44 minutes and its three planted faults 10.5. This was over the 45 minutes that CI may take. The machine was slower than in the earlier runs. The engine's flow, whose inputs did not change, took 13.9 minutes against 6.9 in the run of b0e1000, and the bootstrap bench 2.8 against 1.3 minutes. The converter run at tt made 22309 accepted and 8668 rejected time points and 125380 Newton iterations, against 22411, 8839 and 125260 in the run recorded above, so its work did not grow. The start-up bench, which now runs stages 1 to 5 and the flash, took 2.9 times as long as before and the thresholds bench 2.7 times, somewhat more than the machine's factor. In that run the model bench started its five loop decks at once beside its transfer, flash and noise decks, so that three model runs and six converter runs shared the machine with about thirty simulations for the first minutes. The bench now runs the loop decks one after the other, which keeps four of its simulations going at most, as before, and a single run at tt on commit 8034566 gave the same figures in 6.57 minutes of CPU time while three other simulations shared the machine.
 
-``make test`` ends with each bench's run times, from the first to the last file written in each run's folder.
+In the CI run of commit 2ed6920, with the circuits of 95515cf and the model bench's loop decks one after the other, ``.ci/run`` in a clean clone with an empty HOME took 1268 s (21 minutes) on 8 cores, and its children used 135.9 minutes of user time and 2.1 minutes of system time. It ended SIGNOFF PASS for the converter and for the drawn core, with 275 unit tests passed, and every row's figure equal to the datasheet's to its printed digits. The converter's specification check took 16.6 minutes and its three planted faults 3.7. The converter run at tt made the same 22309 accepted and 8668 rejected time points and 125380 Newton iterations as in the run of 95515cf. Its converter runs took 8.09 minutes of one core at tt, 8.72 at ss and 7.38 at ff and 7.84 to 8.08 in the three mismatch samples, and the model bench 3.20, 3.45 and 2.85 minutes (each bench's own cpu_minutes), all within their budgets. The engine's flow took 6.0 minutes and the bootstrap bench 1.3, against 13.9 and 2.8 in the run of 95515cf, so this machine ran the same work about twice as fast.
+
+``make test`` ends with each bench's run times, from the first to the last file written in each run's folder, and then prints the pending list.
 
 .. list-table:: Run times of the CI run of commit 95515cf, wall time of each run while up to eight shared the machine
    :header-rows: 1
@@ -468,7 +470,7 @@ In the CI run of commit 95515cf, ``.ci/run`` in a clean clone with an empty HOME
      - 0.1 minutes
      - 0.1 minutes
 
-The converter runs of that CI run took 19.54 minutes of one core at tt, 21.14 at ss and 18.40 at ff, and 19.27 to 19.46 in the three mismatch samples, over the 15 minutes budgeted for a converter run, and the model bench 8.41, 8.94 and 8.28 minutes, over its 4 minutes. Both stand in the pending list. In single runs earlier in the session, with four to five simulations sharing the machine, the converter run at tt took 12.95 and 13.23 minutes and the model bench 5.58.
+The converter runs of that CI run took 19.54 minutes of one core at tt, 21.14 at ss and 18.40 at ff, and 19.27 to 19.46 in the three mismatch samples, over the 15 minutes budgeted for a converter run, and the model bench 8.41, 8.94 and 8.28 minutes, over its 4 minutes. Both were within their budgets in the CI run of commit 2ed6920 above. In single runs earlier in the session, with four to five simulations sharing the machine, the converter run at tt took 12.95 and 13.23 minutes and the model bench 5.58.
 
 The converter draws 2.31 mW at tt and 2.34, 2.32 and 2.30 mW in its three mismatch samples (CI run of commit 95515cf), 2.07 mW at ss and 2.58 mW at ff. The earlier bias cell gave 3.88 mW at tt and 3.85 to 3.86 mW in the samples (CI run of commit 9c41645).
 
@@ -593,5 +595,9 @@ With the first bias cell, whose single small mirror moved every current, the thr
      - 56 minutes
      - 19.5 minutes
      - long units in the bias cell and every amplifier, stages 3 to 5 at half scale, every amplifier in the loop and start-up benches, five loop decks in the model bench; 364.6 minutes of user time and 3.4 of system time in 3344 s, on a machine that ran the unchanged flow and bootstrap benches 2.0 and 2.2 times as long as in the run of b0e1000
+   * - 2ed6920
+     - 21 minutes
+     - 8.1 minutes
+     - the model bench's loop decks one after the other, documents; the same figures row by row, converter runs of 7.4 to 8.7 minutes of one core and model runs of 2.9 to 3.5, 135.9 minutes of user time and 2.1 of system time in 1268 s
 
 signoff starts the runs in the order of the rows, eight at a time, and the lock lists the converter's rows first. In the runs of commits 67ff3f1 and b0e1000 the six converter runs started at once with the three model runs, each of which starts four decks of its own, so the machine ran about eighteen simulations for the first minutes. The converter runs ended 15 to 17 minutes into the check.

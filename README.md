@@ -41,7 +41,7 @@ All figures below come from the CI run of commit 95515cf in a clean clone (`sign
 | Engine against its bit-true model, unknown outputs after reset | 0, 0 | logic | 0, 0 | | | met |
 | Engine routed on sky130hd: violations, setup and hold slack at slow and fast corners | 0, 0 ns, 0 ns | flow | 0, 5.15 ns, 0.19 ns | | | met |
 
-The power fell from 3.88 to 2.31 mW at tt. The bias cell's references became 2 and 4 long units (32 by 2 um pmos, 8 by 2 um nmos) in place of 20 and 36 short ones, which cut the cell from 546 to 68 uA, and the amplifiers' sources, tails, sinks and replica branches, the drawn core's included, became the same units, so that reference and copy keep one geometry. Stages 3 to 5 run at half scale, which takes their amplifiers from 534 to 295 uW each. A quarter-scale stage 4 settled, but the comparators of stage 5 then decided up to 170 mV beyond their ±0.2 V thresholds on it, so stage 4 stays at half scale. Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.2 dB where an estimate held at 16 gives 38.5 dB, and the 8-bit word dout[9:2] gives 45.7 dB against 48.2 dB for dout[9:0], which is therefore the output word. The CI run of commit 95515cf took 56 minutes on 8 cores and 368 minutes of CPU time (user and system), and its converter runs 18.4 to 21.1 minutes of one core, both over their limits of 45 and 15 minutes, on a machine that ran the unchanged flow and bootstrap benches twice as long as in the 28-minute CI run of commit b0e1000. The pending list holds both. The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
+The power fell from 3.88 to 2.31 mW at tt. The bias cell's references became 2 and 4 long units (32 by 2 um pmos, 8 by 2 um nmos) in place of 20 and 36 short ones, which cut the cell from 546 to 68 uA, and the amplifiers' sources, tails, sinks and replica branches, the drawn core's included, became the same units, so that reference and copy keep one geometry. Stages 3 to 5 run at half scale, which takes their amplifiers from 534 to 295 uW each. A quarter-scale stage 4 settled, but the comparators of stage 5 then decided up to 170 mV beyond their ±0.2 V thresholds on it, so stage 4 stays at half scale. Stage 1's gain lies within 0.5% of 2 at every corner, so the calibration there moves only the largest residues. With stage 1 held at a gain of 1.92 in the model, the calibrated word gives 48.2 dB where an estimate held at 16 gives 38.5 dB, and the 8-bit word dout[9:2] gives 45.7 dB against 48.2 dB for dout[9:0], which is therefore the output word. The CI run of commit 2ed6920 took 21 minutes on 8 cores and 138 minutes of CPU time (user and system), its converter runs 7.4 to 8.7 minutes of one core and its model runs 2.9 to 3.5, within their limits of 45, 15 and 4 minutes. The CI run of commit 95515cf, on the same circuits and a machine that ran the unchanged flow and bootstrap benches about twice as long, had taken 56 minutes. The planted faults are caught: a common-mode feedback precharge switch on vcm in the amplifier of stages 2 to 5 by the start-up row, a half-width feedback unit in capsw15 by the model's SNDR row, an estimator that updates on D = 0 and 1 by the engine bench, and the gate of one half of the stage-1 input device drawn onto the wrong summing node by LVS.
 
 ## Using it
 
