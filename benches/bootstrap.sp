@@ -67,7 +67,7 @@ let high = v(vdd)[0]*0.9
 let vgs_max_v = vecmax(v(vg) - v(vin))
 let boost_max_v = vecmax(v(x1.top) - v(x1.bottom))
 
-* gate oxide of every device in the cell and of the unit switches
+* gate oxides of the unit switches and the cell, not of XM2 or its inverters
 let oxide1 = vecmax(abs(v(vg) - v(vdd)))
 let oxide2 = vecmax(abs(v(vg) - v(x1.top)))
 let oxide3 = vecmax(abs(v(phi1b) - v(x1.bottom)))

@@ -406,6 +406,70 @@ In the CI run of commit 2ed6920, with the circuits of 95515cf and the model benc
 
 ``make test`` ends with each bench's run times, from the first to the last file written in each run's folder, and then prints the pending list.
 
+.. list-table:: Run times of the CI run of commit 2ed6920, wall time of each run while up to eight shared the machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest
+     - All runs
+   * - adc
+     - 6
+     - 10.3 minutes
+     - 57.2 minutes
+   * - s1
+     - 13
+     - 2.1 minutes
+     - 24.7 minutes
+   * - model
+     - 3
+     - 3.3 minutes
+     - 8.6 minutes
+   * - startup
+     - 3
+     - 2.7 minutes
+     - 7.5 minutes
+   * - flow
+     - 1
+     - 6.0 minutes
+     - 6.0 minutes
+   * - core (drawn core's configuration)
+     - 2
+     - 2.9 minutes
+     - 5.7 minutes
+   * - thresholds
+     - 3
+     - 2.0 minutes
+     - 5.4 minutes
+   * - flash
+     - 3
+     - 2.0 minutes
+     - 5.3 minutes
+   * - bootstrap
+     - 3
+     - 1.3 minutes
+     - 3.7 minutes
+   * - settle
+     - 2
+     - 1.6 minutes
+     - 3.2 minutes
+   * - loop
+     - 3
+     - 0.8 minutes
+     - 2.0 minutes
+   * - bias
+     - 30
+     - under 0.1 minutes
+     - 0.2 minutes
+   * - engine
+     - 1
+     - 0.1 minutes
+     - 0.1 minutes
+   * - noise
+     - 3
+     - under 0.1 minutes
+     - 0.1 minutes
+
 .. list-table:: Run times of the CI run of commit 95515cf, wall time of each run while up to eight shared the machine
    :header-rows: 1
 
